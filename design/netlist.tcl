@@ -1,0 +1,30 @@
+# Writes the SPICE schematics of the primitives' test instances and of the leaves
+# signed off alone, under build/spice. Usage: tclsh design/netlist.tcl ?kit?
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require dogwood
+
+set kit [expr {[llength $argv] ? [lindex $argv 0] : "sky130A"}]
+source [file join [file dirname [info script]] primitives.tcl]
+
+if {[catch {
+    file mkdir build/spice
+    dict for {name instance} $primitives {
+        switch [dict get $instance proc] {
+            diffpair_abba { set text [dogwood::diffpair_netlist [dict get $instance parameters] $kit] }
+            guard_ring { set text [dogwood::ring_netlist [dict get $instance parameters] $kit] }
+            default { error "no netlist writer for [dict get $instance proc]" }
+        }
+        set handle [open build/spice/$name.spice w]
+        puts -nonewline $handle $text
+        close $handle
+    }
+    foreach leaf {rhpo_segment mim_unit} {
+        set handle [open build/spice/$leaf.spice w]
+        puts -nonewline $handle [dogwood::leaf_netlist $leaf $kit]
+        close $handle
+    }
+} message]} {
+    puts stderr "design/netlist.tcl: $message"
+    exit 1
+}

@@ -1,0 +1,25 @@
+# Test instances of the primitives, signed off in signoff/primitives.toml. The
+# layout script and the netlist writer both read this file.
+
+set primitives [dict create]
+
+dict set primitives pair_p4 {
+    proc diffpair_abba
+    parameters {name pair_p4 kind p fingers 4 rows 1 sources common}
+}
+dict set primitives pair_n4 {
+    proc diffpair_abba
+    parameters {name pair_n4 kind n fingers 4 rows 1 sources common}
+}
+dict set primitives pair_n1x2 {
+    proc diffpair_abba
+    parameters {name pair_n1x2 kind n fingers 1 rows 2 sources split}
+}
+dict set primitives ring_ptap {
+    proc guard_ring
+    parameters {name ring_ptap kind ptap box {0 0 5 5}}
+}
+dict set primitives ring_nwell {
+    proc guard_ring
+    parameters {name ring_nwell kind nwell box {0 0 5 5}}
+}

@@ -1,0 +1,395 @@
+Design review
+=============
+
+The dogwood-bridge front end reads one off-chip capacitive sensor in a
+Meacham-style bridge on SKY130 at 3.3 V. A 100 kHz sine on EXC drives two
+res_high_po arms into REF and SENSE, the on-chip MiM reference and the sensor
+return the midpoints to VSS, and a preamplifier with a gain of 10 and a second
+stage with a gain of 4 amplify the difference. The plan was searched for
+failing cases before any design work started, and each case changed the plan.
+
+Only the six leaf cells and the first tiling procs are built so far. Every
+test and run named below is therefore still to come, and none of them has been
+run.
+
+
+Findings of the first review
+----------------------------
+
+Each row gives the case that failed under the earlier plan, the change now in
+the plan, and the test or run that must show the change works.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - Both Rb arms returned through one common-mode divider (3 uA, 244 kOhm).
+       At x = 1 this shared impedance cut the bridge output to 0.34 of the
+       hand value (-66 % and -31 degrees at d = 1 %), and the imbalance row
+       failed at every corner.
+     - high
+     - The common-mode node is removed. Rb and nr*Rb run from EXC to the
+       midpoints, Cref and the sensor return them to VSS, and the amplifier
+       inputs sit at the DC level of EXC (0 V).
+     - Imbalance row at tt, ss_hot and ff_cold, and the hand analysis against
+       an ngspice run of the ideal bridge. Not yet run.
+   * - 2
+     - The sensor is off chip, so its pad loaded SENSE alone. In the earlier
+       arrangement that capacitance acted in quadrature, and the phase step
+       fell to 168 degrees with 10 fF and to 90 degrees with 100 fF.
+     - high
+     - A grounded capacitance on SENSE now adds to the sensor arm in phase. It
+       moves the null by Cp/Cref and leaves the step near 180 degrees. Cref
+       in the design file includes the expected external capacitance, and
+       the Cref trim of the next release removes its spread.
+     - Bench case with 1 pF on SENSE and Cref raised by 1 pF, where the phase
+       row must hold. The datasheet gives the null shift per pF. Not yet run.
+   * - 3
+     - The hand value had no amplifier input capacitance (0.9 to 1.4 pF a side
+       with Miller) and used one x at every corner, although x is 1.35 at
+       ss_hot and 0.74 at ff_cold. With the plan's gain budgets the error
+       reached -20.4 % at ss_hot and -25 % at ff_cold.
+     - high
+     - The hand value takes Cin from the design file and is evaluated at each
+       corner's Rb and Cref, from the sheet values and temperature
+       coefficients in the kit's model files. The imbalance budget now sums
+       to under 15 %. The formula needs the correction of case 3 below.
+     - Unit test of the hand value at the three corners against an ngspice
+       run of the same ideal bridge with Cin. Not yet run.
+   * - 4
+     - The preamplifier pair ran in moderate inversion (gm/Id 17.9), so gm*RL
+       was no longer a ratio of two resistors. The gain was 8.67 at ff_cold,
+       under the 9 V/V row, and the chain gain moved by -19 % to +13 %.
+     - high
+     - The bias reference and both pairs run at one current density with an
+       inversion coefficient under 0.1. The sizing script prints the gain of
+       both stages at the three corners before layout starts. Source
+       degeneration is the fallback.
+     - Sizing script output at the three corners, preamp_gain row on the
+       extracted netlist, and the crossing runs. Not yet run.
+   * - 5
+     - The bench sensor was a single kit MiM of Cref's drawn area, while Cref
+       is built from N units. Through the kit's edge term (dw 0.15 um) the
+       +1 % sensor sat at +0.15 % at tt and at -0.38 % at ss_hot, where the
+       phase did not flip.
+     - high
+     - The bench sensor is N kit MiM devices of Cref's own unit, with d
+       applied to the unit length. The edge term is part of the null budget.
+     - Imbalance and phase rows at the three corners. Not yet run.
+   * - 6
+     - The imbalance error compared magnitudes only. With the amplifier
+       inputs swapped, -20 mV against a hand value of +20 mV read as 0 %, and
+       a rotation of 31 degrees was invisible.
+     - medium
+     - The error is the projection of the output phasor onto the signed hand
+       phasor, so an inverted output reads 200 %.
+     - Unit test of the measure with an inverted and a rotated phasor. Not yet
+       run.
+   * - 7
+     - The fourier command of ngspice reports phase in (-180, 180] degrees.
+       The difference of the two phases was -180.5 degrees at ff_cold and
+       +179.5 degrees at ss_hot, so one corner always fell outside 170 to 190
+       degrees.
+     - medium
+     - The step is arg(V+/V-), mapped into 0 to 360 degrees.
+     - Unit tests with both orders of the phasors and with a pair that
+       straddles 180 degrees. Not yet run.
+   * - 8
+     - The MiM array's Y11 had no real part, because signoff's extraction is
+       C-only and the kit's MiM model is a bare capacitor. Series R came out
+       as 0 and Q as 1/0, which stops ngspice and loses the C printed by the
+       same run. Driving the bottom plate also added the shield capacitance
+       (86 aF/um2, 4.3 %), which alone fails the 2 % row.
+     - medium
+     - The top plate is driven with the bottom plate and the shield grounded.
+       C comes from signoff's netlist (bench mimchar), series R and Q from an
+       RC extraction in a separate bench (mimq). A series R of zero or less
+       is a failed measure. If Magic's RC extraction fails on this cell, a
+       'tool:' row is kept and our own resistance estimate is used instead.
+     - mimchar and mimq benches, and a unit test in which R = 0 fails the
+       measure. Not yet run.
+   * - 9
+     - Two planted faults would have passed the layout checker. A dummy moved
+       outward keeps both centroids in place and a dummy at each row end, and
+       a removed ring leaves no ring to test.
+     - medium
+     - The checker's rules need no list of what a cell contains. Every MOS
+       device must lie inside a closed ring of its kind, every MiM unit over a
+       shield tied to VSS, and every matched row must be mirror-symmetric
+       about its centroid with the dummies included.
+     - Faults guard_ring_removed and dummy_off_centroid, and checker unit
+       tests on small cases. Not yet run, because the layout checker is not
+       written yet.
+   * - 10
+     - No bench exercised the start-up of the constant-gm reference. Every
+       bench starts from an operating point, and Newton iteration from 0 V is
+       drawn to the live state, so a missing start-up circuit would pass.
+     - medium
+     - A power-up bench ramps VDD from 0 V with uic (1 us and 1 ms ramps) and
+       requires the tail current to end within 10 % of its operating-point
+       value. This adds the binding row startup and the planted fault
+       startup_removed.
+     - startup row at the three corners and in the crossing runs, and fault
+       startup_removed. Not yet run.
+   * - 11
+     - The preamplifier pole budget (above 5 MHz) could not be met. With
+       Miller, the second stage's input puts about 0.5 pF on a 100 kOhm node,
+       which gives a pole near 2.3 to 2.8 MHz.
+     - medium
+     - The budget is stated at ss_hot. The preamplifier pole must be above
+       2.3 MHz, the second stage's above 1.7 MHz with 10 pF, and the two
+       together above 1.2 MHz.
+     - bandwidth row at the three corners. Not yet run.
+   * - 12
+     - The noise margin at ss_hot was 10 % instead of the planned 20 %,
+       because gm falls by a factor of 1.2 there while gm*RL stays fixed.
+     - medium
+     - The tail current is sized for 25 nV/rtHz at ss_hot, and the noise
+       budget line is restated.
+     - noise row at the three corners, and fault tail_mirror_quarter (hand
+       estimate 39 nV/rtHz at tt and 49 at ss_hot). Not yet run.
+   * - 13
+     - Three rows of 40 samples need 120 Monte Carlo runs, about 12 minutes of
+       model loading on one core, and more if each d value had a run of its
+       own.
+     - medium
+     - Each sample runs both d values in one run. CI time is budgeted at
+       40 minutes on 2 cores.
+     - CI run time printed by .ci/run. Not yet run.
+
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan, with nothing simulated, raised three cases. Each
+was tested with the shortest run or hand calculation that could decide it.
+All three hold, though case 1 holds with smaller numbers than stated. None of
+the parts involved is built yet, so each case ends in a rule that the part
+must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - Case
+     - Outcome
+     - Status
+     - Part
+   * - 1
+     - Holds. A 35 mV DC input cuts the undegenerated second stage's gain by
+       10.6 % at tt and 15.7 % at ff -40 C, against a 5 % budget.
+     - not built yet
+     - second stage
+   * - 2
+     - Holds. 384 Ohm in one arm moves the null by 0.27 % of Cref and the
+       output at d = 1 % by 26 %.
+     - not built yet
+     - reschar bench, imbalance bench
+   * - 3
+     - Holds. The plan's formula is too large by exactly (Cref + Cin)/Cref,
+       1.10 with Cin = 1 pF.
+     - not built yet
+     - hand analysis
+
+Case 1: second-stage gain under the preamplifier offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stages are DC coupled, so the preamplifier's input offset reaches the
+second pair multiplied by 10. An offset at its 3-sigma budget of 3.5 mV
+becomes 35 mV, and one at the 5 mV limit becomes 50 mV. In weak inversion the
+pair's small-signal gain falls as sech^2(V/(2*n*UT)), so a DC input of that
+size moves the second stage's gain well outside its 5 % budget.
+
+We ran ngspice .op and .ac analyses (100 kHz) on one pfet_g5v0d10v5 pair with
+the kit's models, one device of W = 100 um and L = 1 um a side, an ideal tail
+current source, ideal load resistors to VSS and the gates at 0.5 V. The
+differential gain was taken with a DC differential input of 0, 35 and 50 mV.
+The load was chosen for a gain near 4. The decks are in doc/review2, one for
+each row below in order: pair_tt_2u_g4.sp, pair_tt_2u_g4_bvdd.sp,
+pair_tt_10u_g4.sp, pair_ff_m40_2u_g4.sp, pair_ff_m40_10u_g4.sp,
+pairdeg_tt_27_k2.sp and pairdeg_ff_-40_k2.sp (run as ngspice -b DECK).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 18 18
+
+   * - Corner and bias
+     - gm/Id (1/V)
+     - Gain at 0 mV
+     - Gain fall at 35 mV
+     - Gain fall at 50 mV
+   * - tt, 27 C, tail 2 uA, RL 197 kOhm, bulk at source
+     - 20.3
+     - 3.91
+     - 10.6 %
+     - 20.2 %
+   * - tt, 27 C, tail 2 uA, RL 197 kOhm, bulk at VDD
+     - 23.4
+     - 4.52
+     - 13.6 %
+     - 25.4 %
+   * - tt, 27 C, tail 10 uA, RL 42 kOhm, bulk at source
+     - 19.2
+     - 3.94
+     - 9.4 %
+     - 18.0 %
+   * - ff, -40 C, tail 2 uA, RL 197 kOhm, bulk at source
+     - 25.5
+     - 4.89
+     - 15.7 %
+     - 29.1 %
+   * - ff, -40 C, tail 10 uA, RL 42 kOhm, bulk at source
+     - 23.5
+     - 4.82
+     - 13.3 %
+     - 25.1 %
+   * - tt, 27 C, 1 uA per side, 197 kOhm between the sources, RL 591 kOhm
+     - 20.3
+     - 3.87
+     - 0.43 %
+     - 0.88 %
+   * - ff, -40 C, 1 uA per side, 197 kOhm between the sources, RL 591 kOhm
+     - 25.5
+     - 4.16
+     - 0.41 %
+     - 0.85 %
+
+The gm/Id column is for one device at zero input. In the degenerated rows it is
+the value from the undegenerated pair at the same current.
+
+The case holds, with smaller numbers than it states. It assumes 2*n*UT of
+72 mV (n = 1.39). The thick-oxide pfet_g5v0d10v5 has n near 1.9 at tt with its
+bulk at the source (gm/Id stays at 21.5 even at 0.1 uA per device), so 2*n*UT
+is about 98 mV and sech^2 predicts 11.7 % at 35 mV, close to the 10.6 % from
+the run. The fall is still two to three times the second stage's 5 % budget
+at 35 mV, and 18 to 29 % at 50 mV. Note also that the weak-inversion
+gm/Id of about 27 quoted in finding 4 is out of reach for this device, so the
+sizing script must take n from the kit's model when it computes the inversion
+coefficient.
+
+Rule for the second stage. Its differential gain must stay within 5 % of its
+zero-input value for a DC differential input of up to 50 mV (the 5 mV offset
+limit times the preamplifier gain) at tt, ss_hot and ff_cold. An
+undegenerated weak-inversion pair cannot meet this, so source degeneration is
+part of the second stage and no longer a fallback. In the run above a resistor
+between split sources with gm*Rdeg/2 = 2 kept the fall under 1 % at tt and at
+ff -40 C. The sizing script prints the second stage's gain at 0 and 50 mV of
+DC input at the three corners, and the imbalance bench runs with a DC offset
+source of -5 mV and +5 mV at the preamplifier input as well as without one.
+
+Case 2: wiring resistance in the bridge arms
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reschar ratio row and the imbalance bench both run on signoff's netlist,
+whose extraction is C-only. Wiring resistance in series with one arm is then
+invisible to both, although it unbalances the bridge like a ratio error.
+
+This was checked by hand and with an ngspice .ac run of the ideal bridge at
+100 kHz that adds 384 Ohm in series with the SENSE arm
+(doc/review2/bridge_wire.sp). Magic's extraction
+table for the kit gives li 12.8 Ohm/sq, metal1 0.125 Ohm/sq and 9.3 Ohm per
+mcon contact.
+
+- 30 squares of li give 30 * 12.8 = 384 Ohm, and 384 Ohm in 159 kOhm is a
+  ratio error e = 0.24 %, above the 0.1 % reschar row.
+- The SENSE midpoint's pole is 2*pi*f*Rb*(1 + e)*(Cref + Cin + d*Cref). To
+  first order the ratio error acts as a sensor change of e*(Cref + Cin)/Cref,
+  which is 0.27 % of Cref with Cin = 1 pF (0.24 % with no Cin).
+- At d = 1 % the output therefore moves by 27 % of the hand value, with
+  opposite signs at +1 % and -1 %. Against the corrected hand value of case 3
+  the ngspice run gives +26.0 % and -26.0 %, past the 20 % imbalance row.
+  The phase step stays at 179.5 degrees, because the null moves by much less
+  than d.
+
+The case holds. The stated 24 % output error is the figure without Cin.
+
+Rule for the reschar and imbalance benches. reschar measures the ratio on an
+RC extraction of res_ratio, with its straps and contacts, and the imbalance
+bench runs on a netlist that carries the extracted resistance of the bridge
+nets from EXC to REF and from EXC to SENSE. The resistance difference between
+the two arms, wiring and contacts included, must stay under the 0.02 % ratio
+share of the null budget, which is 32 Ohm (2.5 squares of li, about 250
+squares of metal1, or three mcon contacts but not four). Note that the locked
+reschar limit of 0.1 % is five times looser than that share. A ratio error at
+0.1 % moves the output at d = 1 % by about 11 %, so the imbalance bench, and
+not reschar, holds the null budget.
+
+Case 3: input capacitance in the hand formula
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan puts x = 2*pi*f*Rb*(Cref + Cin) into Vdiff/Vexc = -d*jx/(1 + jx)^2
+everywhere. A change d of the sensor changes only the sensor's share of the
+SENSE capacitance, by d*Cref, so Cin belongs in the pole of each midpoint but
+not in the numerator.
+
+With xr = 2*pi*f*Rb*Cref and xt = 2*pi*f*Rb*(Cref + Cin), REF is
+1/(1 + j*xt) of EXC and SENSE is 1/(1 + j*xt + j*d*xr). The first-order term
+in d gives::
+
+    Vdiff / Vexc = -d * j*xr / (1 + j*xt)^2
+
+This is the bridge transfer function of the thesis on high-Q passives and an
+integrated bridge resonator (section 4.2) with the amplifier's load added to
+both arms. It is the plan's formula times Cref/(Cref + Cin). If the input
+capacitance differs between common and differential mode (Miller acts on the
+differential mode only), the two factors of the denominator take their own
+x::
+
+    Vdiff / Vexc = -d * j*xr / ((1 + j*xcm) * (1 + j*xdm))
+
+An ngspice .ac run of the ideal bridge at 100 kHz (doc/review2/bridge_pair.sp:
+Rb = 159 kOhm, Cref = 10 pF, Cin = 1 pF on both midpoints, EXC 100 mV, so
+xt = 1.099 and xr = 0.999) gave the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Quantity
+     - d = +1 %
+     - d = -1 %
+   * - abs(V(SENSE) - V(REF)) from ngspice
+     - 0.4503 mV
+     - 0.4548 mV
+   * - Odd part, abs(V+ - V-)/2, from ngspice
+     - 0.4525 mV
+     - 0.4525 mV
+   * - Plan's formula
+     - 0.4978 mV
+     - 0.4978 mV
+   * - Corrected formula
+     - 0.4525 mV
+     - 0.4525 mV
+   * - Projection error against the plan's hand value
+     - -9.5 %
+     - -8.6 %
+   * - Projection error against the corrected hand value
+     - -0.50 %
+     - +0.50 %
+   * - Phase step, arg(V+/V-)
+     - 179.5 degrees
+     - 179.5 degrees
+
+The odd part matches the corrected formula within 1e-5, and the plan's formula is
+larger by 1.100, which is (Cref + Cin)/Cref. A second run (doc/review2/bridge_cmdm.sp) with 0.5 pF to
+ground on each midpoint and 0.25 pF between them (so 0.5 pF in common mode
+and 1 pF in differential mode a side) matched the split-denominator form to
+3e-6, while the form with the differential-mode x in both factors was 2.5 %
+low.
+
+The case holds. Left in, the error would use about 9 of the imbalance budget's 15 %
+and three times its 3 % share for the hand model. The plan's budget row of
+about 18 mV at the output already agrees with the corrected formula
+(0.4525 mV times 40 is 18.1 mV), while the plan's formula gives 19.9 mV.
+
+Rule for the hand analysis. The hand value uses xr in the numerator and xt in
+the denominator, or xcm and xdm when the design file gives both input
+capacitances. Its unit test against the ngspice run of the ideal bridge with
+Cin compares the odd part (V+ - V-)/2, because each single d value carries a
+second-order term of about 0.5 % at d = 1 %.

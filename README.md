@@ -1,0 +1,57 @@
+# dogwood-bridge
+
+dogwood-bridge is a library of low-noise layout primitives for SKY130 thick-oxide (g5v0d10v5) analog design, written as a Tcl package that runs in Magic. Six hand-drawn leaf cells (an nfet finger, a pfet finger, a res_high_po segment, a cap_mim_m3_1 unit and two guard ring segments) are tiled by the package into matched pairs, mirrors, ratio arrays, MiM arrays and closed guard rings.
+
+The library's first user is a capacitive bridge sensor front end on the same kit. A Meacham-style bridge is excited at 100 kHz and read by a 10 V/V low-noise preamplifier and a 4 V/V second stage at 3.3 V. The front end is built only from the library's primitives, and each block is held to its specification over corners and mismatch, after extraction.
+
+## Tools
+
+| Tool | Version used | Purpose |
+|---|---|---|
+| Magic | 8.3 | leaf cells, tiling procs, extraction |
+| ngspice | 45 | benches |
+| netgen | 1.5 | LVS, through signoff |
+| KLayout | 0.30, with the sky130A DRC deck | DRC, through signoff |
+| OpenVAF | as installed | Verilog-A view |
+| xschem | as installed | symbol view |
+| tclsh | 8.6, with tcllib and tcltest | tests, netlist writer, own checks |
+| signoff | the machine's tested sign-off command | DRC, LVS, extraction, benches and faults |
+
+The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the project's sign-off, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means every failure is on the open list in `signoff/pending`.
+
+## Set-up and use
+
+On a fresh machine two commands do everything:
+
+    make signoff    # builds every layout and netlist from source, runs signoff on each signoff/*.toml
+    make test       # the project's own tests, ending on 'N passed, N failed'
+
+`.ci/run` installs what is missing, runs both and prints the open list.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| leaf/ | the six hand-drawn .mag cells |
+| lib/ | Tcl package `dogwood`: tiling procs and netlist writer |
+| design/ | test instances of the primitives, netlist script |
+| layout/ | Magic scripts that build the test instances under build/mag |
+| check/ | own checks |
+| signoff/ | sign-off configurations, locked limits, open list |
+| tests/ | tcltest files, cases/ (own inputs), fixtures/ (inputs from elsewhere), faults/ (patches) |
+| doc/ | design review and engineering notes |
+
+## Leaf cells
+
+| Cell | Device | Size | Pitch (um) |
+|---|---|---|---|
+| pfet5_finger | sky130_fd_pr__pfet_g5v0d10v5 in its n-well | W 10 um, L 1 um | 2.5 x 11.5 |
+| nfet5_finger | sky130_fd_pr__nfet_g5v0d10v5 | W 5 um, L 2 um | 3.5 x 6.5 |
+| rhpo_segment | sky130_fd_pr__res_high_po_1p41 | W 1.41 um, L 33.3 um, 7.95 kOhm at tt | 2.5 x 38.5 |
+| mim_unit | sky130_fd_pr__cap_mim_m3_1 | 11.03 x 11.03 um, 250 fF at tt | 12 x 12 |
+| ptap_ring_segment | p+ tap, one contact | 0.5 x 0.5 um | 0.5 |
+| nwell_ring_segment | n+ tap in n-well, one contact | 0.5 x 0.5 um | 0.5 |
+
+Transistor fingers have source and drain columns on metal1 and a metal1 gate pad at each end. Leaves abut on their pitch, and every spacing to a neighbour or to an abutting ring is held inside the leaf's own margin.
+
+The resistance and capacitance in the table are from `ngspice -b doc/leaf_values.sp`, which runs the kit's models of one segment and one unit at tt.
