@@ -10,11 +10,7 @@ source [file join [file dirname [info script]] primitives.tcl]
 if {[catch {
     file mkdir build/spice
     dict for {name instance} $primitives {
-        switch [dict get $instance proc] {
-            diffpair_abba { set text [dogwood::diffpair_netlist [dict get $instance parameters] $kit] }
-            guard_ring { set text [dogwood::ring_netlist [dict get $instance parameters] $kit] }
-            default { error "no netlist writer for [dict get $instance proc]" }
-        }
+        set text [dogwood::netlist_of [dict get $instance proc] [dict get $instance parameters] $kit]
         set handle [open build/spice/$name.spice w]
         puts -nonewline $handle $text
         close $handle

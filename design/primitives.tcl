@@ -23,3 +23,19 @@ dict set primitives ring_nwell {
     proc guard_ring
     parameters {name ring_nwell kind nwell box {0 0 5 5}}
 }
+dict set primitives mirror_p14 {
+    proc mirror_interdigitated
+    parameters {name mirror_p14 kind p ratios {1 4} fingers 1}
+}
+dict set primitives res_ratio_21 {
+    proc res_ratio
+    parameters {name res_ratio_21 ratio {2 1} units 4}
+}
+dict set primitives res_ratio {
+    proc res_ratio
+    parameters {name res_ratio ratio {1 1} units 20}
+}
+dict set primitives mim_array {
+    proc mim_array
+    parameters {name mim_array rows 5 columns 8}
+}

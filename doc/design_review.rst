@@ -8,9 +8,10 @@ return the midpoints to VSS, and a preamplifier with a gain of 10 and a second
 stage with a gain of 4 amplify the difference. The plan was searched for
 failing cases before any design work started, and each case changed the plan.
 
-Only the six leaf cells and the first tiling procs are built so far. Every
-test and run named below is therefore still to come, and none of them has been
-run.
+The six leaf cells and the five tiling procs are built and their test
+instances are signed off for DRC and LVS. The benches, the layout checker and
+the front end are still to come, so the runs named below have not been made,
+except where a row says otherwise.
 
 
 Findings of the first review
@@ -113,7 +114,11 @@ the plan, and the test or run that must show the change works.
        is a failed measure. If Magic's RC extraction fails on this cell, a
        'tool:' row is kept and our own resistance estimate is used instead.
      - mimchar and mimq benches, and a unit test in which R = 0 fails the
-       measure. Not yet run.
+       measure. The benches are not yet run. Magic's RC extraction does work
+       on mim_array and res_ratio: with parasitics = "rc" the pex check of
+       signoff run signoff/primitives.toml passes on both, and
+       signoff extract gives wire resistors in their netlists, so no 'tool:'
+       row is needed for it.
    * - 9
      - Two planted faults would have passed the layout checker. A dummy moved
        outward keeps both centroids in place and a dummy at each row end, and

@@ -18,6 +18,14 @@ namespace eval dogwood {
     dict set rules riser          0.5    ;# metal3 riser that joins rows
     dict set rules riser_pitch    1.0    ;# riser width plus met3.2 spacing, rounded up
     dict set rules label          0.3    ;# length of a port label along its strap
+    dict set rules track          0.5    ;# metal2 link track over or under a resistor row
+    dict set rules track_pitch    0.9    ;# track plus met2.2 spacing, rounded up
+    dict set rules stub           0.6    ;# metal1 from a resistor head to its track
+    dict set rules stub_via       0.4    ;# via1 inside a stub, met1 directional surround
+    dict set rules top_strap      2.0    ;# metal4 joining MiM top plates
+    dict set rules via3           0.32   ;# drawn via3 (via3.1)
+    dict set rules via3_m4        0.03   ;# metal4 beyond a drawn via3 (met4.3)
+    dict set rules rim_via        0.05   ;# inset of rim via2 and dummy via3 from a unit's edge
 
     # LEAVES
     # Pitches and terminal places of the hand-drawn cells in leaf/, in um from each
@@ -40,11 +48,12 @@ namespace eval dogwood {
     dict set leaves nwell_ring_segment {width 0.5 height 0.5}
     dict set leaves rhpo_segment {
         model sky130_fd_pr__res_high_po_1p41 w 1.41 l 33.3
-        width 2.5 height 38.5
+        width 2.5 height 38.5 head_x 1.25 pad_left 0.565 pad_right 1.935
+        head_bottom {0.575 2.625} head_top {35.875 37.925}
     }
     dict set leaves mim_unit {
         model sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03
-        width 12 height 12
+        width 12 height 12 capm {0.485 11.515} plate {0.68 11.32}
     }
 
     proc rule {name} {

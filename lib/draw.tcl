@@ -1,6 +1,6 @@
-# Tiling procs, run inside Magic from the project's root with the leaves on the
-# search path (addpath leaf). Each places leaf instances and draws only straps,
-# vias, well fill, labels and rings.
+# Tiling procs, run inside Magic from the folder the cells are saved in, with the
+# leaves on the search path. Each places leaf instances and draws only straps,
+# vias, well fill, shields, labels and rings.
 
 namespace eval dogwood {
 
@@ -44,7 +44,7 @@ namespace eval dogwood {
 
     # GUARD RING
     # Segments around the box; an n-well ring also fills the n-well over all it holds.
-    proc draw_ring {kind box net} {
+    proc draw_ring {kind box} {
         set cell [expr {$kind eq "ptap" ? "ptap_ring_segment" : "nwell_ring_segment"}]
         foreach place [ring_segments $box] {
             place $cell {*}$place 0
@@ -58,16 +58,21 @@ namespace eval dogwood {
         return [ring_outer $box]
     }
 
+    # The ring's net label, on its lower-left corner segment.
+    proc ring_label {net outer} {
+        lassign $outer x0 y0
+        set segment [rule segment]
+        port_label $net metal1 $x0 $y0 [snap [expr {$x0 + $segment}]] [snap [expr {$y0 + $segment}]]
+    }
+
     proc guard_ring {parameters} {
         set p [ring_check $parameters]
         start_cell [dict get $p name]
-        lassign [draw_ring [dict get $p kind] [dict get $p box] [dict get $p net]] x0 y0
-        set segment [rule segment]
-        port_label [dict get $p net] metal1 $x0 $y0 [snap [expr {$x0 + $segment}]] [snap [expr {$y0 + $segment}]]
+        ring_label [dict get $p net] [draw_ring [dict get $p kind] [dict get $p box]]
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
 
-    # ABBA PAIR
+    # FINGER ARRAYS
     proc mirror_x {device leaf x} {
         set origin [dict get $device x]
         if {[dict get $device flipped]} {
@@ -82,44 +87,41 @@ namespace eval dogwood {
         return [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
     }
 
-    proc diffpair_abba {parameters} {
-        set p [diffpair_check $parameters]
-        set leaf [dict get $p leaf]
+    # Rows of fingers with their straps, vias, gate ties, row risers and ring. straps
+    # holds {role y0 y1}; a role named in pads is a gate strap on that pad line.
+    # ports maps each role to its net, and order lists the roles in port order.
+    proc draw_fingers {leaf devices straps pads ports order} {
         set width [leaf $leaf width]
         set height [leaf $leaf height]
         set half [expr {[leaf $leaf column] / 2}]
-        set ports [dict get $p ports]
-        set devices [diffpair_devices $p]
-        set straps [diffpair_straps $p]
-        set rows [dict get $p rows]
+        set rows [expr {[dict get [lindex $devices end] row] + 1}]
         set columns [expr {[llength $devices] / $rows}]
         set right [snap [expr {$columns * $width}]]
         set top [snap [expr {$rows * $height}]]
         set segment [rule segment]
         set via [rule via1]
+        set body [dict get $ports body]
 
-        start_cell [dict get $p name]
         foreach device $devices {
             place $leaf [dict get $device x] [dict get $device y] [dict get $device flipped]
         }
 
-        # straps, body straps run on over the ring
+        # straps, the body strap runs on over the ring
         for {set row 0} {$row < $rows} {incr row} {
             set base [expr {$row * $height}]
             foreach strap $straps {
                 lassign $strap role y0 y1
-                set x0 0
-                set x1 $right
+                set y0 [snap [expr {$base + $y0}]]
+                set y1 [snap [expr {$base + $y1}]]
                 if {$role eq "body"} {
-                    set x0 [snap [expr {-$segment}]]
-                    set x1 [snap [expr {$right + $segment}]]
                     set inset [expr {($segment - $via) / 2}]
-                    paint_box via1 [snap [expr {-$segment + $inset}]] [snap [expr {$base + $y0}]] \
-                        [snap [expr {-$inset}]] [snap [expr {$base + $y1}]]
-                    paint_box via1 [snap [expr {$right + $inset}]] [snap [expr {$base + $y0}]] \
-                        [snap [expr {$right + $segment - $inset}]] [snap [expr {$base + $y1}]]
+                    paint_box metal2 [snap [expr {-$segment}]] $y0 [snap [expr {$right + $segment}]] $y1
+                    paint_box via1 [snap [expr {-$segment + $inset}]] $y0 [snap [expr {-$inset}]] $y1
+                    paint_box via1 [snap [expr {$right + $inset}]] $y0 \
+                        [snap [expr {$right + $segment - $inset}]] $y1
+                } else {
+                    paint_box metal2 0 $y0 $right $y1
                 }
-                paint_box metal2 $x0 [snap [expr {$base + $y0}]] $x1 [snap [expr {$base + $y1}]]
             }
         }
 
@@ -129,33 +131,42 @@ namespace eval dogwood {
             foreach strap $straps {
                 lassign $strap role y0 y1
                 set net [dict get $ports $role]
-                set y0 [snap [expr {$base + $y0}]]
-                set y1 [snap [expr {$base + $y1}]]
+                if {[dict exists $pads $role]} {
+                    if {[dict get $device pad] ne [dict get $pads $role] || [dict get $device gate] ne $net} {
+                        continue
+                    }
+                    set middle [leaf $leaf [dict get $pads $role]]
+                    set inset [expr {([leaf $leaf gate_right] - [leaf $leaf gate_left] - 0.9) / 2}]
+                    lassign [span_x $device $leaf [expr {[leaf $leaf gate_left] + $inset}] \
+                        [expr {[leaf $leaf gate_right] - $inset}]] x0 x1
+                    paint_box via1 $x0 [snap [expr {$base + $middle - $via / 2}]] \
+                        $x1 [snap [expr {$base + $middle + $via / 2}]]
+                    continue
+                }
                 foreach terminal {drain source} {
-                    if {$role in {gate_a gate_b} || [dict get $device $terminal] ne $net} {
+                    if {[dict get $device $terminal] ne $net} {
                         continue
                     }
                     set middle [leaf $leaf ${terminal}_x]
                     lassign [span_x $device $leaf [expr {$middle - $half}] [expr {$middle + $half}]] x0 x1
-                    paint_box via1 $x0 $y0 $x1 $y1
-                }
-                set token [dict get $device token]
-                if {($role eq "gate_a" && $token eq "A") || ($role eq "gate_b" && $token eq "B")} {
-                    set pad [leaf $leaf [expr {$role eq "gate_a" ? "pad_top" : "pad_bottom"}]]
-                    set inset [expr {([leaf $leaf gate_right] - [leaf $leaf gate_left] - 0.9) / 2}]
-                    lassign [span_x $device $leaf [expr {[leaf $leaf gate_left] + $inset}] \
-                        [expr {[leaf $leaf gate_right] - $inset}]] x0 x1
-                    paint_box via1 $x0 [snap [expr {$base + $pad - $via / 2}]] \
-                        $x1 [snap [expr {$base + $pad + $via / 2}]]
+                    paint_box via1 $x0 [snap [expr {$base + $y0}]] $x1 [snap [expr {$base + $y1}]]
                 }
             }
 
-            # dummy gate tied to its own source column
-            if {[dict get $device token] eq "D"} {
-                lassign [span_x $device $leaf [expr {[leaf $leaf source_x] - $half}] \
-                    [expr {[leaf $leaf gate_left] + 0.25}]] x0 x1
-                paint_box metal1 $x0 [snap [expr {$base + [leaf $leaf diff_top]}]] \
-                    $x1 [snap [expr {$base + [leaf $leaf pad_top] + [leaf $leaf pad] / 2}]]
+            # gate joined to a column in metal1 at the top pad
+            set y0 [snap [expr {$base + [leaf $leaf diff_top]}]]
+            set y1 [snap [expr {$base + [leaf $leaf pad_top] + [leaf $leaf pad] / 2}]]
+            switch [dict get $device tie] {
+                source {
+                    lassign [span_x $device $leaf [expr {[leaf $leaf source_x] - $half}] \
+                        [expr {[leaf $leaf gate_left] + 0.25}]] x0 x1
+                    paint_box metal1 $x0 $y0 $x1 $y1
+                }
+                drain {
+                    lassign [span_x $device $leaf [expr {[leaf $leaf gate_right] - 0.25}] \
+                        [expr {[leaf $leaf drain_x] + $half}]] x0 x1
+                    paint_box metal1 $x0 $y0 $x1 $y1
+                }
             }
         }
 
@@ -174,8 +185,7 @@ namespace eval dogwood {
                 set middle [snap [expr {$right * $index / ([llength $roles] + 1.0)}]]
                 set x0 [snap [expr {$middle - $riser / 2}]]
                 set x1 [snap [expr {$middle + $riser / 2}]]
-                set strap [lsearch -inline -index 0 $straps $role]
-                lassign $strap - y0 y1
+                lassign [lsearch -inline -index 0 $straps $role] - y0 y1
                 paint_box metal3 $x0 [snap [expr {$y0 - $inset}]] \
                     $x1 [snap [expr {($rows - 1) * $height + $y1 + $inset}]]
                 for {set row 0} {$row < $rows} {incr row} {
@@ -187,15 +197,197 @@ namespace eval dogwood {
             }
         }
 
-        draw_ring [expr {[dict get $p kind] eq "p" ? "nwell" : "ptap"}] \
-            [list 0 0 $right $top] [dict get $ports body]
+        draw_ring [expr {$leaf eq "pfet5_finger" ? "nwell" : "ptap"}] [list 0 0 $right $top]
 
         set length [rule label]
-        foreach port [diffpair_ports $p] {
-            set role [lindex [dict keys [dict filter $ports value $port]] 0]
+        foreach role $order {
             lassign [lsearch -inline -index 0 $straps $role] - y0 y1
-            port_label $port metal2 0 $y0 $length $y1
+            port_label [dict get $ports $role] metal2 0 $y0 $length $y1
         }
+    }
+
+    # ABBA PAIR
+    proc diffpair_abba {parameters} {
+        set p [diffpair_check $parameters]
+        start_cell [dict get $p name]
+        draw_fingers [dict get $p leaf] [diffpair_devices $p] [diffpair_straps $p] \
+            {gate_a pad_top gate_b pad_bottom} [dict get $p ports] [diffpair_roles $p]
+        return [finish_cell [dict get $p name] [dict get $p outdir]]
+    }
+
+    # INTERDIGITATED MIRROR
+    proc mirror_interdigitated {parameters} {
+        set p [mirror_check $parameters]
+        start_cell [dict get $p name]
+        draw_fingers [dict get $p leaf] [mirror_devices $p] [mirror_straps $p] \
+            {reference pad_top} [dict get $p ports] [mirror_roles $p]
+        return [finish_cell [dict get $p name] [dict get $p outdir]]
+    }
+
+    # RATIO ARRAY
+    proc res_ratio {parameters} {
+        set p [res_check $parameters]
+        set layout [res_layout $p]
+        set ports [dict get $p ports]
+        set leaf rhpo_segment
+        set width [leaf $leaf width]
+        set height [leaf $leaf height]
+        set row [dict get $layout row]
+        set right [snap [expr {[llength $row] * $width}]]
+        set tracks [dict get $layout tracks]
+        set below [res_zone [llength [dict get $tracks bottom]]]
+        set above [res_zone [llength [dict get $tracks top]]]
+        set stub [expr {[rule stub] / 2}]
+        set stub_via [expr {[rule stub_via] / 2}]
+        set track [expr {[rule track] / 2}]
+
+        start_cell [dict get $p name]
+        set column 0
+        foreach token $row {
+            place $leaf [snap [expr {$column * $width}]] 0 0
+            incr column
+        }
+
+        # links, ends and starts: a metal2 piece on its track, a metal1 stub from
+        # each head it ties down to the track and a via1 where they cross
+        set order {}
+        foreach piece [dict get $layout pieces] {
+            lassign $piece name x0 x1 net role columns
+            lassign $name side trackname
+            set middle [res_track_y $side [lsearch [dict get $tracks $side] $trackname]]
+            set y0 [snap [expr {$middle - $track}]]
+            set y1 [snap [expr {$middle + $track}]]
+            paint_box metal2 $x0 $y0 $x1 $y1
+            foreach column $columns {
+                set x [expr {$column * $width + [leaf $leaf head_x]}]
+                lassign [leaf $leaf head_$side] pad_low pad_high
+                if {$side eq "top"} {
+                    paint_box metal1 [snap [expr {$x - $stub}]] $pad_high [snap [expr {$x + $stub}]] $y1
+                } else {
+                    paint_box metal1 [snap [expr {$x - $stub}]] $y0 [snap [expr {$x + $stub}]] $pad_low
+                }
+                paint_box via1 [snap [expr {$x - $stub_via}]] $y0 [snap [expr {$x + $stub_via}]] $y1
+            }
+            if {$role ne "link"} {
+                lappend order [list $role $net $x0 $y0 $y1]
+            }
+        }
+
+        # dummy heads tied to the ring in metal1
+        foreach column [list 0 [expr {[llength $row] - 1}]] {
+            set x0 [snap [expr {$column * $width}]]
+            foreach side {bottom top} {
+                lassign [leaf $leaf head_$side] pad_low pad_high
+                if {$column == 0} {
+                    paint_box metal1 [snap [expr {-[rule segment] / 2}]] $pad_low \
+                        [snap [expr {$x0 + [leaf $leaf pad_left] + 0.2}]] $pad_high
+                } else {
+                    paint_box metal1 [snap [expr {$x0 + [leaf $leaf pad_right] - 0.2}]] $pad_low \
+                        [snap [expr {$right + [rule segment] / 2}]] $pad_high
+                }
+            }
+        }
+
+        set outer [draw_ring ptap [list 0 [snap [expr {-$below}]] $right [snap [expr {$height + $above}]]]]
+        set length [rule label]
+        foreach role [res_roles $p] {
+            set entry [lsearch -inline -index 0 $order $role]
+            lassign $entry - net x0 y0 y1
+            port_label $net metal2 $x0 $y0 [snap [expr {$x0 + $length}]] $y1
+        }
+        ring_label [dict get $ports body] $outer
+        return [finish_cell [dict get $p name] [dict get $p outdir]]
+    }
+
+    # SHIELDED MIM ARRAY
+    proc mim_array {parameters} {
+        set p [mim_check $parameters]
+        set leaf mim_unit
+        set pitch [leaf $leaf width]
+        lassign [leaf $leaf plate] plate_low plate_high
+        set inset [rule rim_via]
+        set via3 [rule via3]
+        set strap [expr {[rule top_strap] / 2}]
+        set middle [expr {$pitch / 2}]
+        set width [snap [expr {([dict get $p columns] + 2) * $pitch}]]
+        set height [snap [expr {([dict get $p rows] + 2) * $pitch}]]
+
+        start_cell [dict get $p name]
+        foreach unit [mim_units $p] {
+            lassign $unit column row dummy outer
+            set x [snap [expr {$column * $pitch}]]
+            set y [snap [expr {$row * $pitch}]]
+            place $leaf $x $y 0
+
+            # dummy top plate tied down to the bottom plate on its outer side
+            if {$dummy} {
+                set low [snap [expr {$middle - $via3 / 2}]]
+                set high [snap [expr {$middle + $via3 / 2}]]
+                set edge [snap [expr {$inset + $via3}]]
+                set far [snap [expr {$pitch - $inset - $via3}]]
+                switch $outer {
+                    left { set v [list $inset $low $edge $high] }
+                    right { set v [list $far $low [expr {$pitch - $inset}] $high] }
+                    bottom { set v [list $low $inset $high $edge] }
+                    top { set v [list $low $far $high [expr {$pitch - $inset}]] }
+                }
+                lassign $v a b c d
+                paint_box via3 [snap [expr {$x + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $c}]] [snap [expr {$y + $d}]]
+
+                # metal4 round the via (met4.3) and on to the plate
+                set grow [rule via3_m4]
+                set a [expr {$a - $grow}]
+                set b [expr {$b - $grow}]
+                set c [expr {$c + $grow}]
+                set d [expr {$d + $grow}]
+                switch $outer {
+                    left { set c [expr {$plate_low + 0.3}] }
+                    right { set a [expr {$plate_high - 0.3}] }
+                    bottom { set d [expr {$plate_low + 0.3}] }
+                    top { set b [expr {$plate_high - 0.3}] }
+                }
+                paint_box metal4 [snap [expr {$x + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $c}]] [snap [expr {$y + $d}]]
+                continue
+            }
+
+            # top plate joined to the next active unit right and above
+            if {$column < [dict get $p columns]} {
+                paint_box metal4 [snap [expr {$x + $plate_high - 0.3}]] [snap [expr {$y + $middle - $strap}]] \
+                    [snap [expr {$x + $pitch + $plate_low + 0.3}]] [snap [expr {$y + $middle + $strap}]]
+            }
+            if {$row < [dict get $p rows]} {
+                paint_box metal4 [snap [expr {$x + $middle - $strap}]] [snap [expr {$y + $plate_high - 0.3}]] \
+                    [snap [expr {$x + $middle + $strap}]] [snap [expr {$y + $pitch + $plate_low + 0.3}]]
+            }
+        }
+
+        # shield under the grid and over the ring's metal1, with via1 to the ring and
+        # via2 to the bottom plates round the rim
+        lassign [mim_shield $p] x0 y0 x1 y1
+        paint_box metal2 $x0 $y0 $x1 $y1
+        set segment [rule segment]
+        set ring [expr {($segment - [rule via1]) / 2}]
+        foreach {a b c d} [list \
+                [expr {-$segment + $ring}] 0 [expr {-$ring}] $height \
+                [expr {$width + $ring}] 0 [expr {$width + $segment - $ring}] $height \
+                0 [expr {-$segment + $ring}] $width [expr {-$ring}] \
+                0 [expr {$height + $ring}] $width [expr {$height + $segment - $ring}]] {
+            paint_box via1 [snap $a] [snap $b] [snap $c] [snap $d]
+        }
+        set rim [expr {$inset + [rule via2]}]
+        foreach {a b c d} [list \
+                $inset $inset $rim [expr {$height - $inset}] \
+                [expr {$width - $rim}] $inset [expr {$width - $inset}] [expr {$height - $inset}] \
+                $inset $inset [expr {$width - $inset}] $rim \
+                $inset [expr {$height - $rim}] [expr {$width - $inset}] [expr {$height - $inset}]] {
+            paint_box via2 [snap $a] [snap $b] [snap $c] [snap $d]
+        }
+
+        set outer [draw_ring ptap [list 0 0 $width $height]]
+        set x [snap [expr {$pitch + $middle}]]
+        port_label [dict get $p ports top] metal4 [snap [expr {$x - 0.5}]] [snap [expr {$x - 0.5}]] \
+            [snap [expr {$x + 0.5}]] [snap [expr {$x + 0.5}]]
+        ring_label [dict get $p ports body] $outer
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
 }

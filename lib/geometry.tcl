@@ -14,6 +14,28 @@ namespace eval dogwood {
         return [format %.3f [expr {$count * $grid}]]
     }
 
+    # PORT NAMES
+    # Default net of each role, overridden by the caller's ports dict.
+    proc port_names {procname defaults ports} {
+        if {[llength $ports] % 2} {
+            error "$procname: ports must be role name pairs, got '$ports'"
+        }
+        dict for {role net} $ports {
+            if {![dict exists $defaults $role]} {
+                error "$procname: ports has an unknown role '$role'"
+            }
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+                error "$procname: ports gives role $role the bad net name '$net'"
+            }
+            dict set defaults $role $net
+        }
+        return $defaults
+    }
+
+    proc finger_leaf {kind} {
+        return [expr {$kind eq "p" ? "pfet5_finger" : "nfet5_finger"}]
+    }
+
     # ABBA PAIR
     proc diffpair_defaults {} {
         return {
@@ -32,24 +54,11 @@ namespace eval dogwood {
         if {[dict get $p fingers] % 2 && [dict get $p rows] % 2} {
             error "diffpair_abba: [dict get $p fingers] fingers a side in a row need an even number of rows for a common centroid, got rows [dict get $p rows]"
         }
-        if {[llength [dict get $p ports]] % 2} {
-            error "diffpair_abba: ports must be role name pairs, got '[dict get $p ports]'"
-        }
-
         set body [expr {[dict get $p kind] eq "p" ? "VDD" : "VSS"}]
-        set names [dict create gate_a INP gate_b INN drain_a OUTN drain_b OUTP \
-            source TAIL source_a TAILA source_b TAILB body $body]
-        dict for {role net} [dict get $p ports] {
-            if {![dict exists $names $role]} {
-                error "diffpair_abba: ports has an unknown role '$role'"
-            }
-            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
-                error "diffpair_abba: ports gives role $role the bad net name '$net'"
-            }
-            dict set names $role $net
-        }
-        dict set p ports $names
-        dict set p leaf [expr {[dict get $p kind] eq "p" ? "pfet5_finger" : "nfet5_finger"}]
+        dict set p ports [port_names diffpair_abba [dict create gate_a INP gate_b INN \
+            drain_a OUTN drain_b OUTP source TAIL source_a TAILA source_b TAILB body $body] \
+            [dict get $p ports]]
+        dict set p leaf [finger_leaf [dict get $p kind]]
         return $p
     }
 
@@ -102,40 +111,51 @@ namespace eval dogwood {
         return [list [expr {$columns / $count}] [expr {$rowsum / $count}]]
     }
 
+    # A row that reads the same both ways, from a dict of token counts. Each half
+    # spreads the tokens evenly; one token with an odd count takes the centre.
+    proc palindrome {counts} {
+        set odd {}
+        set entries {}
+        dict for {token count} $counts {
+            require_count palindrome "count of $token" $count
+            if {$count % 2} {
+                lappend odd $token
+            }
+            set half [expr {$count / 2}]
+            for {set k 0} {$k < $half} {incr k} {
+                lappend entries [list [expr {($k + 0.5) / $half}] [llength $entries] $token]
+            }
+        }
+        if {[llength $odd] > 1} {
+            error "palindrome: [join $odd { and }] have odd counts, and only one can take the centre"
+        }
+        set left {}
+        foreach entry [lsort -real -index 0 [lsort -integer -index 1 $entries]] {
+            lappend left [lindex $entry 2]
+        }
+        return [concat $left $odd [lreverse $left]]
+    }
+
     # Every finger with its place and nets. The right half of each row is flipped,
-    # so the row is a mirror image about its centre.
-    proc diffpair_devices {p} {
-        set leaf [dict get $p leaf]
+    # so the row is a mirror image about its centre. Nets maps a token to its
+    # drain, gate and source; a token's gate is taken at the pad that pads names,
+    # and ties names the column a token's gate is joined to in metal1.
+    proc finger_devices {leaf rows nets pads ties body} {
         set width [leaf $leaf width]
         set height [leaf $leaf height]
-        set ports [dict get $p ports]
-        set split [expr {[dict get $p sources] eq "split"}]
         set devices {}
         set row 0
-        foreach slots [abba_rows [dict get $p fingers] [dict get $p rows]] {
+        foreach slots $rows {
             set columns [llength $slots]
             set column 0
             foreach slot $slots {
-                set flipped [expr {2 * $column >= $columns}]
-                switch $slot {
-                    A {
-                        set nets [list [dict get $ports drain_a] [dict get $ports gate_a] \
-                            [dict get $ports [expr {$split ? "source_a" : "source"}]]]
-                    }
-                    B {
-                        set nets [list [dict get $ports drain_b] [dict get $ports gate_b] \
-                            [dict get $ports [expr {$split ? "source_b" : "source"}]]]
-                    }
-                    D {
-                        set body [dict get $ports body]
-                        set nets [list $body $body $body]
-                    }
-                }
+                lassign [dict get $nets $slot] drain gate source
                 lappend devices [dict create token $slot column $column row $row \
-                    flipped $flipped \
+                    flipped [expr {2 * $column >= $columns}] \
                     x [snap [expr {$column * $width}]] y [snap [expr {$row * $height}]] \
-                    drain [lindex $nets 0] gate [lindex $nets 1] source [lindex $nets 2] \
-                    body [dict get $ports body]]
+                    drain $drain gate $gate source $source body $body \
+                    pad [expr {[dict exists $pads $slot] ? [dict get $pads $slot] : ""}] \
+                    tie [expr {[dict exists $ties $slot] ? [dict get $ties $slot] : ""}]]
                 incr column
             }
             incr row
@@ -143,18 +163,24 @@ namespace eval dogwood {
         return $devices
     }
 
-    # Metal2 straps of one row, as {role y0 y1} from the row's lower edge. Gate A is
-    # taken at the top pads and gate B at the bottom pads.
-    proc diffpair_straps {p} {
-        set leaf [dict get $p leaf]
-        set roles [list drain_a drain_b]
-        if {[dict get $p sources] eq "split"} {
-            lappend roles source_a source_b
-        } else {
-            lappend roles source
-        }
-        lappend roles body
+    proc diffpair_devices {p} {
+        set ports [dict get $p ports]
+        set split [expr {[dict get $p sources] eq "split"}]
+        set body [dict get $ports body]
+        set nets [dict create \
+            A [list [dict get $ports drain_a] [dict get $ports gate_a] \
+                [dict get $ports [expr {$split ? "source_a" : "source"}]]] \
+            B [list [dict get $ports drain_b] [dict get $ports gate_b] \
+                [dict get $ports [expr {$split ? "source_b" : "source"}]]] \
+            D [list $body $body $body]]
+        return [finger_devices [dict get $p leaf] \
+            [abba_rows [dict get $p fingers] [dict get $p rows]] \
+            $nets {A pad_top B pad_bottom} {D source} $body]
+    }
 
+    # Metal2 straps of one row, as {role y0 y1} from the row's lower edge: one slot
+    # of the diffusion for each role of diffusion, then one strap on each pad line.
+    proc finger_straps {leaf roles pads} {
         set bottom [leaf $leaf diff_bottom]
         set slot [expr {([leaf $leaf diff_top] - $bottom) / [llength $roles]}]
         set height [expr {min([rule strap_max], [rule strap_share] * $slot)}]
@@ -166,13 +192,297 @@ namespace eval dogwood {
                 [snap [expr {$middle + $height / 2}]]]
             incr index
         }
-
         set half [expr {[rule gate_strap] / 2}]
-        foreach {role pad} {gate_a pad_top gate_b pad_bottom} {
+        foreach {role pad} $pads {
             set middle [leaf $leaf $pad]
             lappend straps [list $role [snap [expr {$middle - $half}]] [snap [expr {$middle + $half}]]]
         }
         return $straps
+    }
+
+    # Roles in port order, shared by the layout labels and the netlist.
+    proc diffpair_roles {p} {
+        set roles {gate_a gate_b drain_a drain_b}
+        if {[dict get $p sources] eq "split"} {
+            lappend roles source_a source_b
+        } else {
+            lappend roles source
+        }
+        return [concat $roles body]
+    }
+
+    proc mirror_roles {p} {
+        set roles reference
+        for {set k 1} {$k < [llength [dict get $p ratios]]} {incr k} {
+            lappend roles out$k
+        }
+        return [concat $roles body]
+    }
+
+    # The body net is labelled on the ring, after these.
+    proc res_roles {p} {
+        set roles start_a
+        if {[dict get $p ports start_a] ne [dict get $p ports start_b]} {
+            lappend roles start_b
+        }
+        return [concat $roles end_a end_b]
+    }
+
+    proc diffpair_straps {p} {
+        set roles [list drain_a drain_b]
+        if {[dict get $p sources] eq "split"} {
+            lappend roles source_a source_b
+        } else {
+            lappend roles source
+        }
+        lappend roles body
+        return [finger_straps [dict get $p leaf] $roles {gate_a pad_top gate_b pad_bottom}]
+    }
+
+    # INTERDIGITATED MIRROR
+    # ratios lists the reference first, then each output, in units of fingers.
+    proc mirror_defaults {} {
+        return {name {} kind p ratios {1 4} fingers 1 rows 1 ports {} outdir .}
+    }
+
+    proc mirror_check {parameters} {
+        set p [merge mirror_interdigitated [mirror_defaults] $parameters]
+        require_name mirror_interdigitated [dict get $p name]
+        require_choice mirror_interdigitated kind [dict get $p kind] {p n}
+        require_count mirror_interdigitated fingers [dict get $p fingers]
+        require_count mirror_interdigitated rows [dict get $p rows]
+        set ratios [dict get $p ratios]
+        if {[llength $ratios] < 2} {
+            error "mirror_interdigitated: ratios must list the reference and at least one output, got '$ratios'"
+        }
+        foreach ratio $ratios {
+            require_count mirror_interdigitated ratios $ratio
+        }
+        set rail [expr {[dict get $p kind] eq "p" ? "VDD" : "VSS"}]
+        set names [dict create reference IREF body $rail]
+        for {set k 1} {$k < [llength $ratios]} {incr k} {
+            dict set names out$k OUT$k
+        }
+        dict set p ports [port_names mirror_interdigitated $names [dict get $p ports]]
+        dict set p leaf [finger_leaf [dict get $p kind]]
+        mirror_rows $ratios [dict get $p fingers] [dict get $p rows]
+        return $p
+    }
+
+    # Tokens: R for the reference, 1, 2, ... for the outputs, D for the dummies.
+    proc mirror_rows {ratios fingers rows} {
+        set counts [dict create]
+        set token R
+        set index 0
+        foreach ratio $ratios {
+            set total [expr {$ratio * $fingers}]
+            if {$total % $rows} {
+                error "mirror_interdigitated: $total fingers of $token do not split evenly over $rows rows"
+            }
+            dict set counts $token [expr {$total / $rows}]
+            set token [incr index]
+        }
+        if {[catch {palindrome $counts} run]} {
+            error "mirror_interdigitated: ratios [join $ratios :] with $fingers fingers a unit cannot share a centroid in a row ([string range $run 12 end])"
+        }
+        return [lrepeat $rows [list D {*}$run D]]
+    }
+
+    proc mirror_devices {p} {
+        set ports [dict get $p ports]
+        set gate [dict get $ports reference]
+        set rail [dict get $ports body]
+        set nets [dict create R [list $gate $gate $rail] D [list $rail $rail $rail]]
+        set pads [dict create R pad_top]
+        for {set k 1} {$k < [llength [dict get $p ratios]]} {incr k} {
+            dict set nets $k [list [dict get $ports out$k] $gate $rail]
+            dict set pads $k pad_top
+        }
+        return [finger_devices [dict get $p leaf] \
+            [mirror_rows [dict get $p ratios] [dict get $p fingers] [dict get $p rows]] \
+            $nets $pads {D source R drain} $rail]
+    }
+
+    proc mirror_straps {p} {
+        set roles {}
+        for {set k 1} {$k < [llength [dict get $p ratios]]} {incr k} {
+            lappend roles out$k
+        }
+        lappend roles body
+        return [finger_straps [dict get $p leaf] $roles {reference pad_top}]
+    }
+
+    # RATIO ARRAY
+    # ratio is p q: the B arm (nr*Rb) holds p*units segments, the A arm (Rb) q*units.
+    proc res_defaults {} {
+        return {name {} ratio {1 1} units 1 ports {} outdir .}
+    }
+
+    proc res_check {parameters} {
+        set p [merge res_ratio [res_defaults] $parameters]
+        require_name res_ratio [dict get $p name]
+        set ratio [dict get $p ratio]
+        if {[llength $ratio] != 2} {
+            error "res_ratio: ratio must be two whole numbers p q, got '$ratio'"
+        }
+        foreach number $ratio {
+            require_count res_ratio ratio $number
+        }
+        require_count res_ratio units [dict get $p units]
+        dict set p ports [port_names res_ratio [dict create start_a EXC start_b EXC \
+            end_a REF end_b SENSE body VSS] [dict get $p ports]]
+        set ports [dict get $p ports]
+        set ends [list [dict get $ports end_a] [dict get $ports end_b]]
+        foreach role {start_a start_b end_a end_b} {
+            if {[dict get $ports $role] eq [dict get $ports body]} {
+                error "res_ratio: ports puts $role on the body net"
+            }
+        }
+        if {[lindex $ends 0] eq [lindex $ends 1] || [dict get $ports start_a] in $ends
+                || [dict get $ports start_b] in $ends} {
+            error "res_ratio: ports must keep each arm's end apart from the other nets"
+        }
+        res_row $p
+        return $p
+    }
+
+    proc res_row {p} {
+        lassign [dict get $p ratio] arm_b arm_a
+        set units [dict get $p units]
+        if {[catch {palindrome [dict create A [expr {$arm_a * $units}] \
+                B [expr {$arm_b * $units}]]} run]} {
+            error "res_ratio: ratio [join [dict get $p ratio] :] with $units units cannot share a centroid in a row ([string range $run 12 end])"
+        }
+        return [list D {*}$run D]
+    }
+
+    # Segments, chains and metal2 pieces of the array. Each arm is one series chain
+    # in order of x, joined head to head, top and bottom in turn, starting at the
+    # bottom head of its first segment. Pieces are {track x0 x1 net role columns}, with
+    # columns the segments whose heads are tied to the piece.
+    proc res_layout {p} {
+        set leaf rhpo_segment
+        set width [leaf $leaf width]
+        set ports [dict get $p ports]
+        set row [res_row $p]
+        set shared [expr {[dict get $ports start_a] eq [dict get $ports start_b]}]
+        set half [expr {[rule stub] / 2}]
+
+        set chains [dict create A {} B {}]
+        set column 0
+        foreach token $row {
+            if {$token ne "D"} {
+                dict lappend chains $token $column
+            }
+            incr column
+        }
+
+        set pieces {}
+        foreach arm {A B} {
+            set chain [dict get $chains $arm]
+            set arm_lower [string tolower $arm]
+            set x [lmap c $chain {expr {($c + 0.5) * $width}}]
+            for {set k 0} {$k < [llength $chain] - 1} {incr k} {
+                set side [expr {$k % 2 ? "bottom" : "top"}]
+                lappend pieces [list "$side $arm" [snap [expr {[lindex $x $k] - $half}]] \
+                    [snap [expr {[lindex $x $k+1] + $half}]] "${arm}_[expr {$k + 1}]" link \
+                    [lrange $chain $k $k+1]]
+            }
+            # the last segment's free head is away from its last link
+            set last [expr {[llength $chain] - 1}]
+            set side top
+            if {$last > 0} {
+                set side [expr {($last - 1) % 2 ? "top" : "bottom"}]
+            }
+            lappend pieces [list "$side $arm" [snap [expr {[lindex $x end] - $half}]] \
+                [snap [expr {[lindex $x end] + $half}]] [dict get $ports end_$arm_lower] \
+                end_$arm_lower [lindex $chain end]]
+            if {!$shared} {
+                lappend pieces [list "bottom $arm" [snap [expr {[lindex $x 0] - $half}]] \
+                    [snap [expr {[lindex $x 0] + $half}]] [dict get $ports start_$arm_lower] \
+                    start_$arm_lower [lindex $chain 0]]
+            }
+        }
+        if {$shared} {
+            set first [list [lindex [dict get $chains A] 0] [lindex [dict get $chains B] 0]]
+            set x [lmap c $first {expr {($c + 0.5) * $width}}]
+            lappend pieces [list "bottom common" [snap [expr {min([lindex $x 0], [lindex $x 1]) - $half}]] \
+                [snap [expr {max([lindex $x 0], [lindex $x 1]) + $half}]] \
+                [dict get $ports start_a] start_a $first]
+        }
+
+        set tracks [dict create top {A B} bottom {A B}]
+        if {$shared} {
+            dict lappend tracks bottom common
+        }
+        return [dict create row $row chains $chains pieces $pieces tracks $tracks]
+    }
+
+    # Centre of a track, from the row's lower edge.
+    proc res_track_y {side index} {
+        set offset [expr {[rule track] + $index * [rule track_pitch]}]
+        if {$side eq "top"} {
+            return [snap [expr {[leaf rhpo_segment height] + $offset}]]
+        }
+        return [snap [expr {-$offset}]]
+    }
+
+    # Height kept free above and below the row for its tracks, whole ring segments.
+    proc res_zone {count} {
+        set need [expr {[rule track] + ($count - 1) * [rule track_pitch] + [rule track] / 2 + 0.25}]
+        set segment [rule segment]
+        return [snap [expr {ceil($need / $segment - 1e-9) * $segment}]]
+    }
+
+    # SHIELDED MIM ARRAY
+    proc mim_defaults {} {
+        return {name {} rows 5 columns 8 ports {} outdir .}
+    }
+
+    proc mim_check {parameters} {
+        set p [merge mim_array [mim_defaults] $parameters]
+        require_name mim_array [dict get $p name]
+        require_count mim_array rows [dict get $p rows]
+        require_count mim_array columns [dict get $p columns]
+        dict set p ports [port_names mim_array {top TOP body VSS} [dict get $p ports]]
+        if {[dict get $p ports top] eq [dict get $p ports body]} {
+            error "mim_array: ports puts the top plate on the body net"
+        }
+        return $p
+    }
+
+    # Units of the grid with a ring of dummies, as {column row dummy outer}: outer is
+    # the side of a dummy that faces out of the array.
+    proc mim_units {p} {
+        set columns [expr {[dict get $p columns] + 2}]
+        set rows [expr {[dict get $p rows] + 2}]
+        set units {}
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                set outer ""
+                if {$column == 0} {
+                    set outer left
+                } elseif {$column == $columns - 1} {
+                    set outer right
+                } elseif {$row == 0} {
+                    set outer bottom
+                } elseif {$row == $rows - 1} {
+                    set outer top
+                }
+                lappend units [list $column $row [expr {$outer ne ""}] $outer]
+            }
+        }
+        return $units
+    }
+
+    # Extent of the shield under the grid, grown to cover the ring's metal1.
+    proc mim_shield {p} {
+        set pitch [leaf mim_unit width]
+        set segment [rule segment]
+        set width [expr {([dict get $p columns] + 2) * $pitch}]
+        set height [expr {([dict get $p rows] + 2) * $pitch}]
+        return [list [snap [expr {-$segment}]] [snap [expr {-$segment}]] \
+            [snap [expr {$width + $segment}]] [snap [expr {$height + $segment}]]]
     }
 
     # GUARD RING

@@ -11,38 +11,84 @@ namespace eval dogwood {
         }
     }
 
-    proc diffpair_ports {p} {
-        set roles {gate_a gate_b drain_a drain_b}
-        if {[dict get $p sources] eq "split"} {
-            lappend roles source_a source_b
-        } else {
-            lappend roles source
+    proc port_nets {p roles} {
+        return [lmap role $roles {dict get $p ports $role}]
+    }
+
+    # One instance line per finger, numbered within its token.
+    proc finger_netlist {name ports leaf devices} {
+        set model [leaf $leaf model]
+        set size "w=[leaf $leaf w] l=[leaf $leaf l]"
+        set lines [list ".subckt $name [join $ports]"]
+        set count [dict create]
+        foreach device $devices {
+            set token [dict get $device token]
+            dict incr count $token
+            lappend lines [format "X%s_%d %s %s %s %s %s %s" $token [dict get $count $token] \
+                [dict get $device drain] [dict get $device gate] [dict get $device source] \
+                [dict get $device body] $model $size]
         }
-        lappend roles body
-        set ports {}
-        foreach role $roles {
-            lappend ports [dict get $p ports $role]
-        }
-        return $ports
+        lappend lines ".ends $name"
+        return "[join $lines \n]\n"
     }
 
     proc diffpair_netlist {parameters {kit sky130A}} {
         require_kit $kit
         set p [diffpair_check $parameters]
-        set leaf [dict get $p leaf]
-        set model [leaf $leaf model]
-        set size "w=[leaf $leaf w] l=[leaf $leaf l]"
+        return [finger_netlist [dict get $p name] [port_nets $p [diffpair_roles $p]] \
+            [dict get $p leaf] [diffpair_devices $p]]
+    }
 
-        set lines [list ".subckt [dict get $p name] [join [diffpair_ports $p]]"]
-        set count [dict create A 0 B 0 D 0]
-        foreach device [diffpair_devices $p] {
-            set token [dict get $device token]
-            dict incr count $token
-            lappend lines [format "X%s%d %s %s %s %s %s %s" $token [dict get $count $token] \
-                [dict get $device drain] [dict get $device gate] [dict get $device source] \
-                [dict get $device body] $model $size]
+    proc mirror_netlist {parameters {kit sky130A}} {
+        require_kit $kit
+        set p [mirror_check $parameters]
+        return [finger_netlist [dict get $p name] [port_nets $p [mirror_roles $p]] \
+            [dict get $p leaf] [mirror_devices $p]]
+    }
+
+    # Each arm as its chain of segments; the dummies have both heads on the body net.
+    proc res_netlist {parameters {kit sky130A}} {
+        require_kit $kit
+        set p [res_check $parameters]
+        set layout [res_layout $p]
+        set ports [dict get $p ports]
+        set body [dict get $ports body]
+        set model "[leaf rhpo_segment model] l=[leaf rhpo_segment l]"
+        set name [dict get $p name]
+        set lines [list ".subckt $name [join [port_nets $p [concat [res_roles $p] body]]]"]
+        foreach arm {A B} {
+            set lower [string tolower $arm]
+            set chain [dict get $layout chains $arm]
+            set node [dict get $ports start_$lower]
+            for {set k 1} {$k <= [llength $chain]} {incr k} {
+                set next [expr {$k == [llength $chain] ? [dict get $ports end_$lower] : "${arm}_$k"}]
+                lappend lines "XR$arm$k $node $next $body $model"
+                set node $next
+            }
         }
-        lappend lines ".ends [dict get $p name]"
+        lappend lines "XRD1 $body $body $body $model" "XRD2 $body $body $body $model"
+        lappend lines ".ends $name"
+        return "[join $lines \n]\n"
+    }
+
+    proc mim_netlist {parameters {kit sky130A}} {
+        require_kit $kit
+        set p [mim_check $parameters]
+        set top [dict get $p ports top]
+        set body [dict get $p ports body]
+        set model "[leaf mim_unit model] w=[leaf mim_unit w] l=[leaf mim_unit l]"
+        set name [dict get $p name]
+        set lines [list ".subckt $name $top $body"]
+        set active 0
+        set dummy 0
+        foreach unit [mim_units $p] {
+            if {[lindex $unit 2]} {
+                lappend lines "XCD[incr dummy] $body $body $model"
+            } else {
+                lappend lines "XC[incr active] $top $body $model"
+            }
+        }
+        lappend lines ".ends $name"
         return "[join $lines \n]\n"
     }
 
@@ -50,6 +96,16 @@ namespace eval dogwood {
         require_kit $kit
         set p [ring_check $parameters]
         return ".subckt [dict get $p name] [dict get $p net]\n.ends [dict get $p name]\n"
+    }
+
+    # The schematic of an instance of any tiling proc.
+    proc netlist_of {procname parameters {kit sky130A}} {
+        set writers {diffpair_abba diffpair_netlist mirror_interdigitated mirror_netlist
+            res_ratio res_netlist mim_array mim_netlist guard_ring ring_netlist}
+        if {![dict exists $writers $procname]} {
+            error "netlist: no writer for proc '$procname'"
+        }
+        return [[dict get $writers $procname] $parameters $kit]
     }
 
     # A leaf alone, for the leaves that are clean without a ring.

@@ -55,3 +55,17 @@ On a fresh machine two commands do everything:
 Transistor fingers have source and drain columns on metal1 and a metal1 gate pad at each end. Leaves abut on their pitch, and every spacing to a neighbour or to an abutting ring is held inside the leaf's own margin.
 
 The resistance and capacitance in the table are from `ngspice -b doc/leaf_values.sp`, which runs the kit's models of one segment and one unit at tt.
+
+## Primitives
+
+Each proc of the package takes a dict of parameters, checks it, places leaves and draws straps, vias, labels and its closed guard ring, and saves a .mag. The netlist writer (`dogwood::netlist_of`) writes the matching schematic from the same parameters without reading the layout.
+
+| Proc | Builds | Parameters (default) | Ports |
+|---|---|---|---|
+| guard_ring | closed p+ tap or n-well ring round a box; an n-well ring also fills the n-well inside | name, kind (ptap), box, net (VSS or VDD) | the net |
+| diffpair_abba | ABBA pair, a dummy at each row end, odd rows swapped | name, kind (p), fingers a side a row (4), rows (1), sources (common) | INP INN OUTN OUTP TAIL (or TAILA TAILB) and VDD or VSS |
+| mirror_interdigitated | mirror with every output's centroid on the reference's, a dummy at each row end | name, kind (p), ratios ({1 4}), fingers a unit (1), rows (1) | IREF OUT1 ... and VDD or VSS |
+| res_ratio | common-centroid rhpo_segment array, each arm one series chain, a dummy at each row end | name, ratio p q ({1 1}), units (1) | EXC REF SENSE VSS |
+| mim_array | rows by columns of mim_unit, a ring of dummy units, a metal2 shield under it all on VSS | name, rows (5), columns (8) | TOP VSS |
+
+Every proc also takes `ports`, a dict from role to net name, and `outdir`. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), and mim_array is 40 units, 10 pF at tt.
