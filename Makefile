@@ -3,8 +3,9 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 LIBRARY = lib/pkgIndex.tcl lib/dogwood.tcl lib/geometry.tcl lib/netlist.tcl lib/draw.tcl
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
+CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists signoff test check-rings clean
+.PHONY: all layouts netlists signoff test check-rings check-layout clean
 
 all: layouts netlists
 
@@ -37,6 +38,13 @@ check-rings: layouts
 	cd build/mag && CELLS="$(foreach ring,$(RINGS),$(word 1,$(subst :, ,$(ring))))" \
 	    $(MAGIC) ../../check/extract.tcl </dev/null >/dev/null
 	tclsh check/ring_net.tcl $(foreach ring,$(RINGS),build/ext/$(word 1,$(subst :, ,$(ring))).ext $(word 2,$(subst :, ,$(ring))))
+
+# Layout checker on every built primitive.
+check-layout: layouts
+	rm -rf build/check
+	cd build/mag && CELLS="$(CELLS)" $(MAGIC) ../../check/flatten.tcl </dev/null >/dev/null
+	cd build/check && CELLS="$(CELLS)" $(MAGIC) ../../check/probe.tcl </dev/null >/dev/null
+	tclsh check/layout.tcl build/check $(CELLS)
 
 clean:
 	rm -rf build

@@ -129,8 +129,13 @@ the plan, and the test or run that must show the change works.
        shield tied to VSS, and every matched row must be mirror-symmetric
        about its centroid with the dummies included.
      - Faults guard_ring_removed and dummy_off_centroid, and checker unit
-       tests on small cases. Not yet run, because the layout checker is not
-       written yet.
+       tests on small cases. Run: make check-layout (check/layout.tcl) passes
+       on every primitive; both faults are caught by the faults check of
+       signoff run signoff/primitives.toml, and tests/layout_check.test holds
+       the checker to twelve drawn cases (rings closed, open by one grid,
+       missing, elsewhere and of the wrong kind, MiM units with and without a
+       shield on VSS, rows symmetric, with a dummy moved in, moved out and
+       missing) and to garbled input.
    * - 10
      - No bench exercised the start-up of the constant-gm reference. Every
        bench starts from an operating point, and Newton iteration from 0 V is

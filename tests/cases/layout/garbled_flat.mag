@@ -1,0 +1,8 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal1 >>
+rect 0 0 100 100
+rect 0 0 100
+<< end >>

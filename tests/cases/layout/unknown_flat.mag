@@ -1,0 +1,9 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1
+<< metal1 >>
+rect 0 0 100 100
+<< metal9 >>
+rect 0 0 100 100
+<< end >>

@@ -69,3 +69,12 @@ Each proc of the package takes a dict of parameters, checks it, places leaves an
 | mim_array | rows by columns of mim_unit, a ring of dummy units, a metal2 shield under it all on VSS | name, rows (5), columns (8) | TOP VSS |
 
 Every proc also takes `ports`, a dict from role to net name, and `outdir`. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), and mim_array is 40 units, 10 pF at tt.
+
+## Own checks
+
+| Command | Checks | Stands in for |
+|---|---|---|
+| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive: every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), every MiM unit over a metal1 or metal2 shield on VSS that covers its plate and 0.14 um round it, every matched row mirror-symmetric about its centroid with a dummy at each end, and the matched groups within each ring on one centroid within 5 nm | nothing in signoff: extraction cannot see rings, shields or placement |
+| `make check-rings` | `check/ring_net.tcl`: every segment of a ring alone is merged into its port's net | signoff's lvs, which refuses a cell with no device |
+
+Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
