@@ -5,12 +5,13 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists signoff test check-rings check-layout clean
+.PHONY: all layouts netlists benches signoff test check-rings check-layout passives-report clean
 
-all: layouts netlists
+all: layouts netlists benches
 
 layouts: build/mag/.built
 netlists: build/spice/.built
+benches: build/bench/.built
 
 build/mag/.built: $(LIBRARY) $(wildcard leaf/*.mag) design/primitives.tcl layout/primitives.tcl
 	rm -rf build/mag
@@ -22,8 +23,13 @@ build/spice/.built: $(LIBRARY) design/primitives.tcl design/netlist.tcl
 	tclsh design/netlist.tcl
 	touch $@
 
+build/bench/.built: $(LIBRARY) design/primitives.tcl bench/write.tcl
+	rm -rf build/bench
+	tclsh bench/write.tcl
+	touch $@
+
 # Each configuration is run whole; a failing one fails the target after the rest have run.
-signoff: layouts netlists
+signoff: layouts netlists benches
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
@@ -45,6 +51,17 @@ check-layout: layouts
 	cd build/mag && CELLS="$(CELLS)" $(MAGIC) ../../check/flatten.tcl </dev/null >/dev/null
 	cd build/check && CELLS="$(CELLS)" $(MAGIC) ../../check/probe.tcl </dev/null >/dev/null
 	tclsh check/layout.tcl build/check $(CELLS)
+
+# Outside CI: sweeps of the passive primitives from 10 kHz to 1 GHz on signoff's
+# extracted netlists, plotted into doc/ with gnuplot.
+passives-report: layouts netlists
+	signoff extract signoff/primitives.toml mim_array res_ratio
+	tclsh bench/write.tcl sweep
+	ngspice -b build/bench/sweep_mim.sp >build/bench/sweep_mim.out
+	ngspice -b build/bench/sweep_res.sp >build/bench/sweep_res.out
+	tclsh bench/sweep.tcl build/bench/sweep_mim.dat build/bench/mim_reduced.dat ydut ykit
+	tclsh bench/sweep.tcl build/bench/sweep_res.dat build/bench/res_reduced.dat ya yb yka ykb
+	gnuplot doc/passives.gp
 
 clean:
 	rm -rf build

@@ -8,10 +8,10 @@ return the midpoints to VSS, and a preamplifier with a gain of 10 and a second
 stage with a gain of 4 amplify the difference. The plan was searched for
 failing cases before any design work started, and each case changed the plan.
 
-The six leaf cells and the five tiling procs are built and their test
-instances are signed off for DRC and LVS. The benches, the layout checker and
-the front end are still to come, so the runs named below have not been made,
-except where a row says otherwise.
+The six leaf cells, the five tiling procs, the layout checker and the
+passive characterisation benches are built. The front end is still to come,
+so the runs named below have not been made, except where a row says
+otherwise.
 
 
 Findings of the first review
@@ -114,11 +114,13 @@ the plan, and the test or run that must show the change works.
        is a failed measure. If Magic's RC extraction fails on this cell, a
        'tool:' row is kept and our own resistance estimate is used instead.
      - mimchar and mimq benches, and a unit test in which R = 0 fails the
-       measure. The benches are not yet run. Magic's RC extraction does work
-       on mim_array and res_ratio: with parasitics = "rc" the pex check of
-       signoff run signoff/primitives.toml passes on both, and
-       signoff extract gives wire resistors in their netlists, so no 'tool:'
-       row is needed for it.
+       measure. Run: signoff run signoff/primitives.toml, with parasitics =
+       "rc" (Magic's RC extraction works on mim_array, so no 'tool:' row).
+       mimchar's C error is 0.96 to 1.24 % over the three corners, mimq gives
+       a series R of 0.75 Ohm and Q of 1.8e5 to 2.4e5, and
+       tests/y11.test fails the measure at R = 0 and below. The
+       kit's bare capacitor has no series R, so mimchar takes C from
+       Im(Y11) alone. Details in doc/passives.md.
    * - 9
      - Two planted faults would have passed the layout checker. A dummy moved
        outward keeps both centroids in place and a dummy at each row end, and

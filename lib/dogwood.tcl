@@ -22,7 +22,8 @@ namespace eval dogwood {
     dict set rules track_pitch    0.9    ;# track plus met2.2 spacing, rounded up
     dict set rules stub           0.6    ;# metal1 from a resistor head to its track
     dict set rules stub_via       0.4    ;# via1 inside a stub, met1 directional surround
-    dict set rules top_strap      2.0    ;# metal4 joining MiM top plates
+    dict set rules via4           1.18   ;# drawn via4 (via4.1)
+    dict set rules top_strap      1.6    ;# metal5 joining MiM top plates (met5.1)
     dict set rules via3           0.32   ;# drawn via3 (via3.1)
     dict set rules via3_m4        0.03   ;# metal4 beyond a drawn via3 (met4.3)
     dict set rules rim_via        0.05   ;# inset of rim via2 and dummy via3 from a unit's edge
@@ -53,7 +54,7 @@ namespace eval dogwood {
     }
     dict set leaves mim_unit {
         model sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03
-        width 12 height 12 capm {0.485 11.515} plate {0.68 11.32}
+        width 12 height 12 capm {0.485 11.515} pad {5.35 5.35 8.0 6.65} via4 {7.29 6.0}
     }
 
     proc rule {name} {

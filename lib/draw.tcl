@@ -300,65 +300,83 @@ namespace eval dogwood {
     }
 
     # SHIELDED MIM ARRAY
+    # Top plates are joined in metal5 over rows and one spine, far from the bottom
+    # plates, because Magic counts metal4 over a MiM as wiring capacitance to metal3.
+    # The via4 sits beside the MiM contact, since the two do not stack.
     proc mim_array {parameters} {
         set p [mim_check $parameters]
         set leaf mim_unit
         set pitch [leaf $leaf width]
-        lassign [leaf $leaf plate] plate_low plate_high
+        lassign [leaf $leaf pad] pad_x0 pad_y0 pad_x1 pad_y1
+        lassign [leaf $leaf via4] via_x via_y
         set inset [rule rim_via]
         set via3 [rule via3]
+        set grow [rule via3_m4]
+        set half4 [expr {[rule via4] / 2}]
         set strap [expr {[rule top_strap] / 2}]
         set middle [expr {$pitch / 2}]
-        set width [snap [expr {([dict get $p columns] + 2) * $pitch}]]
-        set height [snap [expr {([dict get $p rows] + 2) * $pitch}]]
+        set rows [dict get $p rows]
+        set columns [dict get $p columns]
+        set width [snap [expr {($columns + 2) * $pitch}]]
+        set height [snap [expr {($rows + 2) * $pitch}]]
 
         start_cell [dict get $p name]
+        set vias {}
         foreach unit [mim_units $p] {
             lassign $unit column row dummy outer
             set x [snap [expr {$column * $pitch}]]
             set y [snap [expr {$row * $pitch}]]
             place $leaf $x $y 0
 
-            # dummy top plate tied down to the bottom plate on its outer side
-            if {$dummy} {
-                set low [snap [expr {$middle - $via3 / 2}]]
-                set high [snap [expr {$middle + $via3 / 2}]]
-                set edge [snap [expr {$inset + $via3}]]
-                set far [snap [expr {$pitch - $inset - $via3}]]
-                switch $outer {
-                    left { set v [list $inset $low $edge $high] }
-                    right { set v [list $far $low [expr {$pitch - $inset}] $high] }
-                    bottom { set v [list $low $inset $high $edge] }
-                    top { set v [list $low $far $high [expr {$pitch - $inset}]] }
-                }
-                lassign $v a b c d
-                paint_box via3 [snap [expr {$x + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $c}]] [snap [expr {$y + $d}]]
-
-                # metal4 round the via (met4.3) and on to the plate
-                set grow [rule via3_m4]
-                set a [expr {$a - $grow}]
-                set b [expr {$b - $grow}]
-                set c [expr {$c + $grow}]
-                set d [expr {$d + $grow}]
-                switch $outer {
-                    left { set c [expr {$plate_low + 0.3}] }
-                    right { set a [expr {$plate_high - 0.3}] }
-                    bottom { set d [expr {$plate_low + 0.3}] }
-                    top { set b [expr {$plate_high - 0.3}] }
-                }
-                paint_box metal4 [snap [expr {$x + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $c}]] [snap [expr {$y + $d}]]
+            if {!$dummy} {
+                lappend vias [list [snap [expr {$x + $via_x - $half4}]] [snap [expr {$y + $via_y - $half4}]] \
+                    [snap [expr {$x + $via_x + $half4}]] [snap [expr {$y + $via_y + $half4}]]]
                 continue
             }
 
-            # top plate joined to the next active unit right and above
-            if {$column < [dict get $p columns]} {
-                paint_box metal4 [snap [expr {$x + $plate_high - 0.3}]] [snap [expr {$y + $middle - $strap}]] \
-                    [snap [expr {$x + $pitch + $plate_low + 0.3}]] [snap [expr {$y + $middle + $strap}]]
+            # dummy top plate tied down to the bottom plate beyond its outer edge
+            set low [expr {$middle - $via3 / 2}]
+            set high [expr {$middle + $via3 / 2}]
+            switch $outer {
+                left {
+                    set v [list $inset $low [expr {$inset + $via3}] $high]
+                    set m [list [expr {$inset - $grow}] [expr {$low - $grow}] [expr {$pad_x0 + 0.3}] [expr {$high + $grow}]]
+                }
+                right {
+                    set v [list [expr {$pitch - $inset - $via3}] $low [expr {$pitch - $inset}] $high]
+                    set m [list [expr {$pad_x1 - 0.3}] [expr {$low - $grow}] [expr {$pitch - $inset + $grow}] [expr {$high + $grow}]]
+                }
+                bottom {
+                    set v [list $low $inset $high [expr {$inset + $via3}]]
+                    set m [list [expr {$low - $grow}] [expr {$inset - $grow}] [expr {$high + $grow}] [expr {$pad_y0 + 0.3}]]
+                }
+                top {
+                    set v [list $low [expr {$pitch - $inset - $via3}] $high [expr {$pitch - $inset}]]
+                    set m [list [expr {$low - $grow}] [expr {$pad_y1 - 0.3}] [expr {$high + $grow}] [expr {$pitch - $inset + $grow}]]
+                }
             }
-            if {$row < [dict get $p rows]} {
-                paint_box metal4 [snap [expr {$x + $middle - $strap}]] [snap [expr {$y + $plate_high - 0.3}]] \
-                    [snap [expr {$x + $middle + $strap}]] [snap [expr {$y + $pitch + $plate_low + 0.3}]]
-            }
+            lassign $v a b c d
+            paint_box via3 [snap [expr {$x + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $c}]] [snap [expr {$y + $d}]]
+            lassign $m a b c d
+            paint_box metal4 [snap [expr {$x + $a}]] [snap [expr {$y + $b}]] [snap [expr {$x + $c}]] [snap [expr {$y + $d}]]
+        }
+
+        # metal5 rows through the via4s and a spine down the first active column
+        set first_x [expr {$pitch + $via_x}]
+        set first_y [expr {$pitch + $via_y}]
+        set last_x [expr {$columns * $pitch + $via_x}]
+        set last_y [expr {$rows * $pitch + $via_y}]
+        for {set row 1} {$row <= $rows} {incr row} {
+            set y [expr {$row * $pitch + $via_y}]
+            paint_box metal5 [snap [expr {$first_x - $strap}]] [snap [expr {$y - $strap}]] \
+                [snap [expr {$last_x + $strap}]] [snap [expr {$y + $strap}]]
+        }
+        paint_box metal5 [snap [expr {$first_x - $strap}]] [snap [expr {$first_y - $strap}]] \
+            [snap [expr {$first_x + $strap}]] [snap [expr {$last_y + $strap}]]
+
+        # via4 after the metal5, which would otherwise paint over it
+        foreach via $vias {
+            paint_box via4 {*}$via
         }
 
         # shield under the grid and over the ring's metal1, with via1 to the ring and
@@ -384,9 +402,8 @@ namespace eval dogwood {
         }
 
         set outer [draw_ring ptap [list 0 0 $width $height]]
-        set x [snap [expr {$pitch + $middle}]]
-        port_label [dict get $p ports top] metal4 [snap [expr {$x - 0.5}]] [snap [expr {$x - 0.5}]] \
-            [snap [expr {$x + 0.5}]] [snap [expr {$x + 0.5}]]
+        port_label [dict get $p ports top] metal5 [snap [expr {$first_x - $strap}]] [snap [expr {$first_y - $strap}]] \
+            [snap [expr {$first_x + $strap}]] [snap [expr {$first_y + $strap}]]
         ring_label [dict get $p ports body] $outer
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }

@@ -78,3 +78,13 @@ Every proc also takes `ports`, a dict from role to net name, and `outdir`. The t
 | `make check-rings` | `check/ring_net.tcl`: every segment of a ring alone is merged into its port's net | signoff's lvs, which refuses a cell with no device |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
+
+## Benches
+
+| Bench | Cell | Figures | Reference |
+|---|---|---|---|
+| mimchar | mim_array | c_pf, c_kit_pf, c_error at 100 kHz | 40 kit cap_mim_m3_1 units |
+| mimq | mim_array | r_series, q at 100 kHz | none |
+| reschar | res_ratio | r_rb_kohm, r_kit_kohm, r_error, ratio_error at 100 kHz | 20 kit res_high_po_1p41 segments an arm |
+
+The decks are written under build/bench by `bench/write.tcl` from the same test instances, and `bench/post.tcl` reduces each run's admittances. `make passives-report` sweeps both primitives from 10 kHz to 1 GHz (doc/passives.md).
