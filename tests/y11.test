@@ -68,28 +68,35 @@ test error-orders {the percent error is the same whichever way the pair differs}
 
 # NGSPICE LOGS
 test log-read {values are read from a log as ngspice prints them} -body {
-    y11::read_log [file join $cases run.log] {freq ydut_re ydut_im}
+    y11::read_log [file join $cases run_log.txt] {freq ydut_re ydut_im}
 } -result {freq 1.000000e+05 ydut_re 1.873745e-11 ydut_im 6.596211e-06}
 
 test log-missing-name {a log without a value asked for fails} -body {
-    y11::read_log [file join $cases run.log] {ykit_re}
+    y11::read_log [file join $cases run_log.txt] {ykit_re}
 } -returnCodes error -match glob -result {*has no value of ykit_re}
 
 test log-garbled {a garbled value fails} -body {
-    y11::read_log [file join $cases garbled.log] {ydut_re}
+    y11::read_log [file join $cases garbled_log.txt] {ydut_re}
 } -returnCodes error -match glob -result {*gives ydut_re as '6.59x-06', not a number}
 
 test log-twice {a value printed twice fails} -body {
-    y11::read_log [file join $cases twice.log] {ydut_re}
+    y11::read_log [file join $cases twice_log.txt] {ydut_re}
 } -returnCodes error -match glob -result {*prints ydut_re more than once}
 
 test log-missing-file {a missing log fails} -body {
-    y11::read_log [file join $cases none.log] {freq}
+    y11::read_log [file join $cases none_log.txt] {freq}
 } -returnCodes error -match glob -result {y11: no simulation log at *}
 
 # POST SCRIPT
-proc post {bench dir} {
-    global root env
+# Runs the post script on a case log copied to run.log in a folder of its own.
+proc post {bench log} {
+    global root env cases
+    set dir [file join $root build tests post]
+    file delete -force $dir
+    file mkdir $dir
+    if {$log ne ""} {
+        file copy [file join $cases $log] [file join $dir run.log]
+    }
     set env(SIGNOFF_DIR) $dir
     set status [catch {exec tclsh [file join $root bench post.tcl] $bench 2>@1} output]
     unset env(SIGNOFF_DIR)
@@ -97,16 +104,20 @@ proc post {bench dir} {
 }
 
 test post-mimq {the post script prints series R and Q from a log} -body {
-    post mimq $cases
+    post mimq run_log.txt
 } -result {0 {r_series = 0.43065
 q = 3.5203e+05}}
 
 test post-mimchar-missing {mimchar on a log without the kit's admittance fails} -body {
-    lindex [post mimchar $cases] 0
+    lindex [post mimchar run_log.txt] 0
 } -result 1
 
 test post-unknown {an unknown bench fails} -body {
-    post nobench $cases
+    post nobench run_log.txt
 } -match glob -result {1 {bench/post.tcl: no bench named 'nobench'*}}
+
+test post-no-log {a run that left no log fails} -body {
+    lindex [post mimq ""] 0
+} -result 1
 
 cleanupTests
