@@ -199,10 +199,15 @@ namespace eval dogwood {
 
         draw_ring [expr {$leaf eq "pfet5_finger" ? "nwell" : "ptap"}] [list 0 0 $right $top]
 
+        # one label a net, on the strap of its first role
         set length [rule label]
+        set labelled {}
         foreach role $order {
+            set net [dict get $ports $role]
+            if {$net in $labelled} continue
+            lappend labelled $net
             lassign [lsearch -inline -index 0 $straps $role] - y0 y1
-            port_label [dict get $ports $role] metal2 0 $y0 $length $y1
+            port_label $net metal2 0 $y0 $length $y1
         }
     }
 

@@ -11,8 +11,16 @@ namespace eval dogwood {
         }
     }
 
+    # Nets of the roles in port order, each net once.
     proc port_nets {p roles} {
-        return [lmap role $roles {dict get $p ports $role}]
+        set nets {}
+        foreach role $roles {
+            set net [dict get $p ports $role]
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+        return $nets
     }
 
     # One instance line per finger, numbered within its token.
