@@ -18,7 +18,7 @@ build/mag/.built: $(LIBRARY) $(wildcard leaf/*.mag) design/primitives.tcl layout
 	$(MAGIC) layout/primitives.tcl </dev/null
 	touch $@
 
-build/spice/.built: $(LIBRARY) design/primitives.tcl design/netlist.tcl
+build/spice/.built: $(LIBRARY) design/primitives.tcl design/netlist.tcl design/front_end.tcl design/bridge_fe.tcl
 	rm -rf build/spice
 	tclsh design/netlist.tcl
 	touch $@

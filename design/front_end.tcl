@@ -3,11 +3,13 @@
 # layout built from the same primitives lines up with them.
 
 namespace eval front_end {
+    variable folder [file dirname [file normalize [info script]]]
 
     # Reads the design file into a dict.
     proc load {{path ""}} {
+        variable folder
         if {$path eq ""} {
-            set path [file join [file dirname [file normalize [info script]]] bridge_fe.tcl]
+            set path [file join $folder bridge_fe.tcl]
         }
         if {![file readable $path]} {
             error "front_end: no design file at $path"

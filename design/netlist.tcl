@@ -15,6 +15,13 @@ if {[catch {
         puts -nonewline $handle $text
         close $handle
     }
+    source [file join [file dirname [info script]] front_end.tcl]
+    set design [front_end::load]
+    foreach {name writer} {fe_amp fe_amp_netlist bridge_fe bridge_fe_netlist} {
+        set handle [open build/spice/$name.spice w]
+        puts -nonewline $handle [front_end::$writer $design $kit]
+        close $handle
+    }
     foreach leaf {rhpo_segment mim_unit} {
         set handle [open build/spice/$leaf.spice w]
         puts -nonewline $handle [dogwood::leaf_netlist $leaf $kit]

@@ -62,7 +62,12 @@ the plan, and the test or run that must show the change works.
        coefficients in the kit's model files. The imbalance budget now sums
        to under 15 %. The formula needs the correction of case 3 below.
      - Unit test of the hand value at the three corners against an ngspice
-       run of the same ideal bridge with Cin. Not yet run.
+       run of the same ideal bridge with Cin. Run: tests/hand.test, where
+       design/hand.tcl takes Rb and Cref at each corner from the kit's model
+       files and the input capacitance as 0.25 pF common-mode and 1.39 pF
+       differential-mode a side (design/sizing.tcl), with Cin in the
+       denominator only (case 3 below). It agrees with the ngspice .ac run of
+       the ideal bridge to the digits printed (doc/bridge.md).
    * - 4
      - The preamplifier pair ran in moderate inversion (gm/Id 17.9), so gm*RL
        was no longer a ratio of two resistors. The gain was 8.67 at ff_cold,
@@ -73,7 +78,12 @@ the plan, and the test or run that must show the change works.
        both stages at the three corners before layout starts. Source
        degeneration is the fallback.
      - Sizing script output at the three corners, preamp_gain row on the
-       extracted netlist, and the crossing runs. Not yet run.
+       extracted netlist, and the crossing runs. Run: design/sizing.tcl
+       (doc/sizing.md) gives a preamplifier gain of 9.92 to 10.15 and an
+       inversion coefficient of 0.10 to 0.16 over the three corners on the
+       schematic. The preamp_gain row and the crossing runs are not yet
+       run. MP2 needed its own n-well on its source, since its body effect
+       otherwise removes n from I*RB = n*UT*ln(K).
    * - 5
      - The bench sensor was a single kit MiM of Cref's drawn area, while Cref
        is built from N units. Through the kit's edge term (dw 0.15 um) the
@@ -165,7 +175,11 @@ the plan, and the test or run that must show the change works.
      - The tail current is sized for 25 nV/rtHz at ss_hot, and the noise
        budget line is restated.
      - noise row at the three corners, and fault tail_mirror_quarter (hand
-       estimate 39 nV/rtHz at tt and 49 at ss_hot). Not yet run.
+       estimate 39 nV/rtHz at tt and 49 at ss_hot). design/sizing.tcl gives
+       11.5, 14.5 and 9.3 nV/rtHz at tt, ss_hot and ff_cold on the
+       schematic, so the margin is large. The tail is set by the bandwidth
+       row rather than by noise (doc/sizing.md). The row and the fault are
+       not yet run.
    * - 13
      - Three rows of 40 samples need 120 Monte Carlo runs, about 12 minutes of
        model loading on one core, and more if each d value had a run of its
@@ -181,9 +195,9 @@ Cases of the second review
 
 A second reading of the plan, with nothing simulated, raised three cases. Each
 was tested with the shortest run or hand calculation that could decide it.
-All three hold, though case 1 holds with smaller numbers than stated. None of
-the parts involved is built yet, so each case ends in a rule that the part
-must meet when it is built.
+All three hold, though case 1 holds with smaller numbers than stated. Each
+case ends in a rule that its part must meet; the table says where the part
+now stands.
 
 .. list-table::
    :header-rows: 1
@@ -196,17 +210,21 @@ must meet when it is built.
    * - 1
      - Holds. A 35 mV DC input cuts the undegenerated second stage's gain by
        10.6 % at tt and 15.7 % at ff -40 C, against a 5 % budget.
-     - not built yet
+     - fixed in the schematic: the second stage is degenerated, and 50 mV at
+       its input moves its gain by 0.33 to 0.46 % (design/sizing.tcl); the
+       imbalance run with +-5 mV is still open
      - second stage
    * - 2
      - Holds. 384 Ohm in one arm moves the null by 0.27 % of Cref and the
        output at d = 1 % by 26 %.
-     - not built yet
+     - fixed for reschar, which runs on the RC extraction (ratio_error
+       0.003 to 0.005 %); still open for the imbalance bench
      - reschar bench, imbalance bench
    * - 3
      - Holds. The plan's formula is too large by exactly (Cref + Cin)/Cref,
        1.10 with Cin = 1 pF.
-     - not built yet
+     - fixed: design/hand.tcl solves the bridge with Cin in the denominator
+       only (tests/hand.test)
      - hand analysis
 
 Case 1: second-stage gain under the preamplifier offset

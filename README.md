@@ -88,3 +88,15 @@ Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbl
 | reschar | res_ratio | r_rb_kohm, r_kit_kohm, r_error, ratio_error at 100 kHz | 20 kit res_high_po_1p41 segments an arm |
 
 The decks are written under build/bench by `bench/write.tcl` from the same test instances, and `bench/post.tcl` reduces each run's admittances. `make passives-report` sweeps both primitives from 10 kHz to 1 GHz (doc/passives.md).
+
+## Front end
+
+`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), using the primitives' own subcircuits for the pairs and mirrors. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the three corners (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
+
+| Port | Direction | Description |
+|---|---|---|
+| EXC | input | excitation, drives the tops of Rb and nr*Rb |
+| SENSE | inout | sensor's live plate; the sensor's other plate is on VSS |
+| OUTP, OUTN | output | differential output, 40 times V(SENSE) - V(REF) |
+| VDD | supply | 3.3 V |
+| VSS | supply | ground and the only substrate net |
