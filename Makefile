@@ -34,7 +34,7 @@ signoff: layouts netlists benches
 	    signoff run $$config || status=1; \
 	done; exit $$status
 
-test: layouts
+test: layouts netlists benches
 	tclsh tests/all.tcl
 
 # Stands in for lvs on the rings alone (see signoff/pending).

@@ -27,6 +27,93 @@ proc write_deck {name title lines} {
 
 set sweep [expr {[lindex $argv 0] eq "sweep"}]
 
+# FRONT END
+# Benches of signoff/bridge_fe.toml. Inner nets are probed by their schematic
+# names (PRE_P and PRE_N are labelled in fe_amp).
+proc front_end_decks {} {
+    global here
+    source [file join $here .. design front_end.tcl]
+    set design [front_end::load]
+    set amp [list "vdd vdd 0 {vdd}" "xdut inp inn outp outn vdd 0 fe_amp" "cp outp 0 10p" "cn outn 0 10p"]
+
+    write_deck ac "ac: preamplifier gain and bandwidth of fe_amp, 10 pF on each output" [concat \
+        [list "vip inp 0 dc 0 ac 0.5" "vin inn 0 dc 0 ac -0.5"] $amp [list .control "ac dec 40 1k 100meg" \
+        "let pre = mag(v(xdut.pre_p) - v(xdut.pre_n))" "let total = mag(v(outp) - v(outn))" \
+        "meas ac preamp_gain find pre at=100k" "meas ac gain_low find total at=1k" \
+        "let half = gain_low / sqrt(2)" "meas ac f3db_hz when total=half fall=1" \
+        "let f3db = f3db_hz / 1e6" "print f3db" .endc]]
+
+    write_deck noise "noise: fe_amp input noise at 100 kHz, inputs driven from 0 Ohm" [concat \
+        [list "vip inp 0 dc 0 ac 1" "vin inn 0 dc 0"] $amp [list .control \
+        "noise v(outp, outn) vip lin 1 100k 100k" "let vn_100k = inoise_spectrum * 1e9" \
+        "print vn_100k" .endc]]
+
+    write_deck offset "offset: fe_amp input offset with both inputs at 0 V" [concat \
+        [list "vip inp 0 dc 0" "vin inn 0 dc 0"] $amp [list .control "op" \
+        "let zero = v(outp) - v(outn)" "alter vip dc = 0.5m" "alter vin dc = -0.5m" "op" \
+        "let gain = (v(outp) - v(outn) - op1.zero) / 1m" "let vos = -op1.zero / gain * 1e3" \
+        "print vos" .endc]]
+
+    # bridge with its sensor: kit MiM units of Cref's own, d on the unit length
+    set units [expr {[front_end::value $design bridge cref_rows] * [front_end::value $design bridge cref_columns]}]
+    set w [dogwood::leaf mim_unit w]
+    set l [dogwood::leaf mim_unit l]
+    set d [front_end::value $design bridge d]
+    set exc [front_end::value $design bridge exc_amplitude]
+    set frequency [front_end::value $design bridge frequency]
+    proc sensor {prefix node w l count} {
+        set lines {}
+        for {set k 1} {$k <= $count} {incr k} {
+            lappend lines "x$prefix$k $node 0 [dogwood::leaf mim_unit model] w=$w l=$l"
+        }
+        return $lines
+    }
+
+    write_deck op "op: bridge_fe supply current, EXC at its DC level" [concat \
+        [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0" "xdut exc sense outp outn vdd 0 bridge_fe" \
+            "cp outp 0 10p" "cn outn 0 10p"] [sensor s sense $w $l $units] \
+        [list .control "op" "let idd = -i(vdd) * 1e6" "print idd" .endc]]
+
+    set period [expr {1.0 / $frequency}]
+    write_deck imbalance "imbalance: bridge_fe output phasors with the sensor at Cref(1 - d) and Cref(1 + d)" [concat \
+        [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)" \
+            "xplus exc senp outpp outnp vdd 0 bridge_fe" "cpp outpp 0 10p" "cnp outnp 0 10p" \
+            "xminus exc senm outpm outnm vdd 0 bridge_fe" "cpm outpm 0 10p" "cnm outnm 0 10p"] \
+        [sensor p senp $w [format %.6g [expr {$l * (1 + $d)}]] $units] \
+        [sensor m senm $w [format %.6g [expr {$l * (1 - $d)}]] $units] \
+        [list .control "tran 50n [expr {4 * $period}] 0 50n" \
+            "let wt = 2 * pi * $frequency * time" \
+            "let plus = v(outpp) - v(outnp)" "let minus = v(outpm) - v(outnm)" \
+            "let pc = plus * cos(wt)" "let ps = plus * sin(wt)" \
+            "let mc = minus * cos(wt)" "let ms = minus * sin(wt)" \
+            "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
+            "foreach name pc ps mc ms ec es" \
+            "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
+            "end" "let window = [expr {2 * $period}]" "print window" .endc]]
+
+    write_deck psrr "psrr: bridge_fe differential output against VDD at 100 kHz, referred by the chain gain of 40" [concat \
+        [list "vdd vdd 0 dc {vdd} ac 1" "vexc exc 0 dc 0" "xdut exc sense outp outn vdd 0 bridge_fe" \
+            "cp outp 0 10p" "cn outn 0 10p"] [sensor s sense $w $l $units] \
+        [list .control "ac lin 1 100k 100k" "let supply = mag(v(outp) - v(outn))" \
+            "let psrr_100k = 20 * log10(40 / supply)" "print psrr_100k" .endc]]
+
+    # both ramps in one run, each instance on its own supply; the tail current is
+    # the sum of the preamplifier's load currents, so its ratio needs no load value
+    write_deck startup "startup: preamplifier tail after VDD ramps from 0 V in 1 us and 1 ms, over its operating point" [concat \
+        [list "vfast vfast 0 dc {vdd} pwl(0 0 1u {vdd})" "vslow vslow 0 dc {vdd} pwl(0 0 1m {vdd})" \
+            "vexc exc 0 dc 0" \
+            "xfast exc sfast ofp ofn vfast 0 bridge_fe" "xslow exc sslow osp osn vslow 0 bridge_fe"] \
+        [sensor f sfast $w $l $units] [sensor s sslow $w $l $units] \
+        [list .control "op" \
+            "let fast_op = v(xfast.xamp.pre_p) + v(xfast.xamp.pre_n)" \
+            "let slow_op = v(xslow.xamp.pre_p) + v(xslow.xamp.pre_n)" \
+            "print fast_op slow_op" \
+            "tran 1u 1.2m uic" \
+            "let fast = v(xfast.xamp.pre_p) + v(xfast.xamp.pre_n)" \
+            "let slow = v(xslow.xamp.pre_p) + v(xslow.xamp.pre_n)" \
+            "meas tran fast_end find fast at=1.2m" "meas tran slow_end find slow at=1.2m" .endc]]
+}
+
 # Prints the admittance into each named source as NAME_re and NAME_im, or at a
 # sweep writes them with the frequency to build/bench/DECK.dat.
 proc admittances {sources start stop points {data ""}} {
@@ -97,6 +184,9 @@ if {[catch {
         lappend lines ".control" "let nr = $arm_b / $arm_a" "print nr"
         write_deck reschar "reschar: ratio array arms' series R at 100 kHz from Y11, against kit segments" \
             [concat $lines [lrange [admittances {ya va yb vb yka vka ykb vkb} 100k 100k 1] 1 end] .endc]
+    }
+    if {!$sweep} {
+        front_end_decks
     }
 } message]} {
     puts stderr "bench/write.tcl: $message"

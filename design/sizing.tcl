@@ -87,7 +87,8 @@ namespace eval sizing {
             "meas ac a1 find m1 at=100k" "meas ac a12 find m12 at=100k" \
             "meas ac a1off find m1off at=100k" "meas ac a12off find m12off at=100k" \
             "let a2 = a12 / a1" "let a2off = a12off / a1off" \
-            "let half = a12 / sqrt(2)" "meas ac f3db when m12=half fall=1" \
+            "meas ac a12low find m12 at=1k" \
+            "let half = a12low / sqrt(2)" "meas ac f3db when m12=half fall=1" \
             "let f3db_mhz = f3db / 1e6" \
             "let point = abs(frequency - 100e3)" \
             "let cdm_pf = -imag(i(vip)) / (2 * pi * 1e5 * 0.5) * 1e12" \
