@@ -1,6 +1,8 @@
 # Error and phase step of the imbalance bench from its ngspice log, after each run
 # under signoff: the output phasors referred to EXC, against the hand value of
-# design/hand.tcl at the run's corner. Usage: tclsh bench/imbalance_post.tcl
+# design/hand.tcl at the run's corner. Usage: tclsh bench/imbalance_post.tcl ?pad?
+# With pad, the bridge is the imbalance_pad deck's: 1 pF on SENSE, Cref raised by
+# 1 pF, and a third bridge whose output gives the null shift per pF.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. check y11.tcl]
@@ -13,14 +15,40 @@ if {[catch {
             error "$name is not set"
         }
     }
+    set pad [expr {[lindex $argv 0] eq "pad"}]
     set names {i_pc i_ps i_mc i_ms i_ec i_es window}
+    if {$pad} {
+        lappend names i_nc i_ns
+    }
     set values [y11::read_log [file join $env(SIGNOFF_DIR) run.log] $names]
     set scale [expr {2.0 / [dict get $values window]}]
-    foreach {label cosine sine} {plus i_pc i_ps minus i_mc i_ms exc i_ec i_es} {
-        set $label [measures::phasor [expr {$scale * [dict get $values $cosine]}] \
-            [expr {$scale * [dict get $values $sine]}]]
+    foreach {label cosine sine} {plus i_pc i_ps minus i_mc i_ms exc i_ec i_es null i_nc i_ns} {
+        if {[dict exists $values $cosine]} {
+            set $label [measures::phasor [expr {$scale * [dict get $values $cosine]}] \
+                [expr {$scale * [dict get $values $sine]}]]
+        }
     }
-    set hand [hand::imbalance [hand::design] $env(SIGNOFF_CORNER)]
+    set design [hand::design]
+    set hand [hand::imbalance $design $env(SIGNOFF_CORNER)]
+    if {$pad} {
+        # the null: d that the nominal bridge needs for the same output, per pF
+        set per_d [hand::scale [dict get $hand plus] [expr {1.0 / ([dict get $hand bridge exc] * [dict get $hand d])}]]
+        set shift [measures::divide [measures::divide $null $exc] $per_d]
+        puts "null_shift_per_pf = [format %.4g [expr {100 * [lindex $shift 0]}]]"
+        # the pad's bridge: Cref raised by whole units, the sensor still at the
+        # design's Cref with d, plus the 1 pF pad
+        set units [expr {[front_end::value $design bridge cref_rows] * [front_end::value $design bridge cref_columns]}]
+        set raised [expr {$units + int(round(1e-12 / 250e-15))}]
+        set bridge [dict get $hand bridge]
+        set sensor [dict get $bridge cref]
+        dict set bridge cref [expr {$sensor * $raised / $units}]
+        set factor [expr {[dict get $bridge exc] * [hand::chain_gain]}]
+        set d [dict get $hand d]
+        foreach {label sign} {plus 1 minus -1} {
+            set cs [expr {$sensor * (1 + $sign * $d) + 1e-12}]
+            dict set hand $label [hand::scale [hand::solve $bridge [dict get $bridge nr] $cs] $factor]
+        }
+    }
     set vexc [dict get $hand bridge exc]
     set figures {}
     foreach label {plus minus} {

@@ -30,6 +30,10 @@ set sweep [expr {[lindex $argv 0] eq "sweep"}]
 # FRONT END
 # Benches of signoff/bridge_fe.toml. Inner nets are probed by their schematic
 # names (PRE_P and PRE_N are labelled in fe_amp).
+proc segment {} {
+    return "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
+}
+
 proc front_end_decks {} {
     global here
     source [file join $here .. design front_end.tcl]
@@ -88,6 +92,37 @@ proc front_end_decks {} {
             "let mc = minus * cos(wt)" "let ms = minus * sin(wt)" \
             "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
             "foreach name pc ps mc ms ec es" \
+            "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
+            "end" "let window = [expr {2 * $period}]" "print window" .endc]]
+
+    # design review, finding 2: 1 pF from SENSE to VSS with Cref raised by 1 pF,
+    # as the bridge built from kit devices round fe_amp, and a third bridge with
+    # the pad and the sensor at Cref for the null shift
+    set segments [front_end::value $design bridge rb_units]
+    set pad_units [expr {$units + int(round(1e-12 / 250e-15))}]
+    set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)"]
+    foreach {tag cref length} [list p $pad_units [expr {$l * (1 + $d)}] \
+            m $pad_units [expr {$l * (1 - $d)}] n $units $l] {
+        foreach {arm node} [list r ref$tag s sen$tag] {
+            for {set k 1} {$k <= $segments} {incr k} {
+                set from [expr {$k == 1 ? "exc" : "$arm${tag}_[expr {$k - 1}]"}]
+                set to [expr {$k == $segments ? $node : "$arm${tag}_$k"}]
+                lappend lines "xr$arm$tag$k $from $to 0 [segment]"
+            }
+        }
+        lappend lines {*}[sensor c$tag ref$tag $w $l $cref] {*}[sensor s$tag sen$tag $w [format %.6g $length] $units]
+        lappend lines "cpad$tag sen$tag 0 1p" "xamp$tag sen$tag ref$tag op$tag on$tag vdd 0 fe_amp" \
+            "cl${tag}p op$tag 0 10p" "cl${tag}n on$tag 0 10p"
+    }
+    write_deck imbalance_pad "imbalance_pad: 1 pF on SENSE with Cref raised by 1 pF, and the null shift per pF" [concat \
+        $lines [list .control "tran 50n [expr {4 * $period}] 0 50n" \
+            "let wt = 2 * pi * $frequency * time" \
+            "let plus = v(opp) - v(onp)" "let minus = v(opm) - v(onm)" "let null = v(opn) - v(onn)" \
+            "let pc = plus * cos(wt)" "let ps = plus * sin(wt)" \
+            "let mc = minus * cos(wt)" "let ms = minus * sin(wt)" \
+            "let nc = null * cos(wt)" "let ns = null * sin(wt)" \
+            "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
+            "foreach name pc ps mc ms nc ns ec es" \
             "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
             "end" "let window = [expr {2 * $period}]" "print window" .endc]]
 

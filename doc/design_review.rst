@@ -8,10 +8,10 @@ return the midpoints to VSS, and a preamplifier with a gain of 10 and a second
 stage with a gain of 4 amplify the difference. The plan was searched for
 failing cases before any design work started, and each case changed the plan.
 
-The six leaf cells, the five tiling procs, the layout checker and the
-passive characterisation benches are built. The front end is still to come,
-so the runs named below have not been made, except where a row says
-otherwise.
+The six leaf cells, the five tiling procs, the layout checker, the passive
+characterisation benches and the front end's schematics and benches are
+built. The front end is not laid out yet, so every run named below is on the
+schematic, and the runs on the extracted netlist are still to come.
 
 
 Findings of the first review
@@ -39,7 +39,10 @@ the plan, and the test or run that must show the change works.
        midpoints, Cref and the sensor return them to VSS, and the amplifier
        inputs sit at the DC level of EXC (0 V).
      - Imbalance row at tt, ss_hot and ff_cold, and the hand analysis against
-       an ngspice run of the ideal bridge. Not yet run.
+       an ngspice run of the ideal bridge. Run on the schematic: signoff run
+       signoff/bridge_fe.toml gives an imbalance error of 0.18 to 1.52 %
+       (worst at ff_cold); tests/hand.test holds the hand analysis to the
+       ideal bridge.
    * - 2
      - The sensor is off chip, so its pad loaded SENSE alone. In the earlier
        arrangement that capacitance acted in quadrature, and the phase step
@@ -50,7 +53,14 @@ the plan, and the test or run that must show the change works.
        in the design file includes the expected external capacitance, and
        the Cref trim of the next release removes its spread.
      - Bench case with 1 pF on SENSE and Cref raised by 1 pF, where the phase
-       row must hold. The datasheet gives the null shift per pF. Not yet run.
+       row must hold. The datasheet gives the null shift per pF. Run on the
+       schematic (bench imbalance_pad, stretch row phase_flip_pad): the step
+       is 179.53 degrees at tt but 359.6 degrees at ss_hot and ff_cold. Four
+       MiM units stand in for the pad's 1 pF at tt and move by 11 to 13 %
+       with the capacitor corner while the pad does not, so the null moves
+       by more than the 1 % of d. The null shift is 9.67 % of d per pF at tt
+       (8.57 at ss_hot, 10.83 at ff_cold; 10 % by hand). Open: the trim of
+       the next release, or a Cref part that does not follow the MiM corner.
    * - 3
      - The hand value had no amplifier input capacitance (0.9 to 1.4 pF a side
        with Miller) and used one x at every corner, although x is 1.35 at
@@ -81,8 +91,8 @@ the plan, and the test or run that must show the change works.
        extracted netlist, and the crossing runs. Run: design/sizing.tcl
        (doc/sizing.md) gives a preamplifier gain of 9.92 to 10.15 and an
        inversion coefficient of 0.10 to 0.16 over the three corners on the
-       schematic. The preamp_gain row and the crossing runs are not yet
-       run. MP2 needed its own n-well on its source, since its body effect
+       schematic, and the preamp_gain row is met there (9.89 to 10.18). The
+       row on the extracted netlist and the crossing runs are not yet run. MP2 needed its own n-well on its source, since its body effect
        otherwise removes n from I*RB = n*UT*ln(K).
    * - 5
      - The bench sensor was a single kit MiM of Cref's drawn area, while Cref
@@ -92,7 +102,9 @@ the plan, and the test or run that must show the change works.
      - high
      - The bench sensor is N kit MiM devices of Cref's own unit, with d
        applied to the unit length. The edge term is part of the null budget.
-     - Imbalance and phase rows at the three corners. Not yet run.
+     - Imbalance and phase rows at the three corners. Run on the schematic:
+       the bench's sensor is 40 kit units with d on the unit length, and the
+       phase step is 179.48 to 179.51 degrees.
    * - 6
      - The imbalance error compared magnitudes only. With the amplifier
        inputs swapped, -20 mV against a hand value of +20 mV read as 0 %, and
@@ -100,8 +112,8 @@ the plan, and the test or run that must show the change works.
      - medium
      - The error is the projection of the output phasor onto the signed hand
        phasor, so an inverted output reads 200 %.
-     - Unit test of the measure with an inverted and a rotated phasor. Not yet
-       run.
+     - Unit test of the measure with an inverted and a rotated phasor. Run:
+       tests/measures.test (200 % inverted, 14.3 % at 31 degrees).
    * - 7
      - The fourier command of ngspice reports phase in (-180, 180] degrees.
        The difference of the two phases was -180.5 degrees at ff_cold and
@@ -110,7 +122,7 @@ the plan, and the test or run that must show the change works.
      - medium
      - The step is arg(V+/V-), mapped into 0 to 360 degrees.
      - Unit tests with both orders of the phasors and with a pair that
-       straddles 180 degrees. Not yet run.
+       straddles 180 degrees. Run: tests/measures.test.
    * - 8
      - The MiM array's Y11 had no real part, because signoff's extraction is
        C-only and the kit's MiM model is a bare capacitor. Series R came out
@@ -158,7 +170,10 @@ the plan, and the test or run that must show the change works.
        value. This adds the binding row startup and the planted fault
        startup_removed.
      - startup row at the three corners and in the crossing runs, and fault
-       startup_removed. Not yet run.
+       startup_removed. Run on the schematic: the tail ratio is 1.00 at all
+       three corners, and the fault is caught (at ff_cold the reference
+       without its start-up stays off, ratio 0.0002; at tt and ss_hot it
+       starts by itself). The crossing runs are not yet made.
    * - 11
      - The preamplifier pole budget (above 5 MHz) could not be met. With
        Miller, the second stage's input puts about 0.5 pF on a 100 kOhm node,
@@ -167,7 +182,8 @@ the plan, and the test or run that must show the change works.
      - The budget is stated at ss_hot. The preamplifier pole must be above
        2.3 MHz, the second stage's above 1.7 MHz with 10 pF, and the two
        together above 1.2 MHz.
-     - bandwidth row at the three corners. Not yet run.
+     - bandwidth row at the three corners. Run on the schematic: 1.30 MHz at
+       ss_hot, 1.79 MHz at ff_cold.
    * - 12
      - The noise margin at ss_hot was 10 % instead of the planned 20 %,
        because gm falls by a factor of 1.2 there while gm*RL stays fixed.
@@ -178,8 +194,9 @@ the plan, and the test or run that must show the change works.
        estimate 39 nV/rtHz at tt and 49 at ss_hot). design/sizing.tcl gives
        11.5, 14.5 and 9.3 nV/rtHz at tt, ss_hot and ff_cold on the
        schematic, so the margin is large. The tail is set by the bandwidth
-       row rather than by noise (doc/sizing.md). The row and the fault are
-       not yet run.
+       row rather than by noise (doc/sizing.md). The noise row is met on the
+       schematic (14.4 nV/rtHz at ss_hot), and tail_mirror_quarter is
+       caught there (32.7 nV/rtHz at ss_hot).
    * - 13
      - Three rows of 40 samples need 120 Monte Carlo runs, about 12 minutes of
        model loading on one core, and more if each d value had a run of its
@@ -187,7 +204,9 @@ the plan, and the test or run that must show the change works.
      - medium
      - Each sample runs both d values in one run. CI time is budgeted at
        40 minutes on 2 cores.
-     - CI run time printed by .ci/run. Not yet run.
+     - CI run time printed by .ci/run. The imbalance bench runs four periods
+       (two to settle, two integrated) and takes about 9 s a run; the whole
+       of signoff run signoff/bridge_fe.toml took 84 s on 8 cores.
 
 
 Cases of the second review

@@ -100,3 +100,18 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | OUTP, OUTN | output | differential output, 40 times V(SENSE) - V(REF) |
 | VDD | supply | 3.3 V |
 | VSS | supply | ground and the only substrate net |
+
+### Front-end benches
+
+`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at tt, ss_hot and ff_cold, on the schematic until the layout exists.
+
+| Bench | Cell | Figures | Conditions |
+|---|---|---|---|
+| ac | fe_amp | preamp_gain (PRE_P - PRE_N over the input at 100 kHz), f3db (MHz, where the gain falls to 0.707 of its 1 kHz value) | inputs driven differentially, 10 pF on each output |
+| noise | fe_amp | vn_100k (nV/rtHz, input-referred) | inputs driven from 0 Ohm |
+| op | bridge_fe | idd (uA) | EXC at its DC level |
+| offset | fe_amp | vos (mV, input-referred) | both inputs at 0 V, 40 samples |
+| imbalance | bridge_fe | error (%, both d), flip (deg) | EXC 100 mV at 100 kHz, sensors of 40 kit units at Cref(1 - 1 %) and Cref(1 + 1 %) in one run; `bench/imbalance_post.tcl` |
+| imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices |
+| psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |
+| startup | bridge_fe | tail_ratio (both ramps) | VDD ramps of 1 us and 1 ms from 0 V with uic; `bench/startup_post.tcl` |

@@ -6,7 +6,7 @@ The preamplifier pair has 40 fingers a side (two rows of 20, W*L = 400 um2), so 
 
 ## At the corners
 
-`tclsh design/sizing.tcl` writes the schematic of fe_amp from design/bridge_fe.tcl, runs ngspice on it and on one pfet finger at each corner, and prints the table below. It was run on 2026-12-21 and made every figure in this section. Gains are at 100 kHz, noise is referred to the input, and the offset is a hand value from the kit's mismatch coefficients (pfet Vth 12 mV*um, res_high_po sheet 2.06 %*um).
+`tclsh design/sizing.tcl` writes the schematic of fe_amp from design/bridge_fe.tcl, runs ngspice on it and on one pfet finger at each corner, and prints the table below. It was run on 2026-12-21 and made every figure in this section. The bandwidth is where the gain falls to 0.707 of its value at 1 kHz. Gains are at 100 kHz, noise is referred to the input, and the offset is a hand value from the kit's mismatch coefficients (pfet Vth 12 mV*um, res_high_po sheet 2.06 %*um).
 
 | Quantity | Unit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -19,7 +19,7 @@ The preamplifier pair has 40 fingers a side (two rows of 20, W*L = 400 um2), so 
 | preamplifier gain | V/V | 10.077 | 10.145 | 9.922 |
 | second stage gain | V/V | 4.066 | 4.064 | 4.028 |
 | second stage gain fall at 50 mV input | % | 0.35 | 0.33 | 0.46 |
-| bandwidth | MHz | 1.52 | 1.30 | 1.80 |
+| bandwidth | MHz | 1.51 | 1.29 | 1.79 |
 | input noise at 100 kHz | nV/rtHz | 11.50 | 14.46 | 9.25 |
 | preamplifier noise, ngspice | nV/rtHz | 11.42 | 14.37 | 9.18 |
 | preamplifier noise, hand | nV/rtHz | 15.08 | 18.46 | 12.57 |
@@ -34,7 +34,7 @@ Both stages are within their gain budget (10 and 4, each within 5 %) at every co
 
 The inversion coefficient is worked out from gm/Id with the EKV form gm*n*UT/Id = 2/(1 + sqrt(1 + 4*IC)), with n from a finger at 10 nA. It is 0.10 to 0.16, a little over the plan's 0.1, yet the preamplifier gain moves by only 2.2 % over the three corners (9.92 to 10.15), and the second stage's by 1 % (4.03 to 4.07).
 
-The noise is under half the 30 nV/rtHz row at every corner, 14.5 nV/rtHz at ss_hot. The plan sets the preamplifier's tail to the smallest current that meets 25 nV/rtHz at ss_hot. Scaling the noise as 1/sqrt(I) that would be about a third of the present 10 uA, but RL1 would then have to triple to hold the gain, and the preamplifier's pole would fall by the same factor, taking the bandwidth (1.30 MHz at ss_hot) below the 1 MHz row. The tail current is therefore set by bandwidth, not by noise.
+The noise is under half the 30 nV/rtHz row at every corner, 14.5 nV/rtHz at ss_hot. The plan sets the preamplifier's tail to the smallest current that meets 25 nV/rtHz at ss_hot. Scaling the noise as 1/sqrt(I) that would be about a third of the present 10 uA, but RL1 would then have to triple to hold the gain, and the preamplifier's pole would fall by the same factor, taking the bandwidth (1.29 MHz at ss_hot) below the 1 MHz row. The tail current is therefore set by bandwidth, not by noise.
 
 The supply current is 244 to 276 uA against the 300 uA row. The second stage takes about 200 uA of it, where the plan had 60 uA, because the degeneration of case 1 needs a gm of about 1 mS a side with only 8 kOhm of load.
 
