@@ -16,13 +16,20 @@ if {[catch {
         }
     }
     set pad [expr {[lindex $argv 0] eq "pad"}]
-    set names {i_pc i_ps i_mc i_ms i_ec i_es window}
+    set offset [expr {[lindex $argv 0] eq "offset"}]
+    set names {i_ec i_es window}
+    if {$offset} {
+        lappend names i_ppc i_pps i_pmc i_pms i_mpc i_mps i_mmc i_mms
+    } else {
+        lappend names i_pc i_ps i_mc i_ms
+    }
     if {$pad} {
         lappend names i_nc i_ns
     }
     set values [y11::read_log [file join $env(SIGNOFF_DIR) run.log] $names]
     set scale [expr {2.0 / [dict get $values window]}]
-    foreach {label cosine sine} {plus i_pc i_ps minus i_mc i_ms exc i_ec i_es null i_nc i_ns} {
+    foreach {label cosine sine} {plus i_pc i_ps minus i_mc i_ms exc i_ec i_es null i_nc i_ns
+            plus_high i_ppc i_pps minus_high i_pmc i_pms plus_low i_mpc i_mps minus_low i_mmc i_mms} {
         if {[dict exists $values $cosine]} {
             set $label [measures::phasor [expr {$scale * [dict get $values $cosine]}] \
                 [expr {$scale * [dict get $values $sine]}]]
@@ -50,19 +57,18 @@ if {[catch {
         }
     }
     set vexc [dict get $hand bridge exc]
-    set figures {}
-    foreach label {plus minus} {
-        set measured [measures::divide [set $label] $exc]
-        set expected [hand::scale [dict get $hand $label] [expr {1.0 / $vexc}]]
-        lappend figures [measures::projection_error $measured $expected]
-        set ratio_$label $measured
+    set pairs [expr {$offset ? {{plus_high minus_high} {plus_low minus_low}} : {{plus minus}}}]
+    foreach pair $pairs {
+        lassign $pair first second
+        foreach label $pair sign {plus minus} {
+            set measured [measures::divide [set $label] $exc]
+            set expected [hand::scale [dict get $hand $sign] [expr {1.0 / $vexc}]]
+            puts "output_${label}_mv = [format %.4g [expr {1e3 * $vexc * [hand::magnitude $measured]}]]"
+            puts "error = [format %.4g [measures::projection_error $measured $expected]]"
+            set ratio_$label $measured
+        }
+        puts "flip = [format %.5g [measures::phase_step [set ratio_$first] [set ratio_$second]]]"
     }
-    puts "output_plus_mv = [format %.4g [expr {1e3 * $vexc * [hand::magnitude $ratio_plus]}]]"
-    puts "output_minus_mv = [format %.4g [expr {1e3 * $vexc * [hand::magnitude $ratio_minus]}]]"
-    foreach value $figures {
-        puts "error = [format %.4g $value]"
-    }
-    puts "flip = [format %.5g [measures::phase_step $ratio_plus $ratio_minus]]"
 } message]} {
     puts stderr "bench/imbalance_post.tcl: $message"
     exit 1

@@ -126,6 +126,32 @@ proc front_end_decks {} {
             "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
             "end" "let window = [expr {2 * $period}]" "print window" .endc]]
 
+    # second review, case 1: the imbalance with 5 mV of offset at the
+    # preamplifier's input, either sign, in a bridge of kit devices round fe_amp
+    set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)"]
+    set measures {}
+    foreach {tag offset length} [list pp 5m [expr {$l * (1 + $d)}] pm 5m [expr {$l * (1 - $d)}] \
+            mp -5m [expr {$l * (1 + $d)}] mm -5m [expr {$l * (1 - $d)}]] {
+        foreach {arm node} [list r ref$tag s sen$tag] {
+            for {set k 1} {$k <= $segments} {incr k} {
+                set from [expr {$k == 1 ? "exc" : "$arm${tag}_[expr {$k - 1}]"}]
+                set to [expr {$k == $segments ? $node : "$arm${tag}_$k"}]
+                lappend lines "xr$arm$tag$k $from $to 0 [segment]"
+            }
+        }
+        lappend lines {*}[sensor c$tag ref$tag $w $l $units] {*}[sensor s$tag sen$tag $w [format %.6g $length] $units]
+        lappend lines "vos$tag in$tag sen$tag dc $offset" "xamp$tag in$tag ref$tag op$tag on$tag vdd 0 fe_amp" \
+            "cl${tag}p op$tag 0 10p" "cl${tag}n on$tag 0 10p"
+        lappend measures "let out$tag = v(op$tag) - v(on$tag)" "let ${tag}c = out$tag * cos(wt)" "let ${tag}s = out$tag * sin(wt)"
+    }
+    write_deck imbalance_offset "imbalance_offset: imbalance with 5 mV of either sign at the preamplifier input" [concat \
+        $lines [list .control "tran 50n [expr {4 * $period}] 0 50n" \
+            "let wt = 2 * pi * $frequency * time"] $measures \
+        [list "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
+            "foreach name ppc pps pmc pms mpc mps mmc mms ec es" \
+            "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
+            "end" "let window = [expr {2 * $period}]" "print window" .endc]]
+
     write_deck psrr "psrr: bridge_fe differential output against VDD at 100 kHz, referred by the chain gain of 40" [concat \
         [list "vdd vdd 0 dc {vdd} ac 1" "vexc exc 0 dc 0" "xdut exc sense outp outn vdd 0 bridge_fe" \
             "cp outp 0 10p" "cn outn 0 10p"] [sensor s sense $w $l $units] \

@@ -231,7 +231,9 @@ now stands.
        10.6 % at tt and 15.7 % at ff -40 C, against a 5 % budget.
      - fixed in the schematic: the second stage is degenerated, and 50 mV at
        its input moves its gain by 0.33 to 0.46 % (design/sizing.tcl); the
-       imbalance run with +-5 mV is still open
+       row imbalance_offset of signoff/bridge_fe.toml (bench
+       imbalance_offset, +5 mV and -5 mV at the preamplifier input) is met
+       on the schematic, worst 5.27 % at ff_cold
      - second stage
    * - 2
      - Holds. 384 Ohm in one arm moves the null by 0.27 % of Cref and the

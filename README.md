@@ -113,5 +113,6 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | offset | fe_amp | vos (mV, input-referred) | both inputs at 0 V, 40 samples |
 | imbalance | bridge_fe | error (%, both d), flip (deg) | EXC 100 mV at 100 kHz, sensors of 40 kit units at Cref(1 - 1 %) and Cref(1 + 1 %) in one run; `bench/imbalance_post.tcl` |
 | imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices |
+| imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices |
 | psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |
 | startup | bridge_fe | tail_ratio (both ramps) | VDD ramps of 1 us and 1 ms from 0 V with uic; `bench/startup_post.tcl` |
