@@ -472,6 +472,27 @@ namespace eval layout_check {
     # Each returns {verdict message} and MOS devices are {kind x y gate drain source ring}.
     proc mos_devices {rects devices} {
         variable gate_layers
+        # every gate drawn must have come out of the extraction as a device
+        set places [lmap device $devices {lrange $device 1 2}]
+        foreach layer [concat {*}[dict values $gate_layers]] {
+            if {![dict exists $rects $layer]} continue
+            foreach piece [dict get $rects $layer] {
+                # a gate split into pieces is taken whole
+                set rect [device_rect $rects [list $layer] {*}[lrange $piece 0 1]]
+                lassign $rect x0 y0 x1 y1
+                set found 0
+                foreach place $places {
+                    lassign $place x y
+                    if {$x >= $x0 && $x < $x1 && $y >= $y0 && $y < $y1} {
+                        set found 1
+                        break
+                    }
+                }
+                if {!$found} {
+                    error "a $layer gate at [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] has no extracted device"
+                }
+            }
+        }
         set result {}
         foreach device $devices {
             lassign $device model x y terminals

@@ -24,6 +24,8 @@ close $handle
 tcltest::configure -testdir $here -file *.test -singleproc 1 \
     -verbose {pass skip error} -outfile $transcript -errfile $transcript
 tcltest::runAllTests
+flush [tcltest::outputChannel]
+flush [tcltest::errorChannel]
 
 set handle [open $transcript]
 set text [read $handle]

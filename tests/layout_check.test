@@ -74,6 +74,7 @@ foreach {cell pattern} {
     empty {*empty cell*}
     hier {*cell is not flat*}
     badext {*line not understood*}
+    nodevice {*gate at 0.75 0.75 has no extracted device*}
     missing {*no layout file*}
 } {
     test case-$cell "input $cell fails the read" -body {
