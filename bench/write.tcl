@@ -34,6 +34,32 @@ proc segment {} {
     return "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
 }
 
+proc sensor {prefix node w l count} {
+    set lines {}
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend lines "x$prefix$k $node 0 [dogwood::leaf mim_unit model] w=$w l=$l"
+    }
+    return $lines
+}
+
+# A bridge of kit devices round fe_amp: Rb arms from EXC to REF and SENSE, Cref
+# and the sensor as kit MiM units, and the amplifier's SENSE input on a node of
+# the caller's choice; outputs op and on with 10 pF each, all tagged.
+proc kit_bridge {tag segments w l cref length sensor input} {
+    set lines {}
+    foreach {arm node} [list r ref$tag s sen$tag] {
+        for {set k 1} {$k <= $segments} {incr k} {
+            set from [expr {$k == 1 ? "exc" : "$arm${tag}_[expr {$k - 1}]"}]
+            set to [expr {$k == $segments ? $node : "$arm${tag}_$k"}]
+            lappend lines "xr$arm$tag$k $from $to 0 [segment]"
+        }
+    }
+    lappend lines {*}[sensor c$tag ref$tag $w $l $cref] {*}[sensor s$tag sen$tag $w $length $sensor]
+    lappend lines "xamp$tag $input ref$tag op$tag on$tag vdd 0 fe_amp" \
+        "cl${tag}p op$tag 0 10p" "cl${tag}n on$tag 0 10p"
+    return $lines
+}
+
 proc front_end_decks {} {
     global here
     source [file join $here .. design front_end.tcl]
@@ -65,13 +91,6 @@ proc front_end_decks {} {
     set d [front_end::value $design bridge d]
     set exc [front_end::value $design bridge exc_amplitude]
     set frequency [front_end::value $design bridge frequency]
-    proc sensor {prefix node w l count} {
-        set lines {}
-        for {set k 1} {$k <= $count} {incr k} {
-            lappend lines "x$prefix$k $node 0 [dogwood::leaf mim_unit model] w=$w l=$l"
-        }
-        return $lines
-    }
 
     write_deck op "op: bridge_fe supply current, EXC at its DC level" [concat \
         [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0" "xdut exc sense outp outn vdd 0 bridge_fe" \
@@ -103,16 +122,8 @@ proc front_end_decks {} {
     set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)"]
     foreach {tag cref length} [list p $pad_units [expr {$l * (1 + $d)}] \
             m $pad_units [expr {$l * (1 - $d)}] n $units $l] {
-        foreach {arm node} [list r ref$tag s sen$tag] {
-            for {set k 1} {$k <= $segments} {incr k} {
-                set from [expr {$k == 1 ? "exc" : "$arm${tag}_[expr {$k - 1}]"}]
-                set to [expr {$k == $segments ? $node : "$arm${tag}_$k"}]
-                lappend lines "xr$arm$tag$k $from $to 0 [segment]"
-            }
-        }
-        lappend lines {*}[sensor c$tag ref$tag $w $l $cref] {*}[sensor s$tag sen$tag $w [format %.6g $length] $units]
-        lappend lines "cpad$tag sen$tag 0 1p" "xamp$tag sen$tag ref$tag op$tag on$tag vdd 0 fe_amp" \
-            "cl${tag}p op$tag 0 10p" "cl${tag}n on$tag 0 10p"
+        lappend lines {*}[kit_bridge $tag $segments $w $l $cref [format %.6g $length] $units sen$tag] \
+            "cpad$tag sen$tag 0 1p"
     }
     write_deck imbalance_pad "imbalance_pad: 1 pF on SENSE with Cref raised by 1 pF, and the null shift per pF" [concat \
         $lines [list .control "tran 50n [expr {4 * $period}] 0 50n" \
@@ -132,16 +143,8 @@ proc front_end_decks {} {
     set measures {}
     foreach {tag offset length} [list pp 5m [expr {$l * (1 + $d)}] pm 5m [expr {$l * (1 - $d)}] \
             mp -5m [expr {$l * (1 + $d)}] mm -5m [expr {$l * (1 - $d)}]] {
-        foreach {arm node} [list r ref$tag s sen$tag] {
-            for {set k 1} {$k <= $segments} {incr k} {
-                set from [expr {$k == 1 ? "exc" : "$arm${tag}_[expr {$k - 1}]"}]
-                set to [expr {$k == $segments ? $node : "$arm${tag}_$k"}]
-                lappend lines "xr$arm$tag$k $from $to 0 [segment]"
-            }
-        }
-        lappend lines {*}[sensor c$tag ref$tag $w $l $units] {*}[sensor s$tag sen$tag $w [format %.6g $length] $units]
-        lappend lines "vos$tag in$tag sen$tag dc $offset" "xamp$tag in$tag ref$tag op$tag on$tag vdd 0 fe_amp" \
-            "cl${tag}p op$tag 0 10p" "cl${tag}n on$tag 0 10p"
+        lappend lines {*}[kit_bridge $tag $segments $w $l $units [format %.6g $length] $units in$tag] \
+            "vos$tag in$tag sen$tag dc $offset"
         lappend measures "let out$tag = v(op$tag) - v(on$tag)" "let ${tag}c = out$tag * cos(wt)" "let ${tag}s = out$tag * sin(wt)"
     }
     write_deck imbalance_offset "imbalance_offset: imbalance with 5 mV of either sign at the preamplifier input" [concat \
