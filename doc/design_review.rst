@@ -205,8 +205,9 @@ the plan, and the test or run that must show the change works.
      - Each sample runs both d values in one run. CI time is budgeted at
        40 minutes on 2 cores.
      - CI run time printed by .ci/run. The imbalance bench runs four periods
-       (two to settle, two integrated) and takes about 9 s a run; the whole
-       of signoff run signoff/bridge_fe.toml took 84 s on 8 cores.
+       (two to settle, two integrated) and takes about 9 s a run. .ci/run on
+       a fresh clone took 150 s on 8 cores, 122 s of it in signoff; a
+       machine of 2 cores has not been timed.
 
 
 Cases of the second review
