@@ -470,14 +470,14 @@ namespace eval layout_check {
 
     # RULES
     # Each returns {verdict message} and MOS devices are {kind x y gate drain source ring}.
-    proc mos_devices {rects devices} {
-        variable gate_layers
-        # every gate drawn must have come out of the extraction as a device
+    # Every device layer drawn must have come out of the extraction as a device,
+    # or a rule over the devices would pass on what it never saw.
+    proc unextracted {rects layers devices} {
         set places [lmap device $devices {lrange $device 1 2}]
-        foreach layer [concat {*}[dict values $gate_layers]] {
+        foreach layer $layers {
             if {![dict exists $rects $layer]} continue
             foreach piece [dict get $rects $layer] {
-                # a gate split into pieces is taken whole
+                # a device split into pieces is taken whole
                 set rect [device_rect $rects [list $layer] {*}[lrange $piece 0 1]]
                 lassign $rect x0 y0 x1 y1
                 set found 0
@@ -489,10 +489,15 @@ namespace eval layout_check {
                     }
                 }
                 if {!$found} {
-                    error "a $layer gate at [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] has no extracted device"
+                    error "a $layer shape at [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] has no extracted device"
                 }
             }
         }
+    }
+
+    proc mos_devices {rects devices} {
+        variable gate_layers
+        unextracted $rects [concat {*}[dict values $gate_layers]] $devices
         set result {}
         foreach device $devices {
             lassign $device model x y terminals
@@ -689,6 +694,7 @@ namespace eval layout_check {
             set devices [read_ext $base.ext]
             set probes [read_nodes $base.nodes]
             set mos [mos_devices $rects $devices]
+            unextracted $rects {mimcap mimcap2} $devices
             set rings [ring_regions $rects $mos]
         } message]} {
             return [list [list read FAIL $message]]

@@ -182,9 +182,10 @@ namespace eval sizing {
     # Inversion coefficient from gm/Id in the EKV form gm*n*UT/Id = 2/(1 + sqrt(1 + 4*IC)).
     proc inversion {gmid slope thermal} {
         set ratio [expr {$gmid * $slope * $thermal}]
-        if {$ratio <= 0 || $ratio > 1} {
-            return 0.0
+        if {$ratio <= 0 || $ratio > 1.001} {
+            error "sizing: gm*n*UT/Id is [format %.4f $ratio], outside 0 to 1, so it gives no inversion coefficient"
         }
+        set ratio [expr {min($ratio, 1.0)}]
         return [expr {((2.0 / $ratio - 1) ** 2 - 1) / 4}]
     }
 

@@ -74,7 +74,8 @@ foreach {cell pattern} {
     empty {*empty cell*}
     hier {*cell is not flat*}
     badext {*line not understood*}
-    nodevice {*gate at 0.75 0.75 has no extracted device*}
+    nodevice {*mvnmos shape at 0.75 0.75 has no extracted device*}
+    nomim {*mimcap shape at 0.485 0.485 has no extracted device*}
     missing {*no layout file*}
 } {
     test case-$cell "input $cell fails the read" -body {

@@ -62,6 +62,10 @@ test inversion-weak {gm/Id at the weak-inversion limit is an inversion coefficie
     sizing::inversion [expr {1 / (1.5 * 0.025)}] 1.5 0.025
 } -result 0.0
 
+test inversion-past {gm/Id above the weak-inversion limit is an error, not a zero} -body {
+    sizing::inversion [expr {1.01 / (1.5 * 0.025)}] 1.5 0.025
+} -returnCodes error -match glob -result {sizing: gm*n*UT/Id is 1.0100, outside 0 to 1*}
+
 test inversion-one {gm*n*UT/Id of 2/(1 + sqrt(5)) is an inversion coefficient of one} -body {
     format %.6f [sizing::inversion [expr {2 / (1 + sqrt(5)) / (1.5 * 0.025)}] 1.5 0.025]
 } -result 1.000000
