@@ -49,7 +49,7 @@ dict set design bias [fields {
 dict set design tail [fields {
     reference 2
     preamp 2
-    second 20               ;# each of the two second-stage tails
+    second 12               ;# each of the two second-stage tails
 }]
 
 # PREAMPLIFIER
@@ -65,5 +65,5 @@ dict set design second [fields {
     fingers 12              ;# pfet fingers a side in each row
     rows 2
     rl 1                    ;# rhpo segments in series, each side
-    rdeg 4                  ;# rhpo segments in parallel between the sources
+    rdeg 5                  ;# rhpo segments in parallel between the sources
 }]

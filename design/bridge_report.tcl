@@ -7,7 +7,7 @@ cd $root
 
 namespace eval bridge_report {
     variable folder build/hand
-    variable corners {tt ss_hot ff_cold}
+    variable corners [corners::names]
 
     proc write_file {path text} {
         set handle [open $path w]

@@ -1,24 +1,109 @@
-# Model headers of the specification's corners for the design scripts' own
-# ngspice runs, in the form signoff writes for its benches.
-
 namespace eval corners {
-    # name: fet process, temperature, resistor and capacitor corner
-    variable table {
-        tt {process tt temp 27 res nom cap nom rescap res_typical__cap_typical}
-        ss_hot {process ss temp 125 res high cap high rescap res_high__cap_high}
-        ff_cold {process ff temp -40 res low cap low rescap res_low__cap_low}
+    # The corners are read from the locked limits file, so a corner added to
+    # the specification reaches every design script with no edit here.
+    variable folder [file dirname [file dirname [file normalize [info script]]]]
+    variable limits [file join $folder signoff bridge_fe.limits.toml]
+    variable table {}
+
+    # Corner entries of a limits file, as name -> {process temp res cap vdd}.
+    proc parse {text {source limits}} {
+        set result {}
+        set entry {}
+        set inside 0
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            if {[string index $line 0] eq "\["} {
+                if {$inside} {
+                    set result [close_entry $result $entry $source]
+                }
+                set inside [expr {$line eq {[[corner]]}}]
+                set entry {}
+                continue
+            }
+            if {!$inside} {
+                continue
+            }
+            if {![regexp {^([a-z_]+)\s*=\s*(?:"([^"]*)"|([-+0-9.eE]+))\s*(?:#.*)?$} $line -> key text value]} {
+                error "corners: $source line $number: cannot read '$line'"
+            }
+            if {$key ni {name process vdd temp res cap}} {
+                error "corners: $source line $number: unknown corner key '$key'"
+            }
+            if {[dict exists $entry $key]} {
+                error "corners: $source line $number: $key given twice"
+            }
+            if {$value ne "" && ![string is double -strict $value]} {
+                error "corners: $source line $number: '$value' is not a number"
+            }
+            dict set entry $key [expr {$value eq "" ? $text : $value}]
+        }
+        if {$inside} {
+            set result [close_entry $result $entry $source]
+        }
+        if {![dict size $result]} {
+            error "corners: $source has no corner"
+        }
+        return $result
     }
-    variable vdd 3.3
+
+    proc close_entry {result entry source} {
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "corners: $source: a corner has no $key"
+            }
+        }
+        set name [dict get $entry name]
+        if {[dict exists $result $name]} {
+            error "corners: $source: corner '$name' given twice"
+        }
+        if {[dict get $entry process] ni {tt ss ff sf fs}} {
+            error "corners: $source: corner '$name' has an unknown process '[dict get $entry process]'"
+        }
+        foreach key {res cap} {
+            if {![dict exists $entry $key]} {
+                dict set entry $key nom
+            }
+            if {[dict get $entry $key] ni {nom low high}} {
+                error "corners: $source: corner '$name' has an unknown $key corner '[dict get $entry $key]'"
+            }
+        }
+        dict unset entry name
+        return [dict set result $name $entry]
+    }
+
+    proc load {} {
+        variable table
+        variable limits
+        if {[dict size $table]} {
+            return $table
+        }
+        if {![file readable $limits]} {
+            error "corners: no limits file at $limits"
+        }
+        set handle [open $limits]
+        set text [read $handle]
+        close $handle
+        set table [parse $text [file tail $limits]]
+        return $table
+    }
 
     proc names {} {
-        variable table
-        return [dict keys $table]
+        return [dict keys [load]]
     }
 
     proc get {corner key} {
-        variable table
+        set table [load]
         if {![dict exists $table $corner]} {
             error "corners: no corner named '$corner'"
+        }
+        if {$key eq "rescap"} {
+            set typical {nom typical}
+            return "res_[string map $typical [get $corner res]]__cap_[string map $typical [get $corner cap]]"
         }
         return [dict get $table $corner $key]
     }
@@ -30,9 +115,9 @@ namespace eval corners {
     }
 
     proc header {corner} {
-        variable vdd
         set root [root]
         set process [get $corner process]
+        set vdd [get $corner vdd]
         set lines [list "* $corner: $process, $vdd V, [get $corner temp] C, res [get $corner res], cap [get $corner cap]"]
         foreach name {MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1} {
             lappend lines ".param $name"

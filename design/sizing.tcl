@@ -5,8 +5,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require dogwood
-source [file join $here front_end.tcl]
-source [file join $here corners.tcl]
+source [file join $here hand.tcl]
 
 namespace eval sizing {
     variable boltzmann 1.380649e-23
@@ -80,7 +79,8 @@ namespace eval sizing {
             "let second_id = @m.xamp.xsecond.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6" \
             "let second_gm = @m.xamp.xsecond.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[gm\] * 1e6" \
             "let pre_out = v(xamp.pre_p)" "let tail = v(xamp.tail)" "let out = v(outp)" \
-            "print idd iref pre_id pre_gm second_id second_gm pre_out tail out" \
+            "let mp2_drain = v(xamp.ng)" \
+            "print idd iref pre_id pre_gm second_id second_gm pre_out tail out mp2_drain" \
             "ac dec 40 1k 100meg" \
             "let m1 = mag(v(xamp.pre_p) - v(xamp.pre_n))" "let m12 = mag(v(outp) - v(outn))" \
             "let m1off = mag(v(xoff.pre_p) - v(xoff.pre_n))" "let m12off = mag(v(ooutp) - v(ooutn))" \
@@ -104,18 +104,109 @@ namespace eval sizing {
             ".endc" ".end"] \n]
     }
 
-    # One pfet finger of the pairs, bulk at VDD like them, carrying a given current.
-    proc finger_deck {corner current} {
+    # One pfet finger carrying a given current, bulk at VDD like the pairs or
+    # at its source (s) like MP1 and MP2.
+    proc finger_deck {corner current {bulk vdd}} {
         set leaf pfet5_finger
         set model "[dogwood::leaf $leaf model] w=[dogwood::leaf $leaf w] l=[dogwood::leaf $leaf l]"
         return [join [list "pfet finger at $corner" [corners::header $corner] \
             "vdd vdd 0 {vdd}" "is vdd s dc $current" "vg g 0 dc 0" \
-            "vd d 0 dc 0.5" "xm d g s vdd $model" \
+            "vd d 0 dc 0.5" "xm d g s $bulk $model" \
             ".control" "op" \
             "let gm = @m.xm.msky130_fd_pr__pfet_g5v0d10v5\[gm\]" \
             "let id = abs(@m.xm.msky130_fd_pr__pfet_g5v0d10v5\[id\])" \
             "let gmid = gm / id" "print gmid gm" \
             ".endc" ".end"] \n]
+    }
+
+    # Two fingers of the reference's kind at one gate voltage, one as a diode
+    # carrying a given current and one with its drain at MP2's level, bulk at
+    # source as in MP1 and MP2. Their current ratio is MP2's gain from DIBL.
+    proc dibl_deck {corner current drain} {
+        set leaf pfet5_finger
+        set model "[dogwood::leaf $leaf model] w=[dogwood::leaf $leaf w] l=[dogwood::leaf $leaf l]"
+        return [join [list "pfet drain-induced barrier lowering at $corner" [corners::header $corner] \
+            "vdd vdd 0 {vdd}" "is g 0 dc $current" "xm1 g g vdd vdd $model" \
+            "vd d 0 dc $drain" "xm2 d g vdd vdd $model" \
+            ".control" "op" \
+            "let dibl = @m.xm2.msky130_fd_pr__pfet_g5v0d10v5\[id\] / @m.xm1.msky130_fd_pr__pfet_g5v0d10v5\[id\]" \
+            "print dibl" \
+            ".endc" ".end"] \n]
+    }
+
+    # BIAS BY HAND
+    # I*RB = n*UT*ln(K*g), with g the DIBL gain of MP2 over MP1. MN3 copies the
+    # branch into MPT, the tails copy MPT, and RS draws VDD over its length
+    # once MS2 holds its lower end low.
+    proc supply_hand {design slope thermal segment dibl vdd} {
+        foreach {name value} [list n $slope UT $thermal "one segment" $segment "the DIBL gain" $dibl] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizing: $name must be a positive number, got '$value'"
+            }
+        }
+        set ratio [expr {double([front_end::value $design bias mp2]) / [front_end::value $design bias mp1]}]
+        set reference [expr {$slope * $thermal * log($ratio * $dibl) \
+            / ([front_end::value $design bias rb] * $segment)}]
+        set copy [expr {$reference * [front_end::value $design bias mn3] / [front_end::value $design bias mn2]}]
+        set tails [expr {([front_end::value $design tail preamp] + 2 * [front_end::value $design tail second]) \
+            / double([front_end::value $design tail reference])}]
+        set startup [expr {$vdd / ([front_end::value $design bias rs] * $segment)}]
+        return [dict create iref [expr {$reference * 1e6}] \
+            idd [expr {(2 * $reference + $copy * (1 + $tails) + $startup) * 1e6}]]
+    }
+
+    # A simulated current against its hand value: {ratio ok}.
+    proc against_hand {simulated hand {tolerance 0.25}} {
+        foreach value [list $simulated $hand] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizing: a supply current must be a positive number, got '$value'"
+            }
+        }
+        set ratio [expr {double($simulated) / $hand}]
+        return [list $ratio [expr {abs($ratio - 1) <= $tolerance}]]
+    }
+
+    proc operating_deck {corner} {
+        return [join [list "fe_amp operating point at $corner" [corners::header $corner] \
+            ".include [file normalize [file join $sizing::folder fe_amp.spice]]" \
+            "vdd vdd 0 {vdd}" "vip inp 0 dc 0" "vin inn 0 dc 0" \
+            "xamp inp inn outp outn vdd 0 fe_amp" \
+            ".control" "op" \
+            "let idd = -i(vdd) * 1e6" \
+            "let iref = @m.xamp.xmp1_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6 * [front_end::value [front_end::load] bias mp1]" \
+            "let mp2_drain = v(xamp.ng)" \
+            "print idd iref mp2_drain" \
+            ".endc" ".end"] \n]
+    }
+
+    # Supply current of the schematic and its hand value at one corner, from an
+    # operating point alone.
+    proc supply {corner} {
+        variable folder
+        file mkdir $folder
+        set handle [open [file join $folder fe_amp.spice] w]
+        puts $handle [front_end::fe_amp_netlist [front_end::load]]
+        close $handle
+        set figures [values [simulate operating_$corner [operating_deck $corner]] {idd iref mp2_drain}]
+        return [dict merge $figures [bias $corner $figures]]
+    }
+
+    # Supply current by simulation and by hand at one corner.
+    proc bias {corner figures} {
+        variable boltzmann
+        variable charge
+        set design [front_end::load]
+        set temperature [expr {[corners::get $corner temp] + 273.15}]
+        set thermal [expr {$boltzmann * $temperature / $charge}]
+        set deep [values [simulate finger_weak_source_$corner [finger_deck $corner 10n s]] {gmid}]
+        set slope [expr {1.0 / ([dict get $deep gmid] * $thermal)}]
+        set finger [expr {[dict get $figures iref] / [front_end::value $design bias mp1]}]
+        set dibl [values [simulate finger_dibl_$corner \
+            [dibl_deck $corner ${finger}u [dict get $figures mp2_drain]]] {dibl}]
+        set segment [dict get [hand::leaf_values $corner] segment]
+        set hand [supply_hand $design $slope $thermal $segment [dict get $dibl dibl] [corners::get $corner vdd]]
+        return [dict create reference_slope $slope dibl [dict get $dibl dibl] \
+            idd_hand [dict get $hand idd] iref_hand [dict get $hand iref]]
     }
 
     # ONE CORNER
@@ -131,16 +222,17 @@ namespace eval sizing {
         close $handle
 
         set figures [values [simulate amp_$corner [amplifier_deck $corner]] \
-            {idd iref pre_id pre_gm second_id second_gm pre_out tail out a1 a2 a2off f3db_mhz cdm ccm amp_noise pre_noise}]
+            {idd iref pre_id pre_gm second_id second_gm pre_out tail out mp2_drain a1 a2 a2off f3db_mhz cdm ccm amp_noise pre_noise}]
 
         # slope factor from a finger deep in weak inversion, then the pair's own density
         set temperature [expr {[corners::get $corner temp] + 273.15}]
         set thermal [expr {$boltzmann * $temperature / $charge}]
+        set figures [dict merge $figures [bias $corner $figures]]
         set deep [values [simulate finger_weak_$corner [finger_deck $corner 10n]] {gmid}]
         set slope [expr {1.0 / ([dict get $deep gmid] * $thermal)}]
+        dict set figures slope $slope
         set pair [values [simulate finger_pair_$corner [finger_deck $corner [dict get $figures pre_id]u]] {gmid gm}]
 
-        dict set figures slope $slope
         dict set figures pre_gmid [dict get $pair gmid]
         dict set figures pre_ic [inversion [dict get $pair gmid] $slope $thermal]
         dict set figures ref_ic [dict get $figures pre_ic]
@@ -207,7 +299,9 @@ namespace eval sizing {
 
     proc report {table} {
         set rows {
-            {idd "supply current" uA %.1f} {iref "reference branch" uA %.3f}
+            {idd "supply current" uA %.1f} {idd_hand "supply current, hand" uA %.1f}
+            {iref "reference branch" uA %.3f} {iref_hand "reference branch, hand" uA %.3f}
+            {reference_slope "slope factor n of MP1 and MP2" "" %.2f} {dibl "DIBL gain of MP2 over MP1" "" %.3f}
             {pre_id "preamplifier finger current" uA %.4f} {pre_gmid "preamplifier gm/Id" 1/V %.1f}
             {slope "slope factor n" "" %.2f} {pre_ic "inversion coefficient, pairs and reference" "" %.3f}
             {a1 "preamplifier gain" V/V %.3f} {a2 "second stage gain" V/V %.3f}
@@ -233,6 +327,20 @@ namespace eval sizing {
             }
         } else {
             lappend lines "" "Both stages are within their gain budget (10 and 4, each within 5 %) at every corner."
+        }
+        set far {}
+        dict for {corner figures} $table {
+            lassign [against_hand [dict get $figures idd] [dict get $figures idd_hand]] ratio ok
+            if {!$ok} {
+                lappend far "MISS: the supply current is [format %.2f $ratio] times its hand value at $corner"
+            }
+        }
+        if {[llength $far]} {
+            foreach line $far {
+                lappend lines "" $line
+            }
+        } else {
+            lappend lines "" "The supply current is within 25 % of its hand value at every corner."
         }
         return [join $lines \n]
     }

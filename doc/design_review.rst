@@ -210,6 +210,81 @@ the plan, and the test or run that must show the change works.
        machine of 2 cores has not been timed.
 
 
+Findings of the review of the layout step
+-----------------------------------------
+
+Before the front end was laid out, the plan's sections on the front-end
+layout, extraction and hand-over views were read against the built
+schematics, and short ngspice cases were run where a number was needed. The
+rows of the first review above give their figures from the three-corner runs
+made before this review. Row 15 changed the bias, and the five-corner figures
+of the present design are in doc/sizing.md and in row 15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 14
+     - Cref's own top-plate wiring adds about 109 fF from TOP to VSS beyond
+       the kit units (1.1 % of Cref). With the bench sensor still 40 bare kit
+       units, the extracted bridge gave an imbalance error of 107 % at tt and
+       a phase step of 353 degrees.
+     - high
+     - The sensor's nominal value is the capacitance that the built Cref
+       presents from REF to VSS, as extracted at the same corner. Every other
+       parasitic of REF and SENSE is balanced within 2 fF, and the datasheet
+       gives the null point at each corner.
+     - Not built yet. It comes with the layout of bridge_fe.
+   * - 15
+     - The constant-gm bias makes every current follow T/R, and no corner was
+       hot with low resistors. The schematic drew 380 uA at ff, 125 C, res
+       low, against the 300 uA row.
+     - high
+     - Two corners join the specification, ff_hot and ss_cold. Every branch
+       of the second stage is cut, and the bandwidth is shown to hold.
+     - Run on the schematic at the five corners. The second stage's tails
+       went from 20 to 12 fingers each (six times the reference instead of
+       ten), and RDEG from 4 to 5 segments in parallel to hold its gain. signoff run
+       signoff/bridge_fe.toml gives 243.3 uA at ff_hot (115.3 uA at
+       ss_cold) and a bandwidth of 1.27 MHz at ss_hot, its worst corner.
+       design/sizing.tcl (doc/sizing.md) gives a preamplifier gain of 9.62
+       to 10.32 and a second stage gain of 3.95 to 4.11. tests/sizing.test
+       holds the supply current at tt within 25 % of the bias equation by
+       hand (163.6 uA against 149.5 uA).
+   * - 16
+     - startup_removed edited only the netlist writer, so after layout LVS
+       would fail in place of the start-up row, and the bench probes PRE_P
+       inside fe_amp, a net that signoff cannot reach under a layout fault.
+     - high
+     - Planted faults that change the circuit patch the design file or both
+       writers and rebuild layouts, netlists and benches. Every net that a
+       bench probes is labelled in the top cell of its block.
+     - Not built yet. It comes with the layouts. On the schematic the fault is
+       caught at ff_cold and ss_cold (tail ratio 0.0002 without the start-up)
+       and not at tt, ss_hot or ff_hot, where the reference starts by itself.
+   * - 17
+     - The Verilog-A comparison at 100 kHz alone passes a model with no poles
+       or with both poles halved, and never compares noise, input
+       capacitance or offset.
+     - medium
+     - The model is compared on f3db within 5 %, phase at 1 MHz within
+       5 degrees, input noise and input capacitance at 100 kHz within 10 %,
+       and offset by a DC run.
+     - Not built yet. It comes with the Verilog-A view.
+   * - 18
+     - The layout checker groups matched rows across the whole cell by kind
+       and gate height, so two correct rows side by side at one height (MP1
+       and MP2 in its own n-well) fail together.
+     - medium
+     - Rows are grouped by ring region as well as by kind and height.
+     - Not built yet. It comes with the repairs of the layout checker.
+
+
 Cases of the second review
 --------------------------
 

@@ -130,8 +130,8 @@ namespace eval hand_test {
 }
 
 # KIT VALUES
-# Against ngspice -b doc/leaf_values.sp (tt) and tests/cases/hand/leaf_ss_hot.sp
-# and leaf_ff_cold.sp: 1/i(v1) for one segment and -imag(i(v2))/(2*pi*f) for one unit.
+# Against ngspice -b doc/leaf_values.sp (tt) and tests/cases/hand/leaf_CORNER.sp
+# at the other corners: 1/i(v1) for one segment and -imag(i(v2))/(2*pi*f) for one unit.
 test hand-leaf-tt {one segment and one MiM unit at tt, 27 C, within 0.1 % of ngspice} -body {
     set leaf [hand::leaf_values tt]
     list [hand_test::near [dict get $leaf segment] 7947.11 0.001] \
@@ -150,9 +150,21 @@ test hand-leaf-ff-cold {the same at ff, res and cap low, -40 C} -body {
         [hand_test::near [dict get $leaf unit] 2.187215e-13 0.001]
 } -result {1 1}
 
+test hand-leaf-ff-hot {the same at ff, res and cap low, 125 C} -body {
+    set leaf [hand::leaf_values ff_hot]
+    list [hand_test::near [dict get $leaf segment] 7239.52 0.001] \
+        [hand_test::near [dict get $leaf unit] 2.187215e-13 0.001]
+} -result {1 1}
+
+test hand-leaf-ss-cold {the same at ss, res and cap high, -40 C} -body {
+    set leaf [hand::leaf_values ss_cold]
+    list [hand_test::near [dict get $leaf segment] 8725.77 0.001] \
+        [hand_test::near [dict get $leaf unit] 2.834901e-13 0.001]
+} -result {1 1}
+
 test hand-unknown-corner {a corner the specification does not have} -body {
     hand::leaf_values sf
-} -returnCodes error -result {hand: no corner named 'sf' (one of tt, ss_hot, ff_cold)}
+} -returnCodes error -result {hand: no corner named 'sf' (one of tt, ss_hot, ff_cold, ff_hot, ss_cold)}
 
 test hand-missing-file {a model file that is not there is named} -body {
     set folder [hand_test::kit_copy missing]
@@ -280,13 +292,13 @@ test hand-bad-ratio {a ratio with q = 0 is refused} -body {
 
 # IMBALANCE HAND VALUE
 test hand-imbalance-signs {the hand phasor is negative real-ish at +1 % and positive at -1 % at each corner} -body {
-    lmap corner {tt ss_hot ff_cold} {
+    lmap corner [corners::names] {
         set value [hand::imbalance $hand_test::design $corner]
         list [expr {[lindex [dict get $value plus] 0] < 0}] [expr {[lindex [dict get $value minus] 0] > 0}] \
             [expr {[dict get $value magnitude_plus] > 0.015 && [dict get $value magnitude_plus] < 0.020}] \
             [expr {abs([dict get $value step] - 180) < 1}]
     }
-} -result {{1 1 1 1} {1 1 1 1} {1 1 1 1}}
+} -result {{1 1 1 1} {1 1 1 1} {1 1 1 1} {1 1 1 1} {1 1 1 1}}
 
 test hand-imbalance-scale {the hand phasor is Vexc*G*10*4} -body {
     set value [hand::imbalance $hand_test::design tt]

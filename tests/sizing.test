@@ -26,11 +26,20 @@ test miss-second-low {a second stage gain just under 3.8 is a miss} -body {
 } -result {{ff_cold a2 3.79}}
 
 test miss-report {the report says a miss plainly} -body {
-    set text [sizing::report [dict create tt [dict create idd 1 iref 1 pre_id 1 pre_gmid 1 slope 1 \
+    set text [sizing::report [dict create tt [dict create idd 1 idd_hand 1 iref 1 iref_hand 1 \
+        reference_slope 1 dibl 1 pre_id 1 pre_gmid 1 slope 1 \
         pre_ic 1 a1 10.6 a2 4 a2_fall 0 f3db_mhz 1 amp_noise 1 pre_noise 1 pre_noise_hand 1 \
         offset_3sigma_mv 1 cdm 1 ccm 1 pre_out 1 tail 1 out 1]]]
-    lindex [split $text \n] end
-} -result {MISS: a1 is 10.600 at tt, outside its budget}
+    lsearch -inline -all [split $text \n] MISS*
+} -result {{MISS: a1 is 10.600 at tt, outside its budget}}
+
+test miss-report-supply {the report says plainly when the supply current is far from its hand value} -body {
+    set text [sizing::report [dict create tt [dict create idd 2 idd_hand 1 iref 1 iref_hand 1 \
+        reference_slope 1 dibl 1 pre_id 1 pre_gmid 1 slope 1 \
+        pre_ic 1 a1 10 a2 4 a2_fall 0 f3db_mhz 1 amp_noise 1 pre_noise 1 pre_noise_hand 1 \
+        offset_3sigma_mv 1 cdm 1 ccm 1 pre_out 1 tail 1 out 1]]]
+    lsearch -inline -all [split $text \n] MISS*
+} -result {{MISS: the supply current is 2.00 times its hand value at tt}}
 
 # KIT FILES
 test kit-missing {a kit folder without its model files fails naming the file} -body {
@@ -70,6 +79,51 @@ test inversion-one {gm*n*UT/Id of 2/(1 + sqrt(5)) is an inversion coefficient of
     format %.6f [sizing::inversion [expr {2 / (1 + sqrt(5)) / (1.5 * 0.025)}] 1.5 0.025]
 } -result 1.000000
 
+# SUPPLY CURRENT BY HAND
+proc hand_design {} {
+    dict create bias {mp1 4 mp2 16 rb 10 mn2 2 mn3 4 rs 100} tail {reference 2 preamp 2 second 4}
+}
+
+test supply-hand-numbers {the bias equation by hand on round numbers} -body {
+    set hand [sizing::supply_hand [hand_design] 2.0 0.025 1000.0 1.0 3.3]
+    # Iref = 0.05*ln4/1e4, copy 2*Iref, tails 5 copies, RS 3.3/1e5
+    set iref [expr {0.05 * log(4) / 1e4}]
+    set idd [expr {(2 * $iref + 2 * $iref * 6 + 3.3e-5) * 1e6}]
+    list [format %.6f [dict get $hand iref]] [expr {abs([dict get $hand idd] - $idd) < 1e-9}]
+} -result {6.931472 1}
+
+test supply-hand-dibl {a DIBL gain raises the reference as ln(K*g)} -body {
+    set plain [dict get [sizing::supply_hand [hand_design] 2.0 0.025 1000.0 1.0 3.3] iref]
+    set raised [dict get [sizing::supply_hand [hand_design] 2.0 0.025 1000.0 2.0 3.3] iref]
+    format %.6f [expr {$raised / $plain}]
+} -result [format %.6f [expr {log(8) / log(4)}]]
+
+test supply-hand-garbled {a slope factor that is not a number fails} -body {
+    sizing::supply_hand [hand_design] n/a 0.025 1000.0 1.0 3.3
+} -returnCodes error -result {sizing: n must be a positive number, got 'n/a'}
+
+test supply-hand-missing {a design file without RS fails naming it} -body {
+    set design [hand_design]
+    dict unset design bias rs
+    sizing::supply_hand $design 2.0 0.025 1000.0 1.0 3.3
+} -returnCodes error -result {front_end: design file has no bias rs}
+
+test against-hand-inside {25 % off in either direction is still a match} -body {
+    list [lindex [sizing::against_hand 125 100] 1] [lindex [sizing::against_hand 75 100] 1]
+} -result {1 1}
+
+test against-hand-past {just past 25 % off, either way, is a miss} -body {
+    list [lindex [sizing::against_hand 125.1 100] 1] [lindex [sizing::against_hand 74.9 100] 1]
+} -result {0 0}
+
+test against-hand-double {a current twice or half its hand value is a miss} -body {
+    list [lindex [sizing::against_hand 200 100] 1] [lindex [sizing::against_hand 100 200] 1]
+} -result {0 0}
+
+test against-hand-empty {an empty simulated current fails, it is not a zero} -body {
+    sizing::against_hand "" 100
+} -returnCodes error -result {sizing: a supply current must be a positive number, got ''}
+
 # ONE CORNER IN NGSPICE
 set tt [sizing::measure tt]
 
@@ -81,6 +135,10 @@ test tt-noise-hand {the hand noise of the preamplifier is within 10 % of ngspice
     set ratio [expr {[dict get $tt pre_noise_hand] / [dict get $tt pre_noise]}]
     expr {abs($ratio - 1) <= 0.10 ? "within" : [format "off by %.0f %%" [expr {100 * ($ratio - 1)}]]}
 } -result within
+
+test tt-supply-hand {the supply current at tt is within 25 % of the bias equation by hand} -body {
+    lindex [sizing::against_hand [dict get $tt idd] [dict get $tt idd_hand]] 1
+} -result 1
 
 test tt-noise-preamp {the preamplifier makes nearly all the noise at the input} -body {
     expr {[dict get $tt pre_noise] / [dict get $tt amp_noise] > 0.95}

@@ -91,7 +91,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ## Front end
 
-`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), using the primitives' own subcircuits for the pairs and mirrors. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the three corners (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
+`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), using the primitives' own subcircuits for the pairs and mirrors. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -103,7 +103,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ### Front-end benches
 
-`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at tt, ss_hot and ff_cold, on the schematic until the layout exists.
+`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at the five corners of the specification, on the schematic until the layout exists.
 
 | Bench | Cell | Figures | Conditions |
 |---|---|---|---|

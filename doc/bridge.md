@@ -13,8 +13,10 @@ Rb is 20 segments and Cref is 40 units, and x = 2*pi*f*Rb*Cref at 100 kHz. The h
 | tt | 7947.1 | 249.98 | 158.94 | 9.999 | 0.9986 | 18.340 | 175.39 | 18.523 | -4.08 | 179.47 |
 | ss_hot | 9511.1 | 283.49 | 190.22 | 11.340 | 1.3553 | 17.319 | 158.89 | 17.540 | -20.61 | 179.50 |
 | ff_cold | 6642.3 | 218.72 | 132.85 | 8.749 | 0.7303 | 17.765 | -167.41 | 17.892 | 13.10 | 179.49 |
+| ff_hot | 7239.5 | 218.72 | 144.79 | 8.749 | 0.7959 | 18.037 | -172.25 | 18.179 | 8.27 | 179.48 |
+| ss_cold | 8725.8 | 283.49 | 174.52 | 11.340 | 1.2434 | 17.806 | 163.56 | 18.020 | -15.92 | 179.49 |
 
-The segment and unit values match ngspice runs of one kit device at each corner to the digits shown (`doc/leaf_values.sp` at tt, `tests/cases/hand/leaf_ss_hot.sp` and `tests/cases/hand/leaf_ff_cold.sp`). The output's phase follows x from corner to corner, while the phase step stays within 0.53 degree of 180. The +1 % and -1 % magnitudes differ by about 1 % because each single d carries a second-order term. At tt the exact G is 0.50 % below the first-order form -d*j*xr/((1 + j*xcm)(1 + j*xdm)) at +1 % and 0.50 % above it at -1 % (0.63 % at ss_hot, 0.36 % at ff_cold), so the odd part of the pair follows the corrected formula of the design review's case 3.
+The segment and unit values match ngspice runs of one kit device at each corner to the digits shown (`doc/leaf_values.sp` at tt and `tests/cases/hand/leaf_CORNER.sp` at the other four). The output's phase follows x from corner to corner, while the phase step stays within 0.53 degree of 180. The +1 % and -1 % magnitudes differ by about 1 % because each single d carries a second-order term. At tt the exact G is 0.50 % below the first-order form -d*j*xr/((1 + j*xcm)(1 + j*xdm)) at +1 % and 0.50 % above it at -1 % (0.63 % at ss_hot, 0.36 % at ff_cold), so the odd part of the pair follows the corrected formula of the design review's case 3.
 
 ## Response against d and nr
 
