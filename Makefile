@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-rings check-layout passives-report clean
+.PHONY: all layouts netlists benches signoff test check-layout passives-report clean
 
 all: layouts netlists benches
 
@@ -36,14 +36,6 @@ signoff: layouts netlists benches
 
 test: layouts netlists benches
 	tclsh tests/all.tcl
-
-# Stands in for lvs on the rings alone (see signoff/pending).
-RINGS = ring_ptap:VSS ring_nwell:VDD
-check-rings: layouts
-	rm -rf build/ext
-	cd build/mag && CELLS="$(foreach ring,$(RINGS),$(word 1,$(subst :, ,$(ring))))" \
-	    $(MAGIC) ../../check/extract.tcl </dev/null >/dev/null
-	tclsh check/ring_net.tcl $(foreach ring,$(RINGS),build/ext/$(word 1,$(subst :, ,$(ring))).ext $(word 2,$(subst :, ,$(ring))))
 
 # Layout checker on every built primitive.
 check-layout: layouts

@@ -14,6 +14,7 @@ namespace eval layout_check {
         p {mvnsubdiff mvnsubdiffcont nsubdiff nsubdiffcont}
     }
     variable gate_layers {n {mvnmos nmos} p {mvpmos pmos}}
+    variable resistor_layers {npolyres ppolyres xpolyres}
     variable shield_layers {metal1 metal2}
     variable shield_net VSS
 
@@ -145,6 +146,12 @@ namespace eval layout_check {
                     }
                     set terminals [list [lindex $rest 1] [lindex $rest 4] [lindex $rest 7]]
                 }
+                rsubckt - resistor {
+                    if {[llength $rest] < 10} {
+                        error "$path:$number: resistor without its terminals"
+                    }
+                    set terminals [list [lindex $rest 4] [lindex $rest 7]]
+                }
                 csubckt - capacitor {
                     if {[llength $rest] < 5} {
                         error "$path:$number: capacitor without its terminals"
@@ -158,6 +165,23 @@ namespace eval layout_check {
             lappend devices [list $model $x $y $terminals]
         }
         return $devices
+    }
+
+    # Names of the ports of a flattened extraction.
+    proc read_ports {path} {
+        if {![file readable $path]} {
+            error "$path: no extraction file"
+        }
+        set handle [open $path]
+        set lines [split [read $handle] \n]
+        close $handle
+        set ports {}
+        foreach line $lines {
+            if {[lindex $line 0] eq "port"} {
+                lappend ports [lindex $line 1]
+            }
+        }
+        return $ports
     }
 
     # Node of each probe: {x y layer node}, node empty where no paint was found.
@@ -469,7 +493,9 @@ namespace eval layout_check {
     }
 
     # RULES
-    # Each returns {verdict message} and MOS devices are {kind x y gate drain source ring}.
+    # Matched parts are units {kind x y signature dummy}: kind n or p for MOS, r for
+    # a resistor segment and c for a MiM unit. Units with one signature belong to
+    # one device or arm; a dummy has every terminal on one net.
     # Every device layer drawn must have come out of the extraction as a device,
     # or a rule over the devices would pass on what it never saw.
     proc unextracted {rects layers devices} {
@@ -513,25 +539,123 @@ namespace eval layout_check {
         return $result
     }
 
-    # The closed ring region round each MOS device, empty where there is none.
-    proc ring_regions {rects mos} {
+    # Resistor segments as {x y a b}, at the centre of their body.
+    proc resistor_devices {rects devices} {
+        variable resistor_layers
+        unextracted $rects $resistor_layers $devices
+        set result {}
+        foreach device $devices {
+            lassign $device model x y terminals
+            if {![string match *__res_* $model]} continue
+            set rect [device_rect $rects $resistor_layers $x $y]
+            if {$rect eq "" || [llength $terminals] != 2} {
+                error "no resistor body or terminals for the $model at $x $y"
+            }
+            lassign $rect x0 y0 x1 y1
+            lappend result [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] {*}$terminals]
+        }
+        return $result
+    }
+
+    # MiM units as {x y}, at the centre of their plate.
+    proc mim_devices {rects devices} {
+        set result {}
+        foreach device $devices {
+            lassign $device model x y
+            if {![string match *cap_mim* $model]} continue
+            set rect [device_rect $rects {mimcap mimcap2} $x $y]
+            if {$rect eq ""} {
+                error "no MiM plate under the $model at $x $y"
+            }
+            lassign $rect x0 y0 x1 y1
+            lappend result [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+        }
+        return $result
+    }
+
+    # Arms of series segments. Two segments are one arm where they meet on a net
+    # that no port, no other device and no third segment touches. An arm is named
+    # by the nets at its two ends.
+    proc resistor_arms {resistors others ports} {
+        set count [llength $resistors]
+        set uses [dict create]
+        set index 0
+        foreach resistor $resistors {
+            lassign $resistor x y a b
+            if {$a ne $b} {
+                dict lappend uses $a $index
+                dict lappend uses $b $index
+            }
+            incr index
+        }
+        set parent {}
+        for {set i 0} {$i < $count} {incr i} {
+            lappend parent $i
+        }
+        set inner [dict create]
+        dict for {net members} $uses {
+            if {[llength $members] != 2 || $net in $ports || $net in $others} continue
+            dict set inner $net 1
+            lassign $members i j
+            while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
+            while {[lindex $parent $j] != $j} { set j [lindex $parent $j] }
+            if {$i != $j} {
+                lset parent $i $j
+            }
+        }
+        set ends [dict create]
+        set index 0
+        foreach resistor $resistors {
+            lassign $resistor x y a b
+            set root $index
+            while {[lindex $parent $root] != $root} { set root [lindex $parent $root] }
+            foreach net [list $a $b] {
+                if {$a ne $b && ![dict exists $inner $net]} {
+                    dict lappend ends $root $net
+                }
+            }
+            incr index
+        }
+        set result {}
+        set index 0
+        foreach resistor $resistors {
+            lassign $resistor x y a b
+            if {$a eq $b} {
+                lappend result [list r $x $y $a 1]
+            } else {
+                set root $index
+                while {[lindex $parent $root] != $root} { set root [lindex $parent $root] }
+                lappend result [list r $x $y "arm [lsort [dict get $ends $root]]" 0]
+            }
+            incr index
+        }
+        return $result
+    }
+
+    proc mos_units {mos} {
+        lmap device $mos {
+            lassign $device kind x y gate drain source
+            list $kind $x $y "$gate [lsort [list $drain $source]]" \
+                [expr {$gate eq $drain && $drain eq $source}]
+        }
+    }
+
+    # The closed ring region round each unit, empty where there is none. MOS
+    # devices need a ring of their kind, resistors and MiM units a p+ tap ring.
+    proc ring_regions {rects units} {
         variable ring_layers
         set box [bbox $rects]
         set result {}
         foreach kind {n p} {
-            set barriers {}
-            foreach layer [dict get $ring_layers $kind] {
-                if {[dict exists $rects $layer]} {
-                    lappend barriers {*}[dict get $rects $layer]
-                }
-            }
+            set barriers [tap_rects $rects $kind]
             set points {}
             set indices {}
             set index 0
-            foreach device $mos {
-                if {[lindex $device 0] eq $kind} {
-                    lappend points [list [expr {int(floor([lindex $device 1]))}] \
-                        [expr {int(floor([lindex $device 2]))}]]
+            foreach unit $units {
+                set own [lindex $unit 0]
+                if {$own eq $kind || ($kind eq "n" && $own in {r c})} {
+                    lappend points [list [expr {int(floor([lindex $unit 1]))}] \
+                        [expr {int(floor([lindex $unit 2]))}]]
                     lappend indices $index
                 }
                 incr index
@@ -543,18 +667,106 @@ namespace eval layout_check {
         return [lmap index [lsort -integer [dict keys $result]] {dict get $result $index}]
     }
 
-    proc rule_rings {mos rings} {
-        set loose {}
-        foreach device $mos ring $rings {
-            lassign $device kind x y
-            if {$ring eq ""} {
-                lappend loose "$kind at [expr {$x / 200.0}] [expr {$y / 200.0}]"
+    proc tap_rects {rects kind} {
+        variable ring_layers
+        set result {}
+        foreach layer [dict get $ring_layers $kind] {
+            if {[dict exists $rects $layer]} {
+                lappend result {*}[dict get $rects $layer]
             }
         }
-        if {[llength $loose]} {
-            return [list FAIL "[llength $loose] of [llength $mos] MOS devices not inside a closed ring of their kind: [join [lrange $loose 0 2] {, }]"]
+        return $result
+    }
+
+    # Does a piece of tap enclose any space of its own? A ring with a gap, and a
+    # segment that stands apart, enclose none. The fill runs from the margin over
+    # coordinates compressed to the piece's edges.
+    proc closed_piece {piece} {
+        set box [bbox [dict create tap $piece]]
+        set xs [list [lindex $box 0] [lindex $box 2]]
+        set ys [list [lindex $box 1] [lindex $box 3]]
+        foreach rect $piece {
+            lassign $rect x0 y0 x1 y1
+            lappend xs $x0 $x1
+            lappend ys $y0 $y1
         }
-        return [list PASS "[llength $mos] MOS devices inside closed rings of their kind"]
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        set k 0
+        foreach v $xs { set xindex($v) $k; incr k }
+        set k 0
+        foreach v $ys { set yindex($v) $k; incr k }
+        set columns [expr {[llength $xs] - 1}]
+        set rows [expr {[llength $ys] - 1}]
+        foreach rect $piece {
+            lassign $rect x0 y0 x1 y1
+            for {set i $xindex($x0)} {$i < $xindex($x1)} {incr i} {
+                for {set j $yindex($y0)} {$j < $yindex($y1)} {incr j} {
+                    set blocked($i,$j) 1
+                }
+            }
+        }
+        set seen(0,0) 1
+        set queue {{0 0}}
+        set reached 1
+        while {[llength $queue]} {
+            set queue [lassign $queue cell]
+            lassign $cell i j
+            foreach {di dj} {1 0 -1 0 0 1 0 -1} {
+                set a [expr {$i + $di}]
+                set b [expr {$j + $dj}]
+                if {$a < 0 || $b < 0 || $a >= $columns || $b >= $rows} continue
+                if {[info exists seen($a,$b)] || [info exists blocked($a,$b)]} continue
+                set seen($a,$b) 1
+                incr reached
+                lappend queue [list $a $b]
+            }
+        }
+        return [expr {$reached + [array size blocked] < $columns * $rows}]
+    }
+
+    # Every piece of p+ and n+ tap must be a closed ring in its own right.
+    proc open_taps {rects} {
+        set faults {}
+        set closed 0
+        foreach {kind name} {n p+ p n+} {
+            set taps [tap_rects $rects $kind]
+            set pieces [components $taps]
+            foreach piece [lsort -unique $pieces] {
+                set members {}
+                foreach rect $taps owner $pieces {
+                    if {$owner == $piece} {
+                        lappend members $rect
+                    }
+                }
+                if {[closed_piece $members]} {
+                    incr closed
+                } else {
+                    lassign [lindex [bbox [dict create tap $members]]] x0 y0 x1 y1
+                    lappend faults "$name tap from [expr {($x0 + 10) / 200.0}] [expr {($y0 + 10) / 200.0}] to [expr {($x1 - 10) / 200.0}] [expr {($y1 - 10) / 200.0}] um is not a closed ring"
+                }
+            }
+        }
+        return [list $closed $faults]
+    }
+
+    proc rule_rings {rects units rings} {
+        set loose {}
+        foreach unit $units ring $rings {
+            lassign $unit kind x y
+            if {$ring eq ""} {
+                set what [dict get {n "nfet" p "pfet" r "resistor" c "MiM unit"} $kind]
+                lappend loose "$what at [expr {$x / 200.0}] [expr {$y / 200.0}]"
+            }
+        }
+        lassign [open_taps $rects] closed faults
+        if {[llength $loose]} {
+            lappend faults "[llength $loose] of [llength $units] devices not inside a closed ring of their kind: [join [lrange $loose 0 2] {, }]"
+        }
+        if {[llength $faults]} {
+            return [list FAIL [join [lrange $faults 0 2] {; }]]
+        }
+        return [list PASS "$closed closed rings, [llength $units] devices inside closed rings of their kind"]
     }
 
     proc rule_shields {rects devices probes} {
@@ -607,43 +819,55 @@ namespace eval layout_check {
         return [list PASS "$count MiM units over a shield on $shield_net"]
     }
 
-    # Rows are MOS devices of one kind on one centre line; a row holds a matched
-    # group when its gates are on more than one net. Dummies have gate, drain and
-    # source on one net.
-    proc rule_rows {mos} {
-        variable tolerance
-        set rows [dict create]
-        foreach device $mos {
-            lassign $device kind x y
-            dict lappend rows "$kind [expr {round($y)}]" $device
+    # Kinds and rings that hold live units of more than one signature.
+    proc matched_sets {units rings} {
+        set sets [dict create]
+        foreach unit $units ring $rings {
+            lassign $unit kind x y signature dummy
+            if {$dummy || $kind eq "c"} continue
+            dict lappend sets "$kind {$ring}" $signature
         }
+        set result {}
+        dict for {key signatures} $sets {
+            if {[llength [lsort -unique $signatures]] > 1} {
+                lappend result $key
+            }
+        }
+        return $result
+    }
+
+    # Rows are units of one kind on one centre line within one ring region. A row
+    # holds a matched group when its live units carry more than one signature, as
+    # in a pair or a mirror.
+    proc rule_rows {units rings} {
+        set rows [dict create]
+        foreach unit $units ring $rings {
+            lassign $unit kind x y
+            if {$kind eq "c"} continue
+            dict lappend rows [list $kind [expr {round($y)}] $ring] $unit
+        }
+        set names {n nfet p pfet r resistor}
         set faults {}
         set matched 0
         dict for {key members} $rows {
-            set gates [lsort -unique [lmap d $members {lindex $d 3}]]
-            if {[llength $gates] < 2} continue
+            lassign $key kind y
+            set what "[dict get $names $kind] row at y [expr {$y / 200.0}]"
+            set live [lsearch -all -inline -index 4 $members 0]
+            if {[llength [lsort -unique [lmap unit $live {lindex $unit 3}]]] < 2} continue
             incr matched
-            set places {}
-            set live {}
-            foreach device [lsort -real -index 1 $members] {
-                lassign $device kind x y gate drain source
-                lappend places $x
-                if {!($gate eq $drain && $drain eq $source)} {
-                    lappend live $x
-                }
-            }
             set ordered [lsort -real -index 1 $members]
             foreach end [list [lindex $ordered 0] [lindex $ordered end]] {
-                lassign $end kind x y gate drain source
-                if {!($gate eq $drain && $drain eq $source)} {
-                    lappend faults "row [lindex $key 0] at y [expr {[lindex $key 1] / 200.0}] ends in a live device at x [expr {$x / 200.0}]"
+                if {![lindex $end 4]} {
+                    lappend faults "$what ends in a live device at x [expr {[lindex $end 1] / 200.0}]"
                 }
             }
-            if {[llength $live] == 0} continue
-            set centre [lindex [centroid [lmap x $live {list $x 0}]] 0]
-            foreach x [unmirrored $places $centre] {
-                lappend faults "row [lindex $key 0] at y [expr {[lindex $key 1] / 200.0}] has no mirror image of the device at x [expr {$x / 200.0}] about [expr {$centre / 200.0}]"
+            set centre [lindex [centroid [lmap unit $live {list [lindex $unit 1] 0}]] 0]
+            foreach x [unmirrored [lmap unit $ordered {lindex $unit 1}] $centre] {
+                lappend faults "$what has no mirror image of the device at x [expr {$x / 200.0}] about [expr {$centre / 200.0}]"
             }
+        }
+        if {$matched == 0 && [llength [matched_sets $units $rings]]} {
+            lappend faults "the cell holds matched devices but no row of them to judge"
         }
         if {[llength $faults]} {
             return [list FAIL [join [lrange $faults 0 2] {; }]]
@@ -651,34 +875,37 @@ namespace eval layout_check {
         return [list PASS "$matched matched rows mirror-symmetric with a dummy at each end"]
     }
 
-    # Matched devices share a ring and a kind; groups of one gate net and one pair of
-    # source and drain nets must share a centroid. Source and drain are taken as a
-    # pair, because extraction names them by place, not by use.
-    proc rule_centroids {mos rings} {
+    # Live units of one kind in one ring, grouped by signature, must share a
+    # centroid.
+    proc rule_centroids {units rings} {
         variable tolerance
         set sets [dict create]
-        foreach device $mos ring $rings {
-            lassign $device kind x y gate drain source
-            if {$gate eq $drain && $drain eq $source} continue
-            dict lappend sets "$kind {$ring}" $device
+        foreach unit $units ring $rings {
+            lassign $unit kind x y signature dummy
+            if {$dummy || $kind eq "c"} continue
+            dict lappend sets "$kind {$ring}" $unit
         }
         set faults {}
         set groups 0
         dict for {key members} $sets {
-            set centroids [dict create]
             set points [dict create]
-            foreach device $members {
-                lassign $device kind x y gate drain source
-                dict lappend points "$kind $gate [lsort [list $drain $source]]" [list $x $y]
+            foreach unit $members {
+                lassign $unit kind x y signature
+                dict lappend points $signature [list $x $y]
             }
-            foreach name [dict keys $points] {
-                dict set centroids $name [centroid [dict get $points $name]]
+            if {[dict size $points] < 2} continue
+            set centroids [dict create]
+            dict for {name list} $points {
+                dict set centroids $name [centroid $list]
             }
             incr groups [dict size $centroids]
             lassign [widest $centroids] distance first second
             if {$distance > $tolerance} {
-                lappend faults "groups (gate [lindex $first 1], [lrange $first 2 end]) and (gate [lindex $second 1], [lrange $second 2 end]) are [expr {$distance / 200.0}] um apart"
+                lappend faults "groups ($first) and ($second) are [expr {$distance / 200.0}] um apart"
             }
+        }
+        if {$groups == 0 && [llength [matched_sets $units $rings]]} {
+            lappend faults "the cell holds matched devices but no group of them to judge"
         }
         if {[llength $faults]} {
             return [list FAIL [join $faults {; }]]
@@ -695,17 +922,26 @@ namespace eval layout_check {
             set probes [read_nodes $base.nodes]
             set mos [mos_devices $rects $devices]
             unextracted $rects {mimcap mimcap2} $devices
-            set rings [ring_regions $rects $mos]
+            set others [concat {*}[lmap device $mos {lrange $device 3 5}]]
+            foreach device $devices {
+                if {[string match *cap_mim* [lindex $device 0]]} {
+                    lappend others {*}[lindex $device 3]
+                }
+            }
+            set units [concat [mos_units $mos] \
+                [resistor_arms [resistor_devices $rects $devices] $others [read_ports $base.ext]] \
+                [lmap mim [mim_devices $rects $devices] {list c {*}$mim MIM 0}]]
+            set rings [ring_regions $rects $units]
         } message]} {
             return [list [list read FAIL $message]]
         }
         set results {}
         foreach rule {rings shields rows centroids} {
             switch $rule {
-                rings { set call [list rule_rings $mos $rings] }
+                rings { set call [list rule_rings $rects $units $rings] }
                 shields { set call [list rule_shields $rects $devices $probes] }
-                rows { set call [list rule_rows $mos] }
-                centroids { set call [list rule_centroids $mos $rings] }
+                rows { set call [list rule_rows $units $rings] }
+                centroids { set call [list rule_centroids $units $rings] }
             }
             if {[catch {{*}$call} outcome]} {
                 set outcome [list FAIL $outcome]

@@ -282,7 +282,11 @@ of the present design are in doc/sizing.md and in row 15.
        and MP2 in its own n-well) fail together.
      - medium
      - Rows are grouped by ring region as well as by kind and height.
-     - Not built yet. It comes with the repairs of the layout checker.
+     - Checker cases in tests/layout_check.test. two_rings (pairs of 2 and
+       4 fingers a side at one height, each in its own ring) passes, and
+       two_rings_moved (the same with a dummy of one pair moved in) fails
+       the rows rule and names only that pair. rows-other-ring does the
+       same on plain numbers.
 
 
 Cases of the second review

@@ -25,7 +25,8 @@ proc verdicts {dir cell} {
 
 # DRAWN CASES
 set drawn {ring_closed ring_none ring_outside ring_wrong_kind ring_gap mim_shielded mim_bare
-    mim_wrong_net row_symmetric row_inward row_outward row_no_dummy}
+    mim_wrong_net row_symmetric row_inward row_outward row_no_dummy tap_closed tap_gap tap_apart
+    tap_nwell_gap mim_tap_gap mirror_no_dummies res_small res_no_dummy two_rings two_rings_moved}
 set work [file join $root build cases]
 set flat [file join $root build cases_flat]
 file delete -force $work $flat
@@ -45,10 +46,19 @@ foreach {cell expected} {
     ring_wrong_kind {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
     ring_gap {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
     mim_shielded {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
-    mim_bare {{rings PASS} {shields FAIL} {rows PASS} {centroids PASS}}
-    mim_wrong_net {{rings PASS} {shields FAIL} {rows PASS} {centroids PASS}}
+    mim_bare {{rings FAIL} {shields FAIL} {rows PASS} {centroids PASS}}
+    mim_wrong_net {{rings FAIL} {shields FAIL} {rows PASS} {centroids PASS}}
     row_symmetric {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
     row_no_dummy {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    tap_closed {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
+    tap_gap {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
+    tap_apart {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
+    tap_nwell_gap {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
+    mim_tap_gap {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
+    mirror_no_dummies {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    res_small {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
+    res_no_dummy {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    two_rings {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
 } {
     test case-$cell "verdicts on $cell" -body {
         verdicts $flat $cell
@@ -63,9 +73,27 @@ test case-row_outward {a dummy moved out by a pitch breaks the row and leaves it
     list [lindex [verdicts $flat row_outward] 0] [lindex [verdicts $flat row_outward] 2]
 } -result {{rings FAIL} {rows FAIL}}
 
-test case-row_outward-says {the row line names the lonely device} -body {
+test case-row_outward-says {the row in the ring now ends in a live device, and its far dummy is alone} -body {
     lindex [layout_check::check_cell $flat row_outward] 2 2
-} -match glob -result {*has no mirror image of the device at x -1.75*}
+} -match glob -result {*ends in a live device at x 5.25*has no mirror image of the device at x 19.25*}
+
+test case-two_rings_moved {beside a correct pair in its own ring, a dummy moved inward still breaks its row} -body {
+    lrange [verdicts $flat two_rings_moved] 0 2
+} -result {{rings PASS} {shields PASS} {rows FAIL}}
+
+test case-two_rings_moved-says {only the moved pair's row is named, left of the correct pair at x 30} -body {
+    set message [lindex [layout_check::check_cell $flat two_rings_moved] 2 2]
+    set places [regexp -all -inline {at x ([0-9.]+)} $message]
+    list [expr {[llength $places] > 0}] [lsort -unique [lmap {- x} $places {expr {$x < 30}}]]
+} -result {1 1}
+
+test case-mim_bare-says {a MiM unit with no ring round it is named} -body {
+    lindex [layout_check::check_cell $flat mim_bare] 0 2
+} -match glob -result {*1 of 1 devices not inside a closed ring of their kind: MiM unit at*}
+
+test case-tap_apart-says {the segment standing apart and the open ring are both named} -body {
+    lindex [layout_check::check_cell $flat tap_apart] 0 2
+} -match glob -result {p+ tap from * is not a closed ring; p+ tap from * is not a closed ring}
 
 # GARBLED AND MISSING INPUT
 foreach {cell pattern} {
@@ -146,6 +174,124 @@ test components-apart {rectangles one unit apart are separate} -body {
     set pieces [layout_check::components {{0 0 10 10} {11 0 20 10}}]
     expr {[lindex $pieces 0] != [lindex $pieces 1]}
 } -result 1
+
+# RULES ON NUMBERS
+# Units are {kind x y signature dummy} in database units of 5 nm.
+proc unit_row {tokens {kind n} {pitch 500}} {
+    set units {}
+    set x 0
+    foreach token $tokens {
+        if {$token eq "D"} {
+            lappend units [list $kind $x 0 "VSS VSS VSS" 1]
+        } else {
+            lappend units [list $kind $x 0 "$token OUT$token VSS" 0]
+        }
+        incr x $pitch
+    }
+    return $units
+}
+
+proc same_ring {units} {
+    lmap unit $units {list ring}
+}
+
+test centroid-at-limit {groups 5 nm apart pass, in either order} -body {
+    set a {n 0 0 {A X VSS} 0}
+    set b {n 1 0 {B Y VSS} 0}
+    list [lindex [layout_check::rule_centroids [list $a $b] {r r}] 0] \
+        [lindex [layout_check::rule_centroids [list $b $a] {r r}] 0]
+} -result {PASS PASS}
+
+test centroid-past-limit {groups 7.5 nm apart fail, in either order} -body {
+    set a {n 0 0 {A X VSS} 0}
+    set b {n 1.5 0 {B Y VSS} 0}
+    list [lindex [layout_check::rule_centroids [list $a $b] {r r}] 0] \
+        [lindex [layout_check::rule_centroids [list $b $a] {r r}] 0]
+} -result {FAIL FAIL}
+
+test centroid-past-limit-y {the same just past the limit across the row} -body {
+    set a {n 0 0 {A X VSS} 0}
+    set b {n 0 -1.5 {B Y VSS} 0}
+    list [lindex [layout_check::rule_centroids [list $a $b] {r r}] 0] \
+        [lindex [layout_check::rule_centroids [list $b $a] {r r}] 0]
+} -result {FAIL FAIL}
+
+test swap-rows-pass {an A/B finger swap keeps every place mirrored, so the rows rule passes} -body {
+    set units [unit_row {D B A B A D}]
+    lindex [layout_check::rule_rows $units [same_ring $units]] 0
+} -result PASS
+
+test swap-centroid-fails {the centroid rule alone catches the A/B swap} -body {
+    set units [unit_row {D B A B A D}]
+    layout_check::rule_centroids $units [same_ring $units]
+} -match glob -result {FAIL {groups * are 2.5 um apart}}
+
+test abba-both-pass {the ABBA row passes both rules} -body {
+    set units [unit_row {D A B B A D}]
+    list [lindex [layout_check::rule_rows $units [same_ring $units]] 0] \
+        [lindex [layout_check::rule_centroids $units [same_ring $units]] 0]
+} -result {PASS PASS}
+
+test rows-other-ring {two rows at one height in separate rings are judged apart} -body {
+    set left [unit_row {D A B B A D}]
+    set right [lmap unit [unit_row {D A B B A B A A B D}] {lset unit 1 [expr {[lindex $unit 1] + 10000}]}]
+    set units [concat $left $right]
+    set rings [concat [lmap unit $left {list one}] [lmap unit $right {list two}]]
+    list [lindex [layout_check::rule_rows $units $rings] 0] \
+        [lindex [layout_check::rule_rows $units [same_ring $units]] 0]
+} -result {PASS FAIL}
+
+test rows-no-row {matched devices with no row to judge fail the rows rule} -body {
+    set units {{n 0 0 {A X VSS} 0} {n 0 2000 {B Y VSS} 0}}
+    layout_check::rule_rows $units [same_ring $units]
+} -result {FAIL {the cell holds matched devices but no row of them to judge}}
+
+# Resistor segments are {x y a b}; two arms of two segments share EXC.
+set segments {
+    {0 0 VSS VSS} {500 0 EXC inner_a} {1000 0 EXC inner_b} {1500 0 inner_b SENSE}
+    {2000 0 inner_a REF} {2500 0 VSS VSS}
+}
+
+test arms-named {series segments form arms named by their ends, dummies apart} -body {
+    lmap unit [layout_check::resistor_arms $segments {} {EXC REF SENSE VSS}] {lrange $unit 3 4}
+} -result {{VSS 1} {{arm EXC REF} 0} {{arm EXC SENSE} 0} {{arm EXC SENSE} 0} {{arm EXC REF} 0} {VSS 1}}
+
+test arms-port-splits {a port on the inner net splits the arm} -body {
+    lsort -unique [lmap unit [layout_check::resistor_arms $segments {} {EXC REF SENSE VSS inner_a}] {lindex $unit 3}]
+} -result {VSS {arm EXC SENSE} {arm EXC inner_a} {arm REF inner_a}}
+
+test arms-centroid {arms ABBA in a row share a centroid; AABB do not} -body {
+    set good [layout_check::resistor_arms $segments {} {EXC REF SENSE VSS}]
+    set bad [layout_check::resistor_arms {
+        {0 0 VSS VSS} {500 0 EXC inner_a} {1000 0 inner_a REF} {1500 0 EXC inner_b}
+        {2000 0 inner_b SENSE} {2500 0 VSS VSS}} {} {EXC REF SENSE VSS}]
+    list [lindex [layout_check::rule_centroids $good [same_ring $good]] 0] \
+        [lindex [layout_check::rule_centroids $bad [same_ring $bad]] 0] \
+        [lindex [layout_check::rule_rows $bad [same_ring $bad]] 0]
+} -result {PASS FAIL PASS}
+
+test arms-no-dummy {an arm segment at the end of the row fails the rows rule} -body {
+    set units [layout_check::resistor_arms [lrange $segments 1 end] {} {EXC REF SENSE VSS}]
+    lindex [layout_check::rule_rows $units [same_ring $units]] 0
+} -result FAIL
+
+# TAP RINGS ON NUMBERS
+test tap-closed {a closed ring of four bars is one closed piece} -body {
+    layout_check::closed_piece $ring
+} -result 1
+
+test tap-gap {a gap of one unit opens it} -body {
+    layout_check::closed_piece {{0 0 100 10} {0 90 100 100} {0 10 10 90} {90 10 100 49} {90 50 100 90}}
+} -result 0
+
+test tap-bar {a bar alone encloses nothing} -body {
+    layout_check::closed_piece {{0 0 100 10}}
+} -result 0
+
+test tap-stray {a stray segment beside a closed ring fails the ring rule} -body {
+    set rects [dict create mvpsubdiff [concat $ring {{200 0 210 10}}]]
+    lindex [layout_check::rule_rings $rects {} {}] 0
+} -result FAIL
 
 # BUILT PRIMITIVES
 test built-primitives {make check-layout passes on every primitive} -body {

@@ -29,6 +29,31 @@ if {[catch {
     select top cell
     save ring_gap
 
+    # RINGS ALONE
+    # In a ring round a 5 um box, segment 28 is in the middle of the top side and
+    # segment 20 on the right side.
+    dogwood::guard_ring {name tap_closed kind ptap box {0 0 5 5}}
+    foreach {name segment direction distance} {tap_gap 28 n 0.5um tap_apart 20 e 3um} {
+        dogwood::guard_ring [list name $name kind ptap box {0 0 5 5}]
+        load $name
+        select cell ptap_ring_segment_$segment
+        move $direction $distance
+        select top cell
+        save $name
+    }
+    dogwood::guard_ring {name tap_nwell_gap kind nwell box {0 0 5 5}}
+    load tap_nwell_gap
+    select cell nwell_ring_segment_28
+    move n 0.5um
+    select top cell
+    save tap_nwell_gap
+    dogwood::mim_array {name mim_tap_gap rows 1 columns 1}
+    load mim_tap_gap
+    select cell ptap_ring_segment_5
+    delete
+    select top cell
+    save mim_tap_gap
+
     # SHIELDS
     dogwood::mim_array {name mim_shielded rows 1 columns 1}
     dogwood::start_cell mim_bare
@@ -57,6 +82,36 @@ if {[catch {
     delete
     select top cell
     save row_no_dummy
+
+    # A mirror's row has every gate on one net, and is matched all the same.
+    dogwood::mirror_interdigitated {name mirror_no_dummies kind p ratios {1 4} fingers 1}
+    load mirror_no_dummies
+    foreach use {pfet5_finger_0 pfet5_finger_6} {
+        select cell $use
+        delete
+    }
+    select top cell
+    save mirror_no_dummies
+
+    # RESISTOR ARMS
+    dogwood::res_ratio {name res_small ratio {1 1} units 2}
+    dogwood::res_ratio {name res_no_dummy ratio {1 1} units 2}
+    load res_no_dummy
+    select cell rhpo_segment_0
+    delete
+    select top cell
+    save res_no_dummy
+
+    # TWO RINGS SIDE BY SIDE
+    # Rows of 2 and 4 fingers a side at one height, each pair in its own ring.
+    dogwood::diffpair_abba {name pair_two kind n fingers 2}
+    dogwood::diffpair_abba {name pair_four kind n fingers 4}
+    foreach {name left} {two_rings pair_two two_rings_moved row_inward} {
+        dogwood::start_cell $name
+        dogwood::place $left 0 0 0
+        dogwood::place pair_four 30 0 0
+        dogwood::finish_cell $name .
+    }
 } message]} {
     puts stderr "cases.tcl: $message"
     exit 1

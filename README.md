@@ -74,8 +74,7 @@ Every proc also takes `ports`, a dict from role to net name, and `outdir`. The t
 
 | Command | Checks | Stands in for |
 |---|---|---|
-| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive: every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), every MiM unit over a metal1 or metal2 shield on VSS that covers its plate and 0.14 um round it, every matched row mirror-symmetric about its centroid with a dummy at each end, and the matched groups within each ring on one centroid within 5 nm | nothing in signoff: extraction cannot see rings, shields or placement |
-| `make check-rings` | `check/ring_net.tcl`: every segment of a ring alone is merged into its port's net | signoff's lvs, which refuses a cell with no device |
+| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on VSS that covers its plate and 0.14 um round it; every row of matched transistors or resistor arms mirror-symmetric about its centroid with a dummy at each end, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
 
