@@ -15,13 +15,14 @@ namespace eval dogwood {
     dict set rules gate_strap     0.36   ;# metal2 strap over a gate pad
     dict set rules strap_max      1.0    ;# tallest source or drain strap
     dict set rules strap_share    0.6    ;# part of a strap slot filled with metal2
-    dict set rules riser          0.5    ;# metal3 riser that joins rows
-    dict set rules riser_pitch    1.0    ;# riser width plus met3.2 spacing, rounded up
+    dict set rules riser          0.8    ;# metal3 riser that joins rows, two via2 cuts across
+    dict set rules riser_pitch    1.1    ;# riser width plus met3.2 spacing
     dict set rules label          0.3    ;# length of a port label along its strap
     dict set rules track          0.5    ;# metal2 link track over or under a resistor row
     dict set rules track_pitch    0.9    ;# track plus met2.2 spacing, rounded up
     dict set rules stub           0.6    ;# metal1 from a resistor head to its track
-    dict set rules stub_via       0.4    ;# via1 inside a stub, met1 directional surround
+    dict set rules stub_via       0.4    ;# via1 across a stub, met1 directional surround
+    dict set rules stub_via_high  0.6    ;# via1 along a stub, two cuts (via.1a, via.2, via.4a)
     dict set rules via4           1.18   ;# drawn via4 (via4.1)
     dict set rules top_strap      1.6    ;# metal5 joining MiM top plates (met5.1)
     dict set rules via3           0.32   ;# drawn via3 (via3.1)

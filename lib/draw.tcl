@@ -89,8 +89,9 @@ namespace eval dogwood {
 
     # Rows of fingers with their straps, vias, gate ties, row risers and ring. straps
     # holds {role y0 y1}; a role named in pads is a gate strap on that pad line.
-    # ports maps each role to its net, and order lists the roles in port order.
-    proc draw_fingers {leaf devices straps pads ports order} {
+    # ports maps each role to its net, order lists the roles in port order and
+    # risers the roles of the risers from left to right.
+    proc draw_fingers {leaf devices straps pads ports order risers} {
         set width [leaf $leaf width]
         set height [leaf $leaf height]
         set half [expr {[leaf $leaf column] / 2}]
@@ -172,17 +173,9 @@ namespace eval dogwood {
 
         # metal3 risers join the rows
         if {$rows > 1} {
-            set roles {}
-            foreach strap $straps {
-                if {[lindex $strap 0] ne "body"} {
-                    lappend roles [lindex $strap 0]
-                }
-            }
             set riser [rule riser]
             set inset [rule via2_m3]
-            set index 1
-            foreach role $roles {
-                set middle [snap [expr {$right * $index / ([llength $roles] + 1.0)}]]
+            foreach role $risers middle [riser_places $right [llength $risers]] {
                 set x0 [snap [expr {$middle - $riser / 2}]]
                 set x1 [snap [expr {$middle + $riser / 2}]]
                 lassign [lsearch -inline -index 0 $straps $role] - y0 y1
@@ -193,7 +186,6 @@ namespace eval dogwood {
                     paint_box via2 [snap [expr {$x0 + $inset}]] [snap [expr {$base + $y0}]] \
                         [snap [expr {$x1 - $inset}]] [snap [expr {$base + $y1}]]
                 }
-                incr index
             }
         }
 
@@ -216,7 +208,8 @@ namespace eval dogwood {
         set p [diffpair_check $parameters]
         start_cell [dict get $p name]
         draw_fingers [dict get $p leaf] [diffpair_devices $p] [diffpair_straps $p] \
-            {gate_a pad_top gate_b pad_bottom} [dict get $p ports] [diffpair_roles $p]
+            {gate_a pad_top gate_b pad_bottom} [dict get $p ports] [diffpair_roles $p] \
+            [diffpair_risers $p]
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
 
@@ -225,7 +218,7 @@ namespace eval dogwood {
         set p [mirror_check $parameters]
         start_cell [dict get $p name]
         draw_fingers [dict get $p leaf] [mirror_devices $p] [mirror_straps $p] \
-            {reference pad_top} [dict get $p ports] [mirror_roles $p]
+            {reference pad_top} [dict get $p ports] [mirror_roles $p] [mirror_risers $p]
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
 
@@ -244,6 +237,7 @@ namespace eval dogwood {
         set above [res_zone [llength [dict get $tracks top]]]
         set stub [expr {[rule stub] / 2}]
         set stub_via [expr {[rule stub_via] / 2}]
+        set stub_via_high [expr {[rule stub_via_high] / 2}]
         set track [expr {[rule track] / 2}]
 
         start_cell [dict get $p name]
@@ -254,7 +248,9 @@ namespace eval dogwood {
         }
 
         # links, ends and starts: a metal2 piece on its track, a metal1 stub from
-        # each head it ties down to the track and a via1 where they cross
+        # each head it ties down to the track and a via1 where they cross. The via1
+        # runs a little past the track both ways to hold two cuts up the stub. It
+        # is metal1 and metal2 as well, and its directional surround is across.
         set order {}
         foreach piece [dict get $layout pieces] {
             lassign $piece name x0 x1 net role columns
@@ -271,7 +267,8 @@ namespace eval dogwood {
                 } else {
                     paint_box metal1 [snap [expr {$x - $stub}]] $y0 [snap [expr {$x + $stub}]] $pad_low
                 }
-                paint_box via1 [snap [expr {$x - $stub_via}]] $y0 [snap [expr {$x + $stub_via}]] $y1
+                paint_box via1 [snap [expr {$x - $stub_via}]] [snap [expr {$middle - $stub_via_high}]] \
+                    [snap [expr {$x + $stub_via}]] [snap [expr {$middle + $stub_via_high}]]
             }
             if {$role ne "link"} {
                 lappend order [list $role $net $x0 $y0 $y1]

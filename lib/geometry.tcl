@@ -228,6 +228,41 @@ namespace eval dogwood {
         return [concat $roles end_a end_b]
     }
 
+    # Roles of the metal3 risers that join the rows, left to right. Each B riser
+    # takes the mirror place of its A riser, and a common source sits on the axis.
+    proc diffpair_risers {p} {
+        if {[dict get $p sources] eq "split"} {
+            return {drain_a source_a gate_a gate_b source_b drain_b}
+        }
+        return {drain_a gate_a source gate_b drain_b}
+    }
+
+    proc mirror_risers {p} {
+        set roles {}
+        foreach strap [mirror_straps $p] {
+            if {[lindex $strap 0] ne "body"} {
+                lappend roles [lindex $strap 0]
+            }
+        }
+        return $roles
+    }
+
+    # Centres of count risers spread evenly over a row of the given width. The
+    # right half is taken from the left half, so rounding to the grid cannot
+    # break the mirror.
+    proc riser_places {width count} {
+        set places {}
+        for {set index 1} {$index <= $count} {incr index} {
+            set mirror [expr {$count + 1 - $index}]
+            if {$mirror < $index} {
+                lappend places [snap [expr {$width - [lindex $places $mirror-1]}]]
+            } else {
+                lappend places [snap [expr {$width * $index / ($count + 1.0)}]]
+            }
+        }
+        return $places
+    }
+
     proc diffpair_straps {p} {
         set roles [list drain_a drain_b]
         if {[dict get $p sources] eq "split"} {

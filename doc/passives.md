@@ -13,12 +13,12 @@ These are the rows of `signoff/primitives.limits.toml`, from the benches mimchar
 | mim_capacitance (c_error) | at most 2 % | 1.088 % | 0.9596 % | 1.244 % |
 | mim_q (stretch) | none | 209130 | 184360 | 239080 |
 | mim_series_r (stretch) | none | 0.753 Ohm | 0.754 Ohm | 0.752 Ohm |
-| res_resistance (r_error) | at most 2 % | 0.2839 % | 0.2357 % | 0.3408 % |
-| res_ratio (ratio_error) | at most 0.1 % | 0.003972 % | 0.003145 % | 0.004881 % |
+| res_resistance (r_error) | at most 2 % | 0.2268 % | 0.188 % | 0.2725 % |
+| res_ratio (ratio_error) | at most 0.1 % | 0.00397 % | 0.00314 % | 0.004881 % |
 
 The MiM array is driven at its top plate with the bottom plates and the shield grounded, as the bridge uses it. The remaining C error is wiring capacitance of the top-plate interconnect to the grounded bottom plates (about 0.11 pF). A first layout joined the top plates in metal4 over the whole MiM contact and read 4.4 to 5.7 %, because Magic counts metal4 over a MiM as metal4-to-metal3 capacitance. The top plates are now contacted through a 1 um MiM contact, a small metal4 pad and a via4 beside it, and joined in metal5.
 
-The ratio array's arms are measured with their straps and links, so a difference in wiring resistance between the arms shows in ratio_error (second review, case 2). The Rb arm is 159.39 kOhm at tt against 158.94 kOhm for 20 kit segments.
+The ratio array's arms are measured with their straps and links, so a difference in wiring resistance between the arms shows in ratio_error (second review, case 2). The Rb arm is 159.30 kOhm at tt against 158.94 kOhm for 20 kit segments. Every joint of a segment head to its track is a via1 of two cuts.
 
 ## From 10 kHz to 1 GHz
 
@@ -30,7 +30,7 @@ The MiM array's C stays at 10.108 pF up to 100 MHz and falls to 10.084 pF at 1 G
 
 ![res_ratio Rb arm C, series R and Q against frequency](passives_res.png)
 
-The arms are distributed RC lines. Their series R holds at about 159 kOhm to a few MHz, and the extracted arms roll off about a factor of 1.5 earlier than the kit segments, since the links and the metal2 tracks add about 17 fF to each arm. At 100 kHz the equivalent parallel C seen at REF is 52.3 fF and at SENSE 54.1 fF. That 1.8 fF difference is close to the plan's 2 fF budget for the REF and SENSE parasitic difference, so the front-end layout must route the two midpoints with less difference than the array alone has.
+The arms are distributed RC lines. Their series R holds at about 159 kOhm to a few MHz, and the extracted arms roll off about a factor of 1.5 earlier than the kit segments, since the links and the metal2 tracks add about 17 fF to each arm. At 100 kHz the equivalent parallel C seen at REF is 52.4 fF and at SENSE 54.2 fF. That 1.8 fF difference is close to the plan's 2 fF budget for the REF and SENSE parasitic difference, so the front-end layout must route the two midpoints with less difference than the array alone has.
 
 ## Tests
 
