@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LIBRARY = lib/pkgIndex.tcl lib/dogwood.tcl lib/geometry.tcl lib/netlist.tcl lib/draw.tcl
+LIBRARY = lib/pkgIndex.tcl lib/dogwood.tcl lib/geometry.tcl lib/netlist.tcl lib/draw.tcl lib/route.tcl
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
@@ -13,9 +13,11 @@ layouts: build/mag/.built
 netlists: build/spice/.built
 benches: build/bench/.built
 
-build/mag/.built: $(LIBRARY) $(wildcard leaf/*.mag) design/primitives.tcl layout/primitives.tcl
+build/mag/.built: $(LIBRARY) $(wildcard leaf/*.mag) design/primitives.tcl layout/primitives.tcl \
+		design/bridge_fe.tcl design/front_end.tcl layout/fe_amp.tcl
 	rm -rf build/mag
 	$(MAGIC) layout/primitives.tcl </dev/null
+	$(MAGIC) layout/fe_amp.tcl </dev/null
 	touch $@
 
 build/spice/.built: $(LIBRARY) design/primitives.tcl design/netlist.tcl design/front_end.tcl design/bridge_fe.tcl

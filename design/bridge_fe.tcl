@@ -42,6 +42,11 @@ dict set design bias [fields {
     ms1 1                   ;# nfet fingers, start-up pull-down of the pfet gates
     ms2 40                  ;# nfet fingers, start-up sense of the nfet gates
     rs 80                   ;# rhpo segments, start-up pull-up
+    mirror_rows 2           ;# rows of the nfet mirror of MN1, MN2 and MN3
+    mp2_rows 2
+    rb_rows 2
+    ms2_rows 2
+    rs_rows 4
 }]
 
 # TAIL MIRROR

@@ -42,44 +42,9 @@ namespace eval front_end {
         return [dict get $design $group $key]
     }
 
-    # RESISTORS
-    proc segment {} {
-        return "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
-    }
-
-    proc chain {name from to count body} {
-        dogwood::require_count front_end "segments of $name" $count
-        set lines {}
-        set node $from
-        for {set k 1} {$k <= $count} {incr k} {
-            set next [expr {$k == $count ? $to : "${name}_$k"}]
-            lappend lines "X$name$k $node $next $body [segment]"
-            set node $next
-        }
-        return $lines
-    }
-
-    proc parallel {name a b count body} {
-        dogwood::require_count front_end "segments of $name" $count
-        set lines {}
-        for {set k 1} {$k <= $count} {incr k} {
-            lappend lines "X$name$k $a $b $body [segment]"
-        }
-        return $lines
-    }
-
-    proc fingers {name kind drain gate source body count} {
-        dogwood::require_count front_end "fingers of $name" $count
-        set leaf [dogwood::finger_leaf $kind]
-        set model "[dogwood::leaf $leaf model] w=[dogwood::leaf $leaf w] l=[dogwood::leaf $leaf l]"
-        set lines {}
-        for {set k 1} {$k <= $count} {incr k} {
-            lappend lines "X$name$k $drain $gate $source $body $model"
-        }
-        return $lines
-    }
-
     # PRIMITIVES OF THE AMPLIFIER
+    # Every part of fe_amp sits in a primitive, in the order the layout stacks
+    # them from the supply end down, as {procname parameters}.
     proc primitives {design} {
         set tail [dict get $design tail]
         set pre [dict get $design preamp]
@@ -93,53 +58,61 @@ namespace eval front_end {
             }
         }
         return [list \
-            diffpair_abba [list name fe_pre_pair kind p fingers [dict get $pre fingers] \
-                rows [dict get $pre rows] sources common \
-                ports {gate_a INP gate_b INN drain_a PRE_N drain_b PRE_P source TAIL body VDD}] \
-            diffpair_abba [list name fe_second_pair kind p fingers [dict get $second fingers] \
-                rows [dict get $second rows] sources split \
-                ports {gate_a PRE_N gate_b PRE_P drain_a OUTP drain_b OUTN source_a T2A source_b T2B body VDD}] \
             mirror_interdigitated [list name fe_tail_mirror kind p fingers $ratio_unit \
                 ratios [list [expr {[dict get $tail reference] / $ratio_unit}] \
                     [expr {[dict get $tail preamp] / $ratio_unit}] \
                     [expr {[dict get $tail second] / $ratio_unit}] \
                     [expr {[dict get $tail second] / $ratio_unit}]] \
                 ports {reference PT out1 TAIL out2 T2A out3 T2B body VDD}] \
+            diffpair_abba [list name fe_pre_pair kind p fingers [dict get $pre fingers] \
+                rows [dict get $pre rows] sources common \
+                ports {gate_a INP gate_b INN drain_a PRE_N drain_b PRE_P source TAIL body VDD}] \
+            diffpair_abba [list name fe_second_pair kind p fingers [dict get $second fingers] \
+                rows [dict get $second rows] sources split \
+                ports {gate_a PRE_N gate_b PRE_P drain_a OUTP drain_b OUTN source_a T2A source_b T2B body VDD}] \
+            res_string [list name fe_rdeg segments [dict get $second rdeg] mode parallel \
+                ports {start T2A end T2B body VSS}] \
+            res_ratio [list name fe_pre_loads ratio {1 1} units [dict get $pre rl] \
+                ports {start_a PRE_N start_b PRE_P end_a VSS end_b VSS body VSS}] \
+            res_ratio [list name fe_second_loads ratio {1 1} units [dict get $second rl] \
+                ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}] \
             mirror_interdigitated [list name fe_nmos_mirror kind n fingers [dict get $bias mn2] \
+                rows [dict get $bias mirror_rows] \
                 ratios [list 1 [expr {[dict get $bias mn1] / [dict get $bias mn2]}] \
                     [expr {[dict get $bias mn3] / [dict get $bias mn2]}]] \
-                ports {reference NG out1 PG out2 PT body VSS}]]
+                ports {reference NG out1 PG out2 PT body VSS}] \
+            device_row [list name fe_mp1 kind p fingers [dict get $bias mp1] \
+                ports {gate PG drain PG source VDD body VDD}] \
+            device_row [list name fe_mp2 kind p fingers [dict get $bias mp2] rows [dict get $bias mp2_rows] \
+                ports {gate PG drain NG source S2 body S2}] \
+            res_string [list name fe_rb segments [dict get $bias rb] mode series rows [dict get $bias rb_rows] \
+                ports {start VDD end S2 body VSS}] \
+            device_row [list name fe_ms1 kind n fingers [dict get $bias ms1] \
+                ports {gate X drain PG source VSS body VSS}] \
+            device_row [list name fe_ms2 kind n fingers [dict get $bias ms2] rows [dict get $bias ms2_rows] \
+                ports {gate NG drain X source VSS body VSS}] \
+            res_string [list name fe_rs segments [dict get $bias rs] mode series rows [dict get $bias rs_rows] \
+                ports {start VDD end X body VSS}]]
+    }
+
+    # An instance line of a primitive, its nets in the order of its subcircuit.
+    proc instance {procname parameters kit} {
+        set text [dogwood::netlist_of $procname $parameters $kit]
+        if {![regexp -line {^\.subckt (\S+) (.*)$} $text -> name nets]} {
+            error "front_end: the $procname writer gave no subcircuit line"
+        }
+        return "X$name $nets $name"
     }
 
     # Subcircuit fe_amp and the primitives it uses.
     proc fe_amp_netlist {design {kit sky130A}} {
         dogwood::require_kit $kit
         set text ""
+        set lines [list ".subckt fe_amp INP INN OUTP OUTN VDD VSS"]
         foreach {procname parameters} [primitives $design] {
             append text [dogwood::netlist_of $procname $parameters $kit]
+            lappend lines [instance $procname $parameters $kit]
         }
-
-        set bias [dict get $design bias]
-        set lines [list ".subckt fe_amp INP INN OUTP OUTN VDD VSS"]
-
-        # reference core and start-up
-        lappend lines {*}[fingers MP1_ p PG PG VDD VDD [value $design bias mp1]]
-        lappend lines {*}[fingers MP2_ p NG PG S2 S2 [value $design bias mp2]]
-        lappend lines {*}[chain RB VDD S2 [value $design bias rb] VSS]
-        lappend lines "Xmirror_n NG PG PT VSS fe_nmos_mirror"
-        lappend lines {*}[fingers MS1_ n PG X VSS VSS [value $design bias ms1]]
-        lappend lines {*}[fingers MS2_ n X NG VSS VSS [value $design bias ms2]]
-        lappend lines {*}[chain RS VDD X [value $design bias rs] VSS]
-
-        # tails, stages and loads
-        lappend lines "Xmirror_p PT TAIL T2A T2B VDD fe_tail_mirror"
-        lappend lines "Xpre INP INN PRE_N PRE_P TAIL VDD fe_pre_pair"
-        lappend lines {*}[chain RLPN PRE_N VSS [value $design preamp rl] VSS]
-        lappend lines {*}[chain RLPP PRE_P VSS [value $design preamp rl] VSS]
-        lappend lines "Xsecond PRE_N PRE_P OUTP OUTN T2A T2B VDD fe_second_pair"
-        lappend lines {*}[parallel RDEG T2A T2B [value $design second rdeg] VSS]
-        lappend lines {*}[chain RLSP OUTP VSS [value $design second rl] VSS]
-        lappend lines {*}[chain RLSN OUTN VSS [value $design second rl] VSS]
         lappend lines ".ends fe_amp"
         return "$text[join $lines \n]\n"
     }

@@ -132,3 +132,4 @@ namespace eval dogwood {
 source [file join $dogwood::dir geometry.tcl]
 source [file join $dogwood::dir netlist.tcl]
 source [file join $dogwood::dir draw.tcl]
+source [file join $dogwood::dir route.tcl]

@@ -262,10 +262,14 @@ namespace eval dogwood {
             foreach column $columns {
                 set x [expr {$column * $width + [leaf $leaf head_x]}]
                 lassign [leaf $leaf head_$side] pad_low pad_high
+                # an end on the body net runs on to the middle of the ring
+                set tied [expr {$role ne "link" && $net eq [dict get $ports body]}]
                 if {$side eq "top"} {
-                    paint_box metal1 [snap [expr {$x - $stub}]] $pad_high [snap [expr {$x + $stub}]] $y1
+                    set reach [expr {$tied ? [snap [expr {$height + $above + [rule segment] / 2}]] : $y1}]
+                    paint_box metal1 [snap [expr {$x - $stub}]] $pad_high [snap [expr {$x + $stub}]] $reach
                 } else {
-                    paint_box metal1 [snap [expr {$x - $stub}]] $y0 [snap [expr {$x + $stub}]] $pad_low
+                    set reach [expr {$tied ? [snap [expr {-$below - [rule segment] / 2}]] : $y0}]
+                    paint_box metal1 [snap [expr {$x - $stub}]] $reach [snap [expr {$x + $stub}]] $pad_low
                 }
                 paint_box via1 [snap [expr {$x - $stub_via}]] [snap [expr {$middle - $stub_via_high}]] \
                     [snap [expr {$x + $stub_via}]] [snap [expr {$middle + $stub_via_high}]]
@@ -292,12 +296,17 @@ namespace eval dogwood {
 
         set outer [draw_ring ptap [list 0 [snap [expr {-$below}]] $right [snap [expr {$height + $above}]]]]
         set length [rule label]
+        set labelled {}
         foreach role [res_roles $p] {
             set entry [lsearch -inline -index 0 $order $role]
             lassign $entry - net x0 y0 y1
+            if {$net in $labelled} continue
+            lappend labelled $net
             port_label $net metal2 $x0 $y0 [snap [expr {$x0 + $length}]] $y1
         }
-        ring_label [dict get $ports body] $outer
+        if {[dict get $ports body] ni $labelled} {
+            ring_label [dict get $ports body] $outer
+        }
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
 

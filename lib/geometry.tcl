@@ -367,14 +367,16 @@ namespace eval dogwood {
         dict set p ports [port_names res_ratio [dict create start_a EXC start_b EXC \
             end_a REF end_b SENSE body VSS] [dict get $p ports]]
         set ports [dict get $p ports]
+        # an arm may end on the body net (a load to ground), and is then tied to the ring
+        set body [dict get $ports body]
         set ends [list [dict get $ports end_a] [dict get $ports end_b]]
-        foreach role {start_a start_b end_a end_b} {
-            if {[dict get $ports $role] eq [dict get $ports body]} {
+        foreach role {start_a start_b} {
+            if {[dict get $ports $role] eq $body} {
                 error "res_ratio: ports puts $role on the body net"
             }
         }
-        if {[lindex $ends 0] eq [lindex $ends 1] || [dict get $ports start_a] in $ends
-                || [dict get $ports start_b] in $ends} {
+        if {([lindex $ends 0] eq [lindex $ends 1] && [lindex $ends 0] ne $body)
+                || [dict get $ports start_a] in $ends || [dict get $ports start_b] in $ends} {
             error "res_ratio: ports must keep each arm's end apart from the other nets"
         }
         res_row $p
