@@ -6,8 +6,9 @@ namespace eval fe_amp {
     variable pitch 2.5          ;# spine pitch
     variable spine 1.0          ;# metal4 spine width
     variable rail 2.0           ;# metal4 width of the VDD and VSS rails
-    variable tap 0.5            ;# metal3 tap width
+    variable tap_width 0.5      ;# metal3 tap width
     variable access 1.0         ;# from a run's end to its via's centre
+    variable lane_pitch 1.2     ;# metal3 lanes beyond a primitive for the exits of short pieces
 
     # Nets on one side of the axis only; every other net has a spine on each side.
     variable left {INP PRE_N T2A OUTP}
@@ -62,10 +63,11 @@ namespace eval fe_amp {
         variable gap
         variable spine
         variable rail
-        variable tap
-        variable access
+        variable tap_width
+        variable lane_pitch
         variable pins
         variable probes
+        variable access
 
         # primitives
         set cells {}
@@ -73,52 +75,55 @@ namespace eval fe_amp {
             lappend cells [dogwood::$procname $parameters]
         }
 
-        # stack, centred on the axis at x 0, from the supply end down
+        # stack, centred on the axis at x 0, from the supply end down, with room
+        # for the lanes of the exits on each side of every gap
         dogwood::start_cell fe_amp
         set top 0.0
         set widest 0.0
         set placed {}
+        set below 0
         foreach path $cells {
-            lassign [dict get [dogwood::cell_ports $path] ""] x0 y0 x1 y1
+            set ports [dogwood::cell_ports $path]
+            set taps [dogwood::route_taps $ports fe_amp::sides $access]
+            set lanes_top [dogwood::exit_lanes $taps top]
+            set lanes_bottom [dogwood::exit_lanes $taps bottom]
+            set top [expr {$top - [dogwood::lane_depth $lanes_top] * $lane_pitch}]
+            lassign [dict get $ports ""] x0 y0 x1 y1
             set x [dogwood::snap [expr {-($x0 + $x1) / 2.0}]]
             set y [dogwood::snap [expr {$top - $y1}]]
-            lappend placed [dogwood::place_cell $path $x $y]
-            set top [expr {$y + $y0 - $gap}]
+            dogwood::place_cell $path $x $y
+            lappend placed [list $x $y $taps $lanes_top $lanes_bottom [expr {$y + $y1}] [expr {$y + $y0}]]
+            set top [expr {$y + $y0 - [dogwood::lane_depth $lanes_bottom] * $lane_pitch - $gap}]
             set widest [expr {max($widest, $x1 - $x0)}]
         }
         set places [spines [expr {$widest / 2.0}]]
 
-        # taps from each port's run out to its spines
+        # taps out to the spines
         set reach [dict create]
-        foreach ports $placed {
-            dict for {net runs} $ports {
-                if {$net eq ""} continue
-                set run [lsearch -inline -index 0 $runs metal2]
-                set from metal2
-                if {$run eq ""} {
-                    set run [lsearch -inline -index 0 $runs metal1]
-                    set from metal1
+        foreach cell $placed {
+            lassign $cell dx dy taps lanes_top lanes_bottom upper lower
+            set moved {}
+            foreach tap $taps {
+                lassign $tap net side x middle width height from exit
+                lappend moved [list $net $side [expr {$x + $dx}] [expr {$middle + $dy}] $width $height $from $exit]
+            }
+            dogwood::tap_crossings [lsearch -all -inline -index 7 $moved ""] $places
+            foreach tap $moved {
+                lassign $tap net side x middle width height from exit
+                set target [dict get $places $side $net]
+                if {$from eq "metal1"} {
+                    dogwood::via metal1 $x $middle $width $height
                 }
-                if {$run eq ""} {
-                    error "fe_amp: port $net has no run on metal1 or metal2"
+                dogwood::via metal2 $x $middle $width $height
+                set level $middle
+                if {$exit eq "top"} {
+                    set level [expr {$upper + [dict get $lanes_top $net $side] * $lane_pitch - $lane_pitch / 2}]
+                } elseif {$exit eq "bottom"} {
+                    set level [expr {$lower - [dict get $lanes_bottom $net $side] * $lane_pitch + $lane_pitch / 2}]
                 }
-                lassign $run - x0 y0 x1 y1
-                if {$x1 - $x0 < 2 * $access + 0.8} {
-                    error "fe_amp: the run of $net from $x0 to $x1 is too short for a via"
-                }
-                set middle [expr {($y0 + $y1) / 2.0}]
-                set height [expr {min(0.8, $y1 - $y0)}]
-                foreach side [sides $net] {
-                    set x [expr {$side eq "left" ? $x0 + $access : $x1 - $access}]
-                    set target [dict get $places $side $net]
-                    if {$from eq "metal1"} {
-                        dogwood::via metal1 $x $middle 0.8 $height
-                    }
-                    dogwood::via metal2 $x $middle 0.8 $height
-                    dogwood::wire metal3 $tap [list [list $x $middle] [list $target $middle]]
-                    dogwood::via metal3 $target $middle 0.8 0.8
-                    dict lappend reach "$side $net" $middle
-                }
+                dogwood::wire metal3 $tap_width [list [list $x $middle] [list $x $level] [list $target $level]]
+                dogwood::via metal3 $target $level 0.8 0.8
+                dict lappend reach "$side $net" $level
             }
         }
 
@@ -127,7 +132,7 @@ namespace eval fe_amp {
             lassign $key side net
             set x [dict get $places $side $net]
             set width [expr {$net in {VDD VSS} ? $rail : $spine}]
-            set low [expr {min([tcl::mathfunc::min {*}$heights] - 0.5, $top)}]
+            set low [expr {[tcl::mathfunc::min {*}$heights] - 0.5}]
             set high [expr {[tcl::mathfunc::max {*}$heights] + 0.5}]
             dogwood::wire metal4 $width [list [list $x $low] [list $x $high]]
         }

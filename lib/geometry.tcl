@@ -317,6 +317,32 @@ namespace eval dogwood {
             dict set counts $token [expr {$total / $rows}]
             set token [incr index]
         }
+        # Tokens with an odd count a row take the middle in turn, in one order in
+        # even rows and the other in odd rows, so over two rows each is centred.
+        set odd {}
+        dict for {token count} $counts {
+            if {$count % 2} {
+                lappend odd $token
+            }
+        }
+        if {[llength $odd] > 1 && $rows % 2 == 0} {
+            foreach token $odd {
+                if {[dict get $counts $token] > 1} {
+                    dict set counts $token [expr {[dict get $counts $token] - 1}]
+                } else {
+                    dict unset counts $token
+                }
+            }
+            set run [palindrome $counts]
+            set half [expr {[llength $run] / 2}]
+            set left [lrange $run 0 [expr {$half - 1}]]
+            set result {}
+            for {set row 0} {$row < $rows} {incr row} {
+                set middle [expr {$row % 2 ? [lreverse $odd] : $odd}]
+                lappend result [list D {*}$left {*}$middle {*}[lreverse $left] D]
+            }
+            return $result
+        }
         if {[catch {palindrome $counts} run]} {
             error "mirror_interdigitated: ratios [join $ratios :] with $fingers fingers a unit cannot share a centroid in a row ([string range $run 12 end])"
         }
@@ -412,6 +438,12 @@ namespace eval dogwood {
                 dict lappend chains $token $column
             }
             incr column
+        }
+
+        # arms with starts of their own run from opposite ends, so that their
+        # ports are mirror images about the row's centre
+        if {!$shared} {
+            dict set chains B [lreverse [dict get $chains B]]
         }
 
         set pieces {}

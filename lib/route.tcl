@@ -11,7 +11,8 @@ namespace eval dogwood {
 
     # The ports of a saved cell, from its .mag, in um from the cell's origin:
     # a dict from net to a list of {layer x0 y0 x1 y1}, each the run of its metal
-    # along the label's band, and the key "" for the cell's bounding box.
+    # along the label's band, and the key "" for the cell's bounding box. Paint is
+    # stored in strips, so a run takes in every strip that overlaps the band.
     proc cell_ports {path} {
         variable carriers
         if {![file readable $path]} {
@@ -64,7 +65,7 @@ namespace eval dogwood {
                     foreach rect [dict get $rects $type] {
                         lassign $rect a b c d
                         lassign $run rx0 ry0 rx1 ry1
-                        if {$b <= $ry0 && $d >= $ry1 && $a <= $rx1 && $c >= $rx0
+                        if {$b < $ry1 && $d > $ry0 && $a <= $rx1 && $c >= $rx0
                                 && ($a < $rx0 || $c > $rx1)} {
                             set run [list [expr {min($a, $rx0)}] $ry0 [expr {max($c, $rx1)}] $ry1]
                             set grown 1
@@ -192,5 +193,91 @@ namespace eval dogwood {
     # A rail with its net's label.
     proc rail {layer x0 y0 x1 y1 net} {
         port_label $net $layer $x0 $y0 $x1 $y1
+    }
+
+    # TAPS TO SPINES
+    # A tap runs at its via's height from the via out to its spine; it must not
+    # pass over another net's via in the same primitive.
+    proc tap_crossings {taps places} {
+        foreach tap $taps {
+            lassign $tap net side x middle
+            set target [dict get $places $side $net]
+            foreach other $taps {
+                lassign $other other_net - other_x other_middle - other_height
+                if {$other_net eq $net} continue
+                if {abs($other_middle - $middle) > ($other_height + 1.0) / 2} continue
+                if {$other_x > min($x, $target) && $other_x < max($x, $target)} {
+                    error "tap_crossings: the tap of $net at y $middle passes over the via of $other_net at x $other_x"
+                }
+            }
+        }
+    }
+
+    # Taps of one placed cell, as {net side x y width height from exit}, where
+    # sides is a command that gives the sides of a net's spines. A long run is reached near its end on each side. A short piece
+    # (a resistor array's port) is reached at its middle and leaves the primitive
+    # straight up or down (exit top or bottom) to a lane of its own beyond it,
+    # and a net with a spine on each side then goes to the nearer one only.
+    proc route_taps {ports sides access} {
+        lassign [dict get $ports ""] bx0 by0 bx1 by1
+        set centre [expr {($bx0 + $bx1) / 2.0}]
+        set result {}
+        dict for {net runs} $ports {
+            if {$net eq ""} continue
+            set run [lsearch -inline -index 0 $runs metal2]
+            set from metal2
+            if {$run eq ""} {
+                set run [lsearch -inline -index 0 $runs metal1]
+                set from metal1
+            }
+            if {$run eq ""} {
+                error "route_taps: port $net has no run on metal1 or metal2"
+            }
+            lassign $run - x0 y0 x1 y1
+            set middle [expr {($y0 + $y1) / 2.0}]
+            set long [expr {$x1 - $x0 >= 2 * $access + 0.8}]
+            set both [{*}$sides $net]
+            if {!$long && [llength $both] > 1} {
+                set both [expr {$x0 + $x1 < 2 * $centre ? "left" : "right"}]
+            }
+            foreach side $both {
+                if {$long} {
+                    set x [expr {$side eq "left" ? $x0 + $access : $x1 - $access}]
+                    lappend result [list $net $side [snap $x] [snap $middle] 0.800 \
+                        [snap [expr {min(0.8, $y1 - $y0)}]] $from ""]
+                } else {
+                    set exit [expr {$middle < ($by0 + $by1) / 2.0 ? "bottom" : "top"}]
+                    lappend result [list $net $side [snap [expr {($x0 + $x1) / 2.0}]] [snap $middle] \
+                        [snap [expr {min(0.8, $x1 - $x0)}]] 0.800 $from $exit]
+                }
+            }
+        }
+        return $result
+    }
+
+    # Lanes of the exits on one edge: the exit nearest its spine takes the lane
+    # nearest the primitive, so no lane passes under another exit.
+    proc exit_lanes {taps edge} {
+        set exits [lsearch -all -inline -index 7 $taps $edge]
+        set result [dict create]
+        foreach side {left right} {
+            set mine [lsearch -all -inline -index 1 $exits $side]
+            set order [lsort -real -index 2 [expr {$side eq "left" ? "-increasing" : "-decreasing"}] $mine]
+            set lane 0
+            foreach tap $order {
+                dict set result [lindex $tap 0] $side [incr lane]
+            }
+        }
+        return $result
+    }
+
+    proc lane_depth {lanes} {
+        set count 0
+        dict for {net sides} $lanes {
+            dict for {side lane} $sides {
+                set count [expr {max($count, $lane)}]
+            }
+        }
+        return $count
     }
 }
