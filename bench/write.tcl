@@ -200,6 +200,29 @@ proc admittances {sources start stop points {data ""}} {
     return $lines
 }
 
+# A ratio array's two arms, each driven alone at its end, and kit chains of the
+# same count and size, as {name lines nr}. The B arm is nr*Rb and the A arm Rb.
+proc ratio_lines {instance} {
+    set res [dogwood::res_check [instance $instance]]
+    set name [dict get $res name]
+    lassign [dict get $res ratio] arm_b arm_a
+    set count_a [expr {$arm_a * [dict get $res units]}]
+    set count_b [expr {$arm_b * [dict get $res units]}]
+    set model "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
+    set lines [list \
+        "* Rb arm driven at REF and nr*Rb arm at SENSE, EXC and VSS grounded" \
+        "va ref_a 0 dc 0 ac 1" "xduta 0 ref_a sense_a 0 $name" \
+        "vb sense_b 0 dc 0 ac 1" "xdutb 0 ref_b sense_b 0 $name"]
+    foreach {arm count} [list a $count_a b $count_b] {
+        lappend lines "vk$arm k${arm}0 0 dc 0 ac 1"
+        for {set k 1} {$k <= $count} {incr k} {
+            set next [expr {$k == $count ? 0 : "k$arm$k"}]
+            lappend lines "xk$arm$k k$arm[expr {$k - 1}] $next 0 $model"
+        }
+    }
+    return [list $name $lines "$arm_b / $arm_a"]
+}
+
 if {[catch {
     # MIM ARRAY
     set mim [dogwood::mim_check [instance mim_array]]
@@ -222,32 +245,20 @@ if {[catch {
             [concat $dut [admittances {ydut vtop} 100k 100k 1] .endc]
     }
 
-    # RATIO ARRAY
-    set res [dogwood::res_check [instance res_ratio]]
-    lassign [dict get $res ratio] arm_b arm_a
-    set count_a [expr {$arm_a * [dict get $res units]}]
-    set count_b [expr {$arm_b * [dict get $res units]}]
-    set model "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
-    set lines [list \
-        "* Rb arm driven at REF and nr*Rb arm at SENSE, EXC and VSS grounded" \
-        "va ref_a 0 dc 0 ac 1" "xduta 0 ref_a sense_a 0 [dict get $res name]" \
-        "vb sense_b 0 dc 0 ac 1" "xdutb 0 ref_b sense_b 0 [dict get $res name]"]
-    foreach {arm count} [list a $count_a b $count_b] {
-        lappend lines "vk$arm k${arm}0 0 dc 0 ac 1"
-        for {set k 1} {$k <= $count} {incr k} {
-            set next [expr {$k == $count ? 0 : "k$arm$k"}]
-            lappend lines "xk$arm$k k$arm[expr {$k - 1}] $next 0 $model"
-        }
-    }
+    # RATIO ARRAYS
     if {$sweep} {
+        lassign [ratio_lines res_ratio] name lines
         set header [list ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
-            ".include build/extracted/[dict get $res name].spice" ".temp 27" ".options num_threads=1"]
+            ".include build/extracted/$name.spice" ".temp 27" ".options num_threads=1"]
         write_deck sweep_res "sweep_res: ratio array arms' Y11 from 10 kHz to 1 GHz, extracted and kit, tt" \
             [concat $header $lines [admittances {ya va yb vb yka vka ykb vkb} 10k 1g 10 build/bench/sweep_res.dat] .endc]
     } else {
-        lappend lines ".control" "let nr = $arm_b / $arm_a" "print nr"
-        write_deck reschar "reschar: ratio array arms' series R at 100 kHz from Y11, against kit segments" \
-            [concat $lines [lrange [admittances {ya va yb vb yka vka ykb vkb} 100k 100k 1] 1 end] .endc]
+        foreach {instance deck} {res_ratio reschar res_ratio_21 reschar_21} {
+            lassign [ratio_lines $instance] name lines nr
+            lappend lines ".control" "let nr = $nr" "print nr"
+            write_deck $deck "$deck: $name arms' series R at 100 kHz from Y11, against kit segments" \
+                [concat $lines [lrange [admittances {ya va yb vb yka vka ykb vkb} 100k 100k 1] 1 end] .endc]
+        }
     }
     if {!$sweep} {
         front_end_decks

@@ -120,4 +120,44 @@ test post-no-log {a run that left no log fails} -body {
     lindex [post mimq ""] 0
 } -result 1
 
+# RESCHAR
+# Admittances of 3-4-5 form give exact series R by hand: Y = 4e-5 + j3e-5 is
+# 16 kOhm, Y scaled by 1.01 is 15.8416 kOhm (1 % low), and the B arm is 32.16 kOhm
+# or 31.84 kOhm, 0.5 % above or below twice the A arm.
+test post-reschar-hand {a 2:1 run against the hand values, with the B arm 0.5 % high} -body {
+    post reschar reschar_high_log.txt
+} -result {0 {r_rb_kohm = 16
+r_kit_kohm = 15.8416
+r_error = 1
+ratio_error = 0.5}}
+
+test post-reschar-low {the B arm 0.5 % low reads the same ratio error} -body {
+    post reschar reschar_low_log.txt
+} -result {0 {r_rb_kohm = 16
+r_kit_kohm = 15.8416
+r_error = 1
+ratio_error = 0.5}}
+
+test post-reschar-garbled {a garbled admittance fails the run} -body {
+    post reschar reschar_garbled_log.txt
+} -match glob -result {1 {*gives yb_re as '1.99004x7512e-05', not a number*}}
+
+test post-reschar-no-nr {a run that did not print nr fails} -body {
+    post reschar reschar_no_nr_log.txt
+} -match glob -result {1 {*has no value of nr*}}
+
+# Instance lines, nr and kit segment counts of a ratio deck under build/bench.
+proc ratio_deck {deck} {
+    global root
+    set handle [open [file join $root build bench $deck.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    list [lsearch -all -inline -regexp $lines {^xdut}] [lsearch -inline $lines {let nr = *}] \
+        [llength [lsearch -all -regexp $lines {^xka}]] [llength [lsearch -all -regexp $lines {^xkb}]]
+}
+
+test reschar-deck-21 {the 2:1 deck drives res_ratio_21's arms, nr is 2, kit arms of 4 and 8 segments} -body {
+    ratio_deck reschar_21
+} -result {{{xduta 0 ref_a sense_a 0 res_ratio_21} {xdutb 0 ref_b sense_b 0 res_ratio_21}} {let nr = 2 / 1} 4 8}
+
 cleanupTests

@@ -86,6 +86,7 @@ Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbl
 | mimchar | mim_array | c_pf, c_kit_pf, c_error at 100 kHz | 40 kit cap_mim_m3_1 units |
 | mimq | mim_array | r_series, q at 100 kHz | none |
 | reschar | res_ratio | r_rb_kohm, r_kit_kohm, r_error, ratio_error at 100 kHz | 20 kit res_high_po_1p41 segments an arm |
+| reschar_21 | res_ratio_21 | the same, with nr = 2 | 4 and 8 kit res_high_po_1p41 segments |
 
 The decks are written under build/bench by `bench/write.tcl` from the same test instances, and `bench/post.tcl` reduces each run's admittances. `make passives-report` sweeps both primitives from 10 kHz to 1 GHz (doc/passives.md).
 

@@ -34,4 +34,4 @@ The arms are distributed RC lines. Their series R holds at about 159 kOhm to a f
 
 ## Tests
 
-`tests/y11.test` holds the reduction to a series R-C of 1 kOhm and 1 pF at 1 MHz (Q = 159.15 within 1 %, and a 2 % change of R is outside that), a 1 MOhm leak across 1 pF (series R 24.70 kOhm, Q 6.283), an inductive admittance (reported as inductive, with its L), a series R of zero and below (failed measures), and missing, garbled and doubled values in an ngspice log.
+`tests/y11.test` holds the reduction to a series R-C of 1 kOhm and 1 pF at 1 MHz (Q = 159.15 within 1 %, and a 2 % change of R is outside that), a 1 MOhm leak across 1 pF (series R 24.70 kOhm, Q 6.283), an inductive admittance (reported as inductive, with its L), a series R of zero and below (failed measures), and missing, garbled and doubled values in an ngspice log. It also holds reschar's reduction of a 2:1 run against hand values (admittances of 3-4-5 form, so the arms are 16 kOhm and 32.16 kOhm exactly), with the B arm 0.5 % above and below twice the A arm, and the 2:1 deck's instances, nr and kit segment counts.
