@@ -41,13 +41,13 @@ if {[catch {
     set hand [hand::imbalance $design $env(SIGNOFF_CORNER)]
     if {$pad} {
         # the null: d that the nominal bridge needs for the same output, per pF
-        set per_d [hand::scale [dict get $hand plus] [expr {1.0 / ([dict get $hand bridge exc] * [dict get $hand d])}]]
-        set shift [measures::divide [measures::divide $null $exc] $per_d]
+        set per_d [numbers::scale [dict get $hand plus] [expr {1.0 / ([dict get $hand bridge exc] * [dict get $hand d])}]]
+        set shift [numbers::divide [numbers::divide $null $exc] $per_d]
         puts "null_shift_per_pf = [format %.4g [expr {100 * [lindex $shift 0]}]]"
         # the pad's bridge: Cref raised by whole units, the sensor still at the
         # design's Cref with d, plus the 1 pF pad
         set units [expr {[front_end::value $design bridge cref_rows] * [front_end::value $design bridge cref_columns]}]
-        set raised [expr {$units + int(round(1e-12 / 250e-15))}]
+        set raised [expr {$units + int(round(1e-12 / [dogwood::leaf mim_unit c]))}]
         set bridge [dict get $hand bridge]
         set sensor [dict get $bridge cref]
         dict set bridge cref [expr {$sensor * $raised / $units}]
@@ -55,7 +55,7 @@ if {[catch {
         set d [dict get $hand d]
         foreach {label sign} {plus 1 minus -1} {
             set cs [expr {$sensor * (1 + $sign * $d) + 1e-12}]
-            dict set hand $label [hand::scale [hand::solve $bridge [dict get $bridge nr] $cs] $factor]
+            dict set hand $label [numbers::scale [hand::solve $bridge [dict get $bridge nr] $cs] $factor]
         }
     }
     set vexc [dict get $hand bridge exc]
@@ -63,13 +63,13 @@ if {[catch {
     foreach pair $pairs {
         lassign $pair first second
         foreach label $pair sign {plus minus} {
-            set measured [measures::divide [set $label] $exc]
-            set expected [hand::scale [dict get $hand $sign] [expr {1.0 / $vexc}]]
-            puts "output_${label}_mv = [format %.4g [expr {1e3 * $vexc * [hand::magnitude $measured]}]]"
+            set measured [numbers::divide [set $label] $exc]
+            set expected [numbers::scale [dict get $hand $sign] [expr {1.0 / $vexc}]]
+            puts "output_${label}_mv = [format %.4g [expr {1e3 * $vexc * [numbers::magnitude $measured]}]]"
             puts "error = [format %.4g [measures::projection_error $measured $expected]]"
             set ratio_$label $measured
         }
-        puts "flip = [format %.5g [measures::phase_step [set ratio_$first] [set ratio_$second]]]"
+        puts "flip = [format %.5g [numbers::phase_step [set ratio_$first] [set ratio_$second]]]"
     }
 } message]} {
     puts stderr "bench/imbalance_post.tcl: $message"

@@ -30,10 +30,6 @@ set sweep [expr {[lindex $argv 0] eq "sweep"}]
 # FRONT END
 # Benches of signoff/bridge_fe.toml. Inner nets are probed by their schematic
 # names (PRE_P and PRE_N are labelled in fe_amp).
-proc segment {} {
-    return "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
-}
-
 proc sensor {prefix node w l count} {
     set lines {}
     for {set k 1} {$k <= $count} {incr k} {
@@ -51,7 +47,7 @@ proc kit_bridge {tag segments w l cref length sensor input} {
         for {set k 1} {$k <= $segments} {incr k} {
             set from [expr {$k == 1 ? "exc" : "$arm${tag}_[expr {$k - 1}]"}]
             set to [expr {$k == $segments ? $node : "$arm${tag}_$k"}]
-            lappend lines "xr$arm$tag$k $from $to 0 [segment]"
+            lappend lines "xr$arm$tag$k $from $to 0 [dogwood::device rhpo_segment]"
         }
     }
     lappend lines {*}[sensor c$tag ref$tag $w $l $cref] {*}[sensor s$tag sen$tag $w $length $sensor]
@@ -118,7 +114,7 @@ proc front_end_decks {} {
     # as the bridge built from kit devices round fe_amp, and a third bridge with
     # the pad and the sensor at Cref for the null shift
     set segments [front_end::value $design bridge rb_units]
-    set pad_units [expr {$units + int(round(1e-12 / 250e-15))}]
+    set pad_units [expr {$units + int(round(1e-12 / [dogwood::leaf mim_unit c]))}]
     set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)"]
     foreach {tag cref length} [list p $pad_units [expr {$l * (1 + $d)}] \
             m $pad_units [expr {$l * (1 - $d)}] n $units $l] {
@@ -208,7 +204,7 @@ proc ratio_lines {instance} {
     lassign [dict get $res ratio] arm_b arm_a
     set count_a [expr {$arm_a * [dict get $res units]}]
     set count_b [expr {$arm_b * [dict get $res units]}]
-    set model "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
+    set model [dogwood::device rhpo_segment]
     set lines [list \
         "* Rb arm driven at REF and nr*Rb arm at SENSE, EXC and VSS grounded" \
         "va ref_a 0 dc 0 ac 1" "xduta 0 ref_a sense_a 0 $name" \
@@ -227,7 +223,7 @@ if {[catch {
     # MIM ARRAY
     set mim [dogwood::mim_check [instance mim_array]]
     set units [expr {[dict get $mim rows] * [dict get $mim columns]}]
-    set model "[dogwood::leaf mim_unit model] w=[dogwood::leaf mim_unit w] l=[dogwood::leaf mim_unit l]"
+    set model [dogwood::device mim_unit]
     set dut [list "vtop top 0 dc 0 ac 1" "xdut top 0 [dict get $mim name]"]
     set kit [list "vkit kit 0 dc 0 ac 1"]
     for {set k 1} {$k <= $units} {incr k} {

@@ -1,31 +1,17 @@
 # Figures of the front-end benches that ngspice's control language cannot give
 # cleanly. Complex numbers are lists {re im}.
 
-namespace eval measures {
+source [file join [file dirname [file normalize [info script]]] numbers.tcl]
 
-    proc number {name value} {
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                || [string match -nocase *inf* $value]} {
-            error "measures: $name is not a number: '$value'"
-        }
-        return $value
-    }
+namespace eval measures {
 
     # A phasor from its in-phase and quadrature integrals over whole periods,
     # (2/T) times the integrals of v*cos and v*sin: v = A*cos(wt + phi) gives
     # A*exp(j*phi).
     proc phasor {cosine sine} {
-        return [list [number cosine $cosine] [expr {-[number sine $sine]}]]
-    }
-
-    proc divide {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        set m [expr {$br * $br + $bi * $bi}]
-        if {$m == 0} {
-            error "measures: division by a zero phasor"
-        }
-        return [list [expr {($ar * $br + $ai * $bi) / $m}] [expr {($ai * $br - $ar * $bi) / $m}]]
+        numbers::require measures cosine $cosine
+        numbers::require measures sine $sine
+        return [list $cosine [expr {-$sine}]]
     }
 
     # The measured phasor projected onto the signed hand phasor, against the hand
@@ -34,7 +20,7 @@ namespace eval measures {
         lassign $measured mr mi
         lassign $hand hr hi
         foreach {name value} [list "measured real" $mr "measured imaginary" $mi "hand real" $hr "hand imaginary" $hi] {
-            number $name $value
+            numbers::require measures $name $value
         }
         set power [expr {$hr * $hr + $hi * $hi}]
         if {$power == 0} {
@@ -43,17 +29,10 @@ namespace eval measures {
         return [expr {100.0 * abs(($mr * $hr + $mi * $hi) / $power - 1)}]
     }
 
-    # arg(plus/minus) in degrees, mapped into [0, 360).
-    proc phase_step {plus minus} {
-        lassign [divide $plus $minus] re im
-        set step [expr {atan2($im, $re) * 180 / acos(-1)}]
-        return [expr {fmod($step + 360.0, 360.0)}]
-    }
-
     proc ratio {after before} {
-        if {[number before $before] <= 0} {
+        if {[numbers::require measures before $before] <= 0} {
             error "measures: the operating-point value is not positive: $before"
         }
-        return [expr {[number after $after] / $before}]
+        return [expr {[numbers::require measures after $after] / $before}]
     }
 }

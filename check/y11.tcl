@@ -2,14 +2,13 @@
 # and an integrated bridge resonator characterises its capacitors (section 3.2.2):
 # C = Im(Y11)/(2*pi*f), series R = Re(1/Y11), Q = -Im(1/Y11)/Re(1/Y11).
 
+source [file join [file dirname [file normalize [info script]]] numbers.tcl]
+
 namespace eval y11 {
 
     proc require_numbers {args} {
         foreach {name value} $args {
-            if {![string is double -strict $value] || [string match -nocase *nan* $value]
-                    || [string match -nocase *inf* $value]} {
-                error "y11: $name is not a number: '$value'"
-            }
+            numbers::require y11 $name $value
         }
     }
 

@@ -18,10 +18,10 @@ namespace eval bridge_report {
     # Phase of G in degrees, in [-90, 270) so that neither side of the null
     # wraps at any corner. A zero G has no phase.
     proc phase {value} {
-        if {[hand::magnitude $value] == 0} {
+        if {[numbers::magnitude $value] == 0} {
             return NaN
         }
-        set angle [hand::degrees $value]
+        set angle [numbers::degrees $value]
         if {$angle < -90} {
             set angle [expr {$angle + 360}]
         }
@@ -29,7 +29,7 @@ namespace eval bridge_report {
     }
 
     proc point {value} {
-        return [list [format %.6e [hand::magnitude $value]] [phase $value]]
+        return [list [format %.6e [numbers::magnitude $value]] [phase $value]]
     }
 
     # TABLE

@@ -14,15 +14,8 @@ namespace eval front_end {
         if {![file readable $path]} {
             error "front_end: no design file at $path"
         }
+        # fields is defined by the design file itself
         set interp [interp create -safe]
-        interp eval $interp {proc fields {text} {
-            set result {}
-            foreach line [split $text \n] {
-                regsub {;#.*$} $line {} line
-                append result " " $line
-            }
-            return [string trim $result]
-        }}
         set handle [open $path]
         set text [read $handle]
         close $handle
@@ -43,17 +36,13 @@ namespace eval front_end {
     }
 
     # RESISTORS
-    proc segment {} {
-        return "[dogwood::leaf rhpo_segment model] l=[dogwood::leaf rhpo_segment l]"
-    }
-
     proc chain {name from to count body} {
         dogwood::require_count front_end "segments of $name" $count
         set lines {}
         set node $from
         for {set k 1} {$k <= $count} {incr k} {
             set next [expr {$k == $count ? $to : "${name}_$k"}]
-            lappend lines "X$name$k $node $next $body [segment]"
+            lappend lines "X$name$k $node $next $body [dogwood::device rhpo_segment]"
             set node $next
         }
         return $lines
@@ -63,15 +52,14 @@ namespace eval front_end {
         dogwood::require_count front_end "segments of $name" $count
         set lines {}
         for {set k 1} {$k <= $count} {incr k} {
-            lappend lines "X$name$k $a $b $body [segment]"
+            lappend lines "X$name$k $a $b $body [dogwood::device rhpo_segment]"
         }
         return $lines
     }
 
     proc fingers {name kind drain gate source body count} {
         dogwood::require_count front_end "fingers of $name" $count
-        set leaf [dogwood::finger_leaf $kind]
-        set model "[dogwood::leaf $leaf model] w=[dogwood::leaf $leaf w] l=[dogwood::leaf $leaf l]"
+        set model [dogwood::device [dogwood::finger_leaf $kind]]
         set lines {}
         for {set k 1} {$k <= $count} {incr k} {
             lappend lines "X$name$k $drain $gate $source $body $model"

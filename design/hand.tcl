@@ -6,64 +6,10 @@ namespace eval hand {
     package require dogwood
     uplevel #0 [list source [file join $here front_end.tcl]]
     uplevel #0 [list source [file join $here corners.tcl]]
+    uplevel #0 [list source [file join $here .. check numbers.tcl]]
+    namespace path ::numbers
     variable gains {preamp 10 second 4}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-
-    # COMPLEX NUMBERS
-    # Each is a list {re im}.
-    proc complex {re {im 0}} {
-        return [list [expr {double($re)}] [expr {double($im)}]]
-    }
-
-    proc add {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        return [list [expr {$ar + $br}] [expr {$ai + $bi}]]
-    }
-
-    proc subtract {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        return [list [expr {$ar - $br}] [expr {$ai - $bi}]]
-    }
-
-    proc multiply {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-    }
-
-    proc divide {a b} {
-        lassign $a ar ai
-        lassign $b br bi
-        set m [expr {$br * $br + $bi * $bi}]
-        if {$m == 0} {
-            error "hand: division by a zero complex number"
-        }
-        return [list [expr {($ar * $br + $ai * $bi) / $m}] [expr {($ai * $br - $ar * $bi) / $m}]]
-    }
-
-    proc scale {a factor} {
-        lassign $a ar ai
-        return [list [expr {$ar * $factor}] [expr {$ai * $factor}]]
-    }
-
-    proc magnitude {a} {
-        lassign $a ar ai
-        return [expr {hypot($ar, $ai)}]
-    }
-
-    # Argument in degrees, in (-180, 180].
-    proc degrees {a} {
-        lassign $a ar ai
-        return [expr {atan2($ai, $ar) * 180 / acos(-1)}]
-    }
-
-    # arg(plus/minus) in degrees, mapped into [0, 360) so a step near 180 never wraps.
-    proc phase_step {plus minus} {
-        set step [degrees [divide $plus $minus]]
-        return [expr {fmod($step + 360.0, 360.0)}]
-    }
 
     # MODEL FILES
     proc model_folder {} {

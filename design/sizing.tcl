@@ -107,8 +107,7 @@ namespace eval sizing {
     # One pfet finger carrying a given current, bulk at VDD like the pairs or
     # at its source (s) like MP1 and MP2.
     proc finger_deck {corner current {bulk vdd}} {
-        set leaf pfet5_finger
-        set model "[dogwood::leaf $leaf model] w=[dogwood::leaf $leaf w] l=[dogwood::leaf $leaf l]"
+        set model [dogwood::device pfet5_finger]
         return [join [list "pfet finger at $corner" [corners::header $corner] \
             "vdd vdd 0 {vdd}" "is vdd s dc $current" "vg g 0 dc 0" \
             "vd d 0 dc 0.5" "xm d g s $bulk $model" \
@@ -123,8 +122,7 @@ namespace eval sizing {
     # carrying a given current and one with its drain at MP2's level, bulk at
     # source as in MP1 and MP2. Their current ratio is MP2's gain from DIBL.
     proc dibl_deck {corner current drain} {
-        set leaf pfet5_finger
-        set model "[dogwood::leaf $leaf model] w=[dogwood::leaf $leaf w] l=[dogwood::leaf $leaf l]"
+        set model [dogwood::device pfet5_finger]
         return [join [list "pfet drain-induced barrier lowering at $corner" [corners::header $corner] \
             "vdd vdd 0 {vdd}" "is g 0 dc $current" "xm1 g g vdd vdd $model" \
             "vd d 0 dc $drain" "xm2 d g vdd vdd $model" \

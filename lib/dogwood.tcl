@@ -32,6 +32,7 @@ namespace eval dogwood {
     # Pitches and terminal places of the hand-drawn cells in leaf/, in um from each
     # cell's lower-left corner. Columns are metal1 strips over the source and drain
     # contacts; pads are metal1 over the gate contacts at each end of the finger.
+    # The MiM unit's c is its capacitance at tt in F, for counting whole units.
     variable leaves [dict create]
     dict set leaves pfet5_finger {
         kind p model sky130_fd_pr__pfet_g5v0d10v5 w 10 l 1
@@ -53,7 +54,7 @@ namespace eval dogwood {
         head_bottom {0.575 2.625} head_top {35.875 37.925}
     }
     dict set leaves mim_unit {
-        model sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03
+        model sky130_fd_pr__cap_mim_m3_1 w 11.03 l 11.03 c 250e-15
         width 12 height 12 capm {0.485 11.515} pad {5.35 5.35 8.0 6.65} via4 {7.29 6.0}
     }
 

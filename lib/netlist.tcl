@@ -11,6 +11,15 @@ namespace eval dogwood {
         }
     }
 
+    # Model and sizes of a leaf's device, as they end an instance line. The
+    # resistor's width is in its model name.
+    proc device {cell} {
+        if {$cell eq "rhpo_segment"} {
+            return "[leaf $cell model] l=[leaf $cell l]"
+        }
+        return "[leaf $cell model] w=[leaf $cell w] l=[leaf $cell l]"
+    }
+
     # Nets of the roles in port order, each net once.
     proc port_nets {p roles} {
         set nets {}
@@ -25,16 +34,15 @@ namespace eval dogwood {
 
     # One instance line per finger, numbered within its token.
     proc finger_netlist {name ports leaf devices} {
-        set model [leaf $leaf model]
-        set size "w=[leaf $leaf w] l=[leaf $leaf l]"
+        set model [device $leaf]
         set lines [list ".subckt $name [join $ports]"]
         set count [dict create]
         foreach device $devices {
             set token [dict get $device token]
             dict incr count $token
-            lappend lines [format "X%s_%d %s %s %s %s %s %s" $token [dict get $count $token] \
+            lappend lines [format "X%s_%d %s %s %s %s %s" $token [dict get $count $token] \
                 [dict get $device drain] [dict get $device gate] [dict get $device source] \
-                [dict get $device body] $model $size]
+                [dict get $device body] $model]
         }
         lappend lines ".ends $name"
         return "[join $lines \n]\n"
@@ -61,7 +69,7 @@ namespace eval dogwood {
         set layout [res_layout $p]
         set ports [dict get $p ports]
         set body [dict get $ports body]
-        set model "[leaf rhpo_segment model] l=[leaf rhpo_segment l]"
+        set model [device rhpo_segment]
         set name [dict get $p name]
         set lines [list ".subckt $name [join [port_nets $p [concat [res_roles $p] body]]]"]
         foreach arm {A B} {
@@ -84,7 +92,7 @@ namespace eval dogwood {
         set p [mim_check $parameters]
         set top [dict get $p ports top]
         set body [dict get $p ports body]
-        set model "[leaf mim_unit model] w=[leaf mim_unit w] l=[leaf mim_unit l]"
+        set model [device mim_unit]
         set name [dict get $p name]
         set lines [list ".subckt $name $top $body"]
         set active 0
@@ -123,13 +131,12 @@ namespace eval dogwood {
         if {![dict exists $leaves $cell]} {
             error "netlist: no leaf named '$cell'"
         }
-        set model [leaf $cell model]
         switch $cell {
             rhpo_segment {
-                return ".subckt rhpo_segment A B\nXR1 A B VSUBS $model l=[leaf $cell l]\n.ends rhpo_segment\n"
+                return ".subckt rhpo_segment A B\nXR1 A B VSUBS [device $cell]\n.ends rhpo_segment\n"
             }
             mim_unit {
-                return ".subckt mim_unit TOP BOT\nXC1 TOP BOT $model w=[leaf $cell w] l=[leaf $cell l]\n.ends mim_unit\n"
+                return ".subckt mim_unit TOP BOT\nXC1 TOP BOT [device $cell]\n.ends mim_unit\n"
             }
             default {
                 error "netlist: leaf '$cell' is signed off inside its primitives only"

@@ -14,7 +14,7 @@ namespace eval hand_test {
     }
 
     proc near_complex {value expected share} {
-        expr {[hand::magnitude [hand::subtract $value $expected]] <= $share * [hand::magnitude $expected]}
+        expr {[numbers::magnitude [numbers::subtract $value $expected]] <= $share * [numbers::magnitude $expected]}
     }
 
     # Bridge at x = 1 and 100 kHz with no input capacitance.
@@ -238,17 +238,17 @@ test hand-response-minus {d = -1 % at x = 1 gives a positive real output} -body 
 
 test hand-null-nr1 {no output at d = 0 for nr = 1, with the design's input capacitance} -body {
     set bridge [hand::bridge $hand_test::design tt]
-    list [dict get $bridge nr] [expr {[hand::magnitude [hand::response $bridge 0]] < 1e-15}] \
-        [expr {[hand::magnitude [hand::response $bridge 0.01]] > 1e-3}]
+    list [dict get $bridge nr] [expr {[numbers::magnitude [hand::response $bridge 0]] < 1e-15}] \
+        [expr {[numbers::magnitude [hand::response $bridge 0.01]] > 1e-3}]
 } -result {1.0 1 1}
 
 test hand-null-nr2 {no output with Cs = Cref/2 at nr = 2 and no input capacitance} -body {
     set bridge [hand_test::unit_bridge]
     set half [expr {[dict get $bridge cref] / 2}]
-    list [expr {[hand::magnitude [hand::solve $bridge 2 $half]] < 1e-12}] \
-        [expr {[hand::magnitude [hand::response $bridge 0 2]] < 1e-12}] \
-        [expr {[hand::magnitude [hand::solve $bridge 1 $half]] > 1e-2}] \
-        [expr {[hand::magnitude [hand::response $bridge 0.01 2]] > 1e-3}]
+    list [expr {[numbers::magnitude [hand::solve $bridge 2 $half]] < 1e-12}] \
+        [expr {[numbers::magnitude [hand::response $bridge 0 2]] < 1e-12}] \
+        [expr {[numbers::magnitude [hand::solve $bridge 1 $half]] > 1e-2}] \
+        [expr {[numbers::magnitude [hand::response $bridge 0.01 2]] > 1e-3}]
 } -result {1 1 1 1}
 
 # At the null vS = vR, so each input carries Ccm alone, and the null sits where
@@ -256,8 +256,8 @@ test hand-null-nr2 {no output with Cs = Cref/2 at nr = 2 and no input capacitanc
 test hand-null-shift {with input capacitance the null at nr = 2 moves to d = -Ccm/Cref} -body {
     set bridge [hand::bridge $hand_test::design tt]
     set d [expr {-[dict get $bridge ccm] / [dict get $bridge cref]}]
-    list [expr {[hand::magnitude [hand::response $bridge $d 2]] < 1e-15}] \
-        [expr {[hand::magnitude [hand::response $bridge 0 2]] > 1e-3}]
+    list [expr {[numbers::magnitude [hand::response $bridge $d 2]] < 1e-15}] \
+        [expr {[numbers::magnitude [hand::response $bridge 0 2]] > 1e-3}]
 } -result {1 1}
 
 test hand-small-d {exact against the small-d form at tt: second-order term near 0.5 %, odd part equal} -body {
@@ -265,9 +265,9 @@ test hand-small-d {exact against the small-d form at tt: second-order term near 
     set small [hand::small_d $bridge 0.01]
     set plus [hand::response $bridge 0.01]
     set minus [hand::response $bridge -0.01]
-    set odd [hand::scale [hand::subtract $plus $minus] 0.5]
-    set plus_error [expr {100 * ([hand::magnitude $plus] / [hand::magnitude $small] - 1)}]
-    set minus_error [expr {100 * ([hand::magnitude $minus] / [hand::magnitude $small] - 1)}]
+    set odd [numbers::scale [numbers::subtract $plus $minus] 0.5]
+    set plus_error [expr {100 * ([numbers::magnitude $plus] / [numbers::magnitude $small] - 1)}]
+    set minus_error [expr {100 * ([numbers::magnitude $minus] / [numbers::magnitude $small] - 1)}]
     list [expr {$plus_error > -0.6 && $plus_error < -0.4}] [expr {$minus_error > 0.4 && $minus_error < 0.6}] \
         [hand_test::near_complex $odd $small 1e-3]
 } -result {1 1 1}
@@ -277,8 +277,8 @@ test hand-ngspice {hand G against an ngspice .ac run of the ideal bridge at tt, 
     set results {}
     foreach d {0.01 -0.01} simulated [hand_test::ngspice_bridge $bridge] {
         set hand [hand::response $bridge $d]
-        set ratio [expr {[hand::magnitude $hand] / [hand::magnitude $simulated]}]
-        set phase [expr {abs([hand::degrees [hand::divide $hand $simulated]])}]
+        set ratio [expr {[numbers::magnitude $hand] / [numbers::magnitude $simulated]}]
+        set phase [expr {abs([numbers::degrees [numbers::divide $hand $simulated]])}]
         lappend results [expr {abs($ratio - 1) <= 0.01}] [expr {$phase <= 0.5}]
     }
     return $results
@@ -303,26 +303,26 @@ test hand-imbalance-signs {the hand phasor is negative real-ish at +1 % and posi
 test hand-imbalance-scale {the hand phasor is Vexc*G*10*4} -body {
     set value [hand::imbalance $hand_test::design tt]
     set bridge [dict get $value bridge]
-    hand_test::near_complex [dict get $value plus] [hand::scale [hand::response $bridge 0.01] 4.0] 1e-12
+    hand_test::near_complex [dict get $value plus] [numbers::scale [hand::response $bridge 0.01] 4.0] 1e-12
 } -result 1
 
 # PHASE STEP
 test hand-step-straddle {differences of 179.5 and 180.5 degrees map near 180 in both orders} -body {
     lmap pair {{179.5 0} {0 179.5} {180.5 0} {0 180.5} {-90.25 89.75} {89.75 -90.25}} {
         lassign $pair plus minus
-        format %.2f [hand::phase_step [hand_test::phasor $plus] [hand_test::phasor $minus]]
+        format %.2f [numbers::phase_step [hand_test::phasor $plus] [hand_test::phasor $minus]]
     }
 } -result {179.50 180.50 180.50 179.50 180.00 180.00}
 
 test hand-step-small {a small step stays small and positive} -body {
     lmap pair {{1 0} {0 1}} {
         lassign $pair plus minus
-        format %.2f [hand::phase_step [hand_test::phasor $plus] [hand_test::phasor $minus]]
+        format %.2f [numbers::phase_step [hand_test::phasor $plus] [hand_test::phasor $minus]]
     }
 } -result {1.00 359.00}
 
 test hand-divide-zero {a zero phasor has no phase step} -body {
-    hand::phase_step {1 0} {0 0}
-} -returnCodes error -result {hand: division by a zero complex number}
+    numbers::phase_step {1 0} {0 0}
+} -returnCodes error -result {numbers: division by a zero complex number}
 
 cleanupTests

@@ -37,20 +37,20 @@ test projection-garbled {a value that is not a number fails} -body {
 
 # PHASE STEP
 test step-below {179.5 degrees stays 179.5} -body {
-    format %.2f [measures::phase_step [polar 1 179.5] [polar 2 0]]
+    format %.2f [numbers::phase_step [polar 1 179.5] [polar 2 0]]
 } -result 179.50
 
 test step-above {180.5 degrees stays 180.5 and does not wrap to -179.5} -body {
-    format %.2f [measures::phase_step [polar 1 180.5] [polar 2 0]]
+    format %.2f [numbers::phase_step [polar 1 180.5] [polar 2 0]]
 } -result 180.50
 
 test step-orders {the pair the other way round gives 360 less, near 180 still} -body {
-    list [format %.2f [measures::phase_step [polar 2 0] [polar 1 180.5]]] \
-        [format %.2f [measures::phase_step [polar 2 0] [polar 1 179.5]]]
+    list [format %.2f [numbers::phase_step [polar 2 0] [polar 1 180.5]]] \
+        [format %.2f [numbers::phase_step [polar 2 0] [polar 1 179.5]]]
 } -result {179.50 180.50}
 
 test step-straddle {phasors on either side of the axis, 175.39 and -4.08 degrees} -body {
-    format %.2f [measures::phase_step [polar 18.34 175.39] [polar 18.52 -4.08]]
+    format %.2f [numbers::phase_step [polar 18.34 175.39] [polar 18.52 -4.08]]
 } -result 179.47
 
 # PHASOR
