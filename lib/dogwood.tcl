@@ -83,7 +83,7 @@ namespace eval dogwood {
         }
         foreach key [dict keys $parameters] {
             if {![dict exists $defaults $key]} {
-                error "$procname: unknown parameter '$key'"
+                error "$procname: unknown parameter '$key' (parameters: [join [dict keys $defaults] {, }])"
             }
         }
         return [dict merge $defaults $parameters]

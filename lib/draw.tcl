@@ -27,11 +27,11 @@ namespace eval dogwood {
 
     proc start_cell {name} {
         if {[file exists $name.mag]} {
-            error "start_cell: $name.mag in [pwd] would be read in place of a new cell"
+            error "[namespace tail [lindex [info level -1] 0]]: name $name is taken, $name.mag in [pwd] would be read in place of a new cell"
         }
         load $name -silent
         if {[llength [cellname list children $name]] > 0} {
-            error "start_cell: cell $name is not empty"
+            error "[namespace tail [lindex [info level -1] 0]]: name $name is taken by a cell Magic already holds"
         }
     }
 

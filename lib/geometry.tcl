@@ -22,7 +22,7 @@ namespace eval dogwood {
         }
         dict for {role net} $ports {
             if {![dict exists $defaults $role]} {
-                error "$procname: ports has an unknown role '$role'"
+                error "$procname: ports has an unknown role '$role' (roles: [join [dict keys $defaults] {, }])"
             }
             if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
                 error "$procname: ports gives role $role the bad net name '$net'"
@@ -51,13 +51,14 @@ namespace eval dogwood {
         require_count diffpair_abba fingers [dict get $p fingers]
         require_count diffpair_abba rows [dict get $p rows]
         require_choice diffpair_abba sources [dict get $p sources] {common split}
-        if {[dict get $p fingers] % 2 && [dict get $p rows] % 2} {
-            error "diffpair_abba: [dict get $p fingers] fingers a side in a row need an even number of rows for a common centroid, got rows [dict get $p rows]"
-        }
         set body [expr {[dict get $p kind] eq "p" ? "VDD" : "VSS"}]
         dict set p ports [port_names diffpair_abba [dict create gate_a INP gate_b INN \
             drain_a OUTN drain_b OUTP source TAIL source_a TAILA source_b TAILB body $body] \
             [dict get $p ports]]
+        if {[dict get $p fingers] % 2 && [dict get $p rows] % 2} {
+            set gates "gate_a ([dict get $p ports gate_a]) and gate_b ([dict get $p ports gate_b])"
+            error "diffpair_abba: fingers [dict get $p fingers] is odd, so $gates share a centroid only over an even number of rows, got rows [dict get $p rows]"
+        }
         dict set p leaf [finger_leaf [dict get $p kind]]
         return $p
     }
@@ -256,7 +257,7 @@ namespace eval dogwood {
             error "mirror_interdigitated: ratios must list the reference and at least one output, got '$ratios'"
         }
         foreach ratio $ratios {
-            require_count mirror_interdigitated ratios $ratio
+            require_count mirror_interdigitated "each of ratios" $ratio
         }
         set rail [expr {[dict get $p kind] eq "p" ? "VDD" : "VSS"}]
         set names [dict create reference IREF body $rail]
@@ -270,22 +271,28 @@ namespace eval dogwood {
     }
 
     # Tokens: R for the reference, 1, 2, ... for the outputs, D for the dummies.
+    # Refusals name the ports instead.
     proc mirror_rows {ratios fingers rows} {
         set counts [dict create]
+        set odd {}
         set token R
         set index 0
         foreach ratio $ratios {
+            set port [expr {$index ? "output $index (out$index)" : "the reference"}]
             set total [expr {$ratio * $fingers}]
             if {$total % $rows} {
-                error "mirror_interdigitated: $total fingers of $token do not split evenly over $rows rows"
+                error "mirror_interdigitated: the finger count of $port, $total (ratio $ratio times fingers $fingers), does not split evenly over rows $rows"
             }
             dict set counts $token [expr {$total / $rows}]
+            if {($total / $rows) % 2} {
+                lappend odd $port
+            }
             set token [incr index]
         }
-        if {[catch {palindrome $counts} run]} {
-            error "mirror_interdigitated: ratios [join $ratios :] with $fingers fingers a unit cannot share a centroid in a row ([string range $run 12 end])"
+        if {[llength $odd] > 1} {
+            error "mirror_interdigitated: ratios [join $ratios :] with fingers $fingers over rows $rows give [join [lrange $odd 0 end-1] {, }] and [lindex $odd end] odd finger counts in each row, and only one can take the centre of a row"
         }
-        return [lrepeat $rows [list D {*}$run D]]
+        return [lrepeat $rows [list D {*}[palindrome $counts] D]]
     }
 
     proc mirror_devices {p} {
@@ -323,24 +330,24 @@ namespace eval dogwood {
         require_name res_ratio [dict get $p name]
         set ratio [dict get $p ratio]
         if {[llength $ratio] != 2} {
-            error "res_ratio: ratio must be two whole numbers p q, got '$ratio'"
+            error "res_ratio: ratio must be two whole numbers p q, segments a unit in arm start_b and in arm start_a, got '$ratio'"
         }
         foreach number $ratio {
-            require_count res_ratio ratio $number
+            require_count res_ratio "each of ratio p q" $number
         }
         require_count res_ratio units [dict get $p units]
         dict set p ports [port_names res_ratio [dict create start_a EXC start_b EXC \
             end_a REF end_b SENSE body VSS] [dict get $p ports]]
         set ports [dict get $p ports]
-        set ends [list [dict get $ports end_a] [dict get $ports end_b]]
         foreach role {start_a start_b end_a end_b} {
             if {[dict get $ports $role] eq [dict get $ports body]} {
-                error "res_ratio: ports puts $role on the body net"
+                error "res_ratio: ports puts $role and body on one net, [dict get $ports body]"
             }
         }
-        if {[lindex $ends 0] eq [lindex $ends 1] || [dict get $ports start_a] in $ends
-                || [dict get $ports start_b] in $ends} {
-            error "res_ratio: ports must keep each arm's end apart from the other nets"
+        foreach {first second} {end_a end_b start_a end_a start_a end_b start_b end_a start_b end_b} {
+            if {[dict get $ports $first] eq [dict get $ports $second]} {
+                error "res_ratio: ports puts $first and $second on one net, [dict get $ports $first], and each arm's end must be apart from the other nets"
+            }
         }
         res_row $p
         return $p
@@ -349,11 +356,12 @@ namespace eval dogwood {
     proc res_row {p} {
         lassign [dict get $p ratio] arm_b arm_a
         set units [dict get $p units]
-        if {[catch {palindrome [dict create A [expr {$arm_a * $units}] \
-                B [expr {$arm_b * $units}]]} run]} {
-            error "res_ratio: ratio [join [dict get $p ratio] :] with $units units cannot share a centroid in a row ([string range $run 12 end])"
+        set count_a [expr {$arm_a * $units}]
+        set count_b [expr {$arm_b * $units}]
+        if {$count_a % 2 && $count_b % 2} {
+            error "res_ratio: ratio [join [dict get $p ratio] :] with units $units gives arms start_a and start_b odd segment counts, $count_a (q times units) and $count_b (p times units), and only one arm can take the centre of the row"
         }
-        return [list D {*}$run D]
+        return [list D {*}[palindrome [dict create A $count_a B $count_b]] D]
     }
 
     # Segments, chains and metal2 pieces of the array. Each arm is one series chain
@@ -446,7 +454,7 @@ namespace eval dogwood {
         require_count mim_array columns [dict get $p columns]
         dict set p ports [port_names mim_array {top TOP body VSS} [dict get $p ports]]
         if {[dict get $p ports top] eq [dict get $p ports body]} {
-            error "mim_array: ports puts the top plate on the body net"
+            error "mim_array: ports puts top and body on one net, [dict get $p ports body], which shorts the array"
         }
         return $p
     }

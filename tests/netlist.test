@@ -64,7 +64,7 @@ test netlist-ring-wrong-kit {the same for a ring} -body {
 
 test params-unknown {an unknown parameter is named} -body {
     dogwood::diffpair_check {name p finger 4}
-} -returnCodes error -result {diffpair_abba: unknown parameter 'finger'}
+} -returnCodes error -match glob -result {diffpair_abba: unknown parameter 'finger' (parameters: name, kind, fingers, *)}
 
 test params-garbled-fingers {a finger count that is not a number is named} -body {
     dogwood::diffpair_check {name p fingers four}
@@ -92,11 +92,11 @@ test params-bad-sources {sources other than common or split} -body {
 
 test params-bad-port-role {a port role the pair does not have} -body {
     dogwood::diffpair_check {name p ports {gate_c X}}
-} -returnCodes error -result {diffpair_abba: ports has an unknown role 'gate_c'}
+} -returnCodes error -match glob -result {diffpair_abba: ports has an unknown role 'gate_c' (roles: gate_a, gate_b, *)}
 
 test params-odd-finger-one-row {three fingers in one row, just past the centroid limit} -body {
     dogwood::diffpair_check {name p fingers 3 rows 1}
-} -returnCodes error -match glob -result {*need an even number of rows*}
+} -returnCodes error -match glob -result {*only over an even number of rows, got rows 1}
 
 test leaf-netlist-unknown {a leaf that is not signed off alone} -body {
     dogwood::leaf_netlist pfet5_finger

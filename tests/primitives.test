@@ -82,19 +82,19 @@ test res-split-starts {arms with their own starts get a port each} -body {
 
 test res-past-limit {1:1 with one unit cannot share a centroid in a row} -body {
     dogwood::res_check {name r ratio {1 1} units 1}
-} -returnCodes error -match glob -result {res_ratio: ratio 1:1 with 1 units cannot share a centroid in a row*}
+} -returnCodes error -match glob -result {res_ratio: ratio 1:1 with units 1 gives arms start_a and start_b odd segment counts*}
 
 test res-garbled-ratio {a ratio of one number names the parameter} -body {
     dogwood::res_check {name r ratio 2}
-} -returnCodes error -result {res_ratio: ratio must be two whole numbers p q, got '2'}
+} -returnCodes error -match glob -result {res_ratio: ratio must be two whole numbers p q, * got '2'}
 
 test res-text-ratio {a ratio with a word in it} -body {
     dogwood::res_check {name r ratio {two 1}}
-} -returnCodes error -result {res_ratio: ratio must be a whole number of at least 1, got 'two'}
+} -returnCodes error -result {res_ratio: each of ratio p q must be a whole number of at least 1, got 'two'}
 
 test res-shared-end {both arms ending on one net is refused} -body {
     dogwood::res_check {name r ratio {1 1} units 2 ports {end_b REF}}
-} -returnCodes error -match glob -result {res_ratio: ports must keep each arm's end apart*}
+} -returnCodes error -match glob -result {res_ratio: ports puts end_a and end_b on one net, REF*}
 
 # MIRROR
 foreach {ratios fingers} {{1 1} 2 {1 2} 1 {1 4} 1 {1 1 2} 2} {
@@ -135,15 +135,15 @@ test mirror-netlist {1:4 pfet mirror: diode-connected reference and four outputs
 
 test mirror-past-limit {1:1 with one finger a unit cannot share a centroid} -body {
     dogwood::mirror_check {name m ratios {1 1} fingers 1}
-} -returnCodes error -match glob -result {mirror_interdigitated: ratios 1:1 with 1 fingers a unit cannot share a centroid*}
+} -returnCodes error -match glob -result {mirror_interdigitated: ratios 1:1 with fingers 1 over rows 1 give the reference and output 1 (out1) odd finger counts*}
 
 test mirror-uneven-rows {fingers that do not split over the rows} -body {
     dogwood::mirror_check {name m ratios {1 4} fingers 1 rows 2}
-} -returnCodes error -result {mirror_interdigitated: 1 fingers of R do not split evenly over 2 rows}
+} -returnCodes error -result {mirror_interdigitated: the finger count of the reference, 1 (ratio 1 times fingers 1), does not split evenly over rows 2}
 
 test mirror-garbled-ratios {a ratio that is not a number names the parameter} -body {
     dogwood::mirror_check {name m ratios {1 x}}
-} -returnCodes error -result {mirror_interdigitated: ratios must be a whole number of at least 1, got 'x'}
+} -returnCodes error -result {mirror_interdigitated: each of ratios must be a whole number of at least 1, got 'x'}
 
 test mirror-no-output {a reference alone is refused} -body {
     dogwood::mirror_check {name m ratios 1}
@@ -201,7 +201,7 @@ test mim-garbled {a column count that is not a number} -body {
 
 test mim-top-on-body {the top plate on the body net is refused} -body {
     dogwood::mim_check {name c ports {top VSS}}
-} -returnCodes error -result {mim_array: ports puts the top plate on the body net}
+} -returnCodes error -match glob -result {mim_array: ports puts top and body on one net, VSS*}
 
 test netlist-dispatch-unknown {a proc with no writer} -body {
     dogwood::netlist_of spiral_inductor {}
