@@ -6,7 +6,7 @@ Both primitives are extracted with `parasitics = "rc"`, so signoff's netlists ca
 
 ## At 100 kHz over corners
 
-These are the rows of `signoff/primitives.limits.toml`, from the benches mimchar, mimq and reschar (decks written by `bench/write.tcl`, figures by `bench/post.tcl`) in `signoff run signoff/primitives.toml`. Each comparison is against the kit devices of the same count and size in the same deck.
+These are the rows of `signoff/primitives.limits.toml`, from the benches mimchar, mimq and reschar (decks written by `bench/write.tcl`, figures by `bench/post.tcl`) in `signoff run signoff/primitives.toml`. The two res_21 rows are the project's own, in `signoff/primitives.toml` with the same limits, from the bench reschar_21 on the 2:1 test array res_ratio_21, so that ratio_error is also measured where nr is not 1. Each comparison is against the kit devices of the same count and size in the same deck.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -15,10 +15,12 @@ These are the rows of `signoff/primitives.limits.toml`, from the benches mimchar
 | mim_series_r (stretch) | none | 0.753 Ohm | 0.754 Ohm | 0.752 Ohm |
 | res_resistance (r_error) | at most 2 % | 0.2839 % | 0.2357 % | 0.3408 % |
 | res_ratio (ratio_error) | at most 0.1 % | 0.003972 % | 0.003145 % | 0.004881 % |
+| res_21_resistance (r_error) | at most 2 % | 0.3159 % | 0.2639 % | 0.3779 % |
+| res_21_ratio (ratio_error) | at most 0.1 % | 0.02057 % | 0.01727 % | 0.02454 % |
 
 The MiM array is driven at its top plate with the bottom plates and the shield grounded, as the bridge uses it. The remaining C error is wiring capacitance of the top-plate interconnect to the grounded bottom plates (about 0.11 pF). A first layout joined the top plates in metal4 over the whole MiM contact and read 4.4 to 5.7 %, because Magic counts metal4 over a MiM as metal4-to-metal3 capacitance. The top plates are now contacted through a 1 um MiM contact, a small metal4 pad and a via4 beside it, and joined in metal5.
 
-The ratio array's arms are measured with their straps and links, so a difference in wiring resistance between the arms shows in ratio_error (second review, case 2). The Rb arm is 159.39 kOhm at tt against 158.94 kOhm for 20 kit segments.
+The ratio array's arms are measured with their straps and links, so a difference in wiring resistance between the arms shows in ratio_error (second review, case 2). The Rb arm is 159.39 kOhm at tt against 158.94 kOhm for 20 kit segments. In res_ratio_21 (four units, so arms of 4 and 8 segments) the Rb arm is 31.89 kOhm at tt against 31.79 kOhm for four kit segments.
 
 ## From 10 kHz to 1 GHz
 
