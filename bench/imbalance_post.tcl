@@ -1,11 +1,3 @@
-# Error and phase step of the imbalance bench from its ngspice log, after each run
-# under signoff: the output phasors referred to EXC, against the hand value of
-# design/hand.tcl at the run's corner. Usage: tclsh bench/imbalance_post.tcl ?pad|offset?
-# With pad, the bridge is the imbalance_pad deck's: 1 pF on SENSE, Cref raised by
-# four units (1 pF at tt), and a third bridge whose output gives the null shift
-# per pF. With offset, the imbalance_offset deck's two pairs of bridges, with
-# +5 mV and -5 mV at the preamplifier input, each against the plain hand value.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. check y11.tcl]
 source [file join $here .. check measures.tcl]

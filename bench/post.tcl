@@ -1,6 +1,3 @@
-# Figures of a passive characterisation bench from its ngspice log, after each
-# run under signoff. Usage: tclsh bench/post.tcl BENCH (mimchar, mimq or reschar)
-
 source [file join [file dirname [file normalize [info script]]] .. check y11.tcl]
 
 proc capacitance {values label frequency} {

@@ -1,7 +1,3 @@
-# Tail ratios of the start-up bench from its ngspice log, after each run under
-# signoff: the sum of the preamplifier's load voltages at the end of each ramp
-# over its operating-point value. Usage: tclsh bench/startup_post.tcl
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. check y11.tcl]
 source [file join $here .. check measures.tcl]

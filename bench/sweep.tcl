@@ -1,8 +1,3 @@
-# Reduces a sweep written by a sweep deck to C, series R and Q at each frequency,
-# for plotting. A point where the reduction fails (a kit MiM has no series R) is
-# written as NaN, which gnuplot leaves out.
-# Usage: tclsh bench/sweep.tcl IN.dat OUT.dat LABEL ...
-
 source [file join [file dirname [file normalize [info script]]] .. check y11.tcl]
 
 if {[catch {

@@ -1,10 +1,3 @@
-# Writes the characterisation decks of the passive primitives under build/bench,
-# from the test instances in design/primitives.tcl and the leaves' sizes, so each
-# deck holds the kit devices of the same count and size as the primitive.
-# Usage: tclsh bench/write.tcl ?sweep?
-# With sweep it writes the 10 kHz to 1 GHz decks of make passives-report instead,
-# which load the kit's models at tt and signoff's extracted netlists themselves.
-
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require dogwood

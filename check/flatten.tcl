@@ -1,6 +1,3 @@
-# Run in Magic from the folder of the built cells: saves a flat copy of each cell
-# named in CELLS as CELL_flat.mag in FLAT_DIR (default ../check).
-
 if {[catch {
     set out [expr {[info exists env(FLAT_DIR)] && $env(FLAT_DIR) ne "" ? $env(FLAT_DIR) : "../check"}]
     file mkdir $out

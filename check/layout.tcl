@@ -1,11 +1,3 @@
-# Geometric rules that extraction cannot see, on a flattened layout: every MOS
-# device inside a closed ring of its kind, every MiM unit over a shield on VSS,
-# every matched row mirror-symmetric with a dummy at each end, and the matched
-# devices of each ring on one centroid.
-# Usage: tclsh check/layout.tcl DIR CELL ...
-# DIR holds CELL_flat.mag, CELL_flat.ext and CELL_flat.nodes for each cell (see
-# check/flatten.tcl and check/probe.tcl).
-
 namespace eval layout_check {
     variable tolerance 1      ;# database units, 5 nm
     variable enclosure 28     ;# metal3 round a MiM, 0.14 um (capm.3)

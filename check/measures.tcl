@@ -1,6 +1,3 @@
-# Figures of the front-end benches that ngspice's control language cannot give
-# cleanly. Complex numbers are lists {re im}.
-
 source [file join [file dirname [file normalize [info script]]] numbers.tcl]
 
 namespace eval measures {

@@ -1,8 +1,3 @@
-# Run in Magic from build/check: extracts each CELL_flat named in CELLS and writes
-# CELL_flat.nodes with the net of metal1 and metal2 just inside the lower-left
-# corner of every MiM unit, for the shield rule of check/layout.tcl. A full
-# getnode traces the whole net, so it is asked once for each connected piece.
-
 if {[catch {
     source [file join [file dirname [info script]] layout.tcl]
     snap internal

@@ -1,7 +1,3 @@
-# One-port reduction of a measured admittance, as the thesis on high-Q passives
-# and an integrated bridge resonator characterises its capacitors (section 3.2.2):
-# C = Im(Y11)/(2*pi*f), series R = Re(1/Y11), Q = -Im(1/Y11)/Re(1/Y11).
-
 source [file join [file dirname [file normalize [info script]]] numbers.tcl]
 
 namespace eval y11 {
@@ -51,7 +47,9 @@ namespace eval y11 {
         return [list $resistance [expr {-$reactance / $resistance}]]
     }
 
-    # All three, as a dict with c, r and q; fails where either part fails.
+    # All three, as a dict with c, r and q; fails where either part fails. This is
+    # the one-port reduction with which the thesis on high-Q passives and an
+    # integrated bridge resonator characterises its capacitors (section 3.2.2).
     proc reduce {real imag frequency} {
         set c [capacitance $real $imag $frequency]
         lassign [series $real $imag $frequency] r q

@@ -1,7 +1,3 @@
-# Sizes of the bridge front end. The hand analysis, the netlist writer and the
-# layout scripts read this file and nothing else for them. Counts are of leaf
-# fingers and segments (see lib/dogwood.tcl for their sizes).
-
 set design [dict create]
 
 # A dict from lines of 'name value ;# note'.

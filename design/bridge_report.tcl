@@ -1,6 +1,3 @@
-# Bridge table and plots from the hand analysis at the specification's corners.
-# Usage: tclsh design/bridge_report.tcl
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design hand.tcl]
 cd $root

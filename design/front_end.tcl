@@ -1,7 +1,3 @@
-# Schematics of the front end, written from design/bridge_fe.tcl. The matched
-# parts are the primitives' own subcircuits with the design file's sizes, so the
-# layout built from the same primitives lines up with them.
-
 namespace eval front_end {
     variable folder [file dirname [file normalize [info script]]]
 

@@ -1,5 +1,3 @@
-# Hand analysis of the bridge at the specification's corners.
-
 namespace eval hand {
     variable here [file dirname [file normalize [info script]]]
     lappend ::auto_path [file join $here .. lib]

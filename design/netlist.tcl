@@ -1,6 +1,3 @@
-# Writes the SPICE schematics of the primitives' test instances and of the leaves
-# signed off alone, under build/spice. Usage: tclsh design/netlist.tcl ?kit?
-
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require dogwood
 

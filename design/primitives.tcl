@@ -1,6 +1,3 @@
-# Test instances of the primitives, signed off in signoff/primitives.toml. The
-# layout script and the netlist writer both read this file.
-
 set primitives [dict create]
 
 dict set primitives pair_p4 {

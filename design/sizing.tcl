@@ -1,7 +1,3 @@
-# Sizing table of the amplifier at the specification's corners, from ngspice runs
-# of the schematic that design/front_end.tcl writes and of one pfet finger.
-# Usage: tclsh design/sizing.tcl ?CORNER ...?
-
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require dogwood

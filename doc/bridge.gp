@@ -1,4 +1,3 @@
-# Bridge response G = (V(SENSE) - V(REF))/V(EXC) from tclsh design/bridge_report.tcl.
 set terminal pngcairo size 900,800 font "sans,10"
 set grid
 set key top center

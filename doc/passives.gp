@@ -1,4 +1,3 @@
-# C, series R and Q against frequency from make passives-report.
 set terminal pngcairo size 900,1000 font "sans,10"
 set logscale x
 set format x "10^{%L}"

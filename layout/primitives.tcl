@@ -1,6 +1,3 @@
-# Run by make from the project's root. Cells are saved in build/mag, and their
-# leaves are found at ../../leaf from there, which is the path Magic records.
-
 if {[catch {
     lappend auto_path [file join [pwd] lib]
     package require dogwood

@@ -1,7 +1,3 @@
-# Tiling procs, run inside Magic from the folder the cells are saved in, with the
-# leaves on the search path. Each places leaf instances and draws only straps,
-# vias, well fill, shields, labels and rings.
-
 namespace eval dogwood {
 
     # MAGIC HELPERS

@@ -1,6 +1,3 @@
-# Placement arithmetic of the tiling procs. Nothing here calls Magic, so tclsh
-# tests and the netlist writer use the same numbers as the layout.
-
 namespace eval dogwood {
 
     # GRID UNITS

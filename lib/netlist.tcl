@@ -1,6 +1,3 @@
-# SPICE schematics of the primitives, written from the same parameters as their
-# layouts but without reading them.
-
 namespace eval dogwood {
     variable kits {sky130A}
 

@@ -1,7 +1,3 @@
-# Runs every tests/*.test file and ends on 'N passed, N failed'. A failing test
-# named in tests/misses.txt is printed as a listed miss and does not fail the run;
-# a listed miss that passes fails it, so the list stays true.
-
 package require tcltest 2
 
 set here [file dirname [file normalize [info script]]]

@@ -1,7 +1,3 @@
-# Small layouts for the layout checker's tests. Run in Magic from the folder the
-# cells are saved in, with the leaves at ../../leaf; the name of each cell says
-# what the checker must find in it.
-
 if {[catch {
     lappend auto_path [file join [pwd] .. .. lib]
     package require dogwood
