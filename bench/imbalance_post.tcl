@@ -1,11 +1,3 @@
-# Error and phase step of the imbalance bench from its ngspice log, after each run
-# under signoff: the output phasors referred to EXC, against the hand value of
-# design/hand.tcl at the run's corner. Usage: tclsh bench/imbalance_post.tcl ?pad|offset?
-# With pad, the bridge is the imbalance_pad deck's: 1 pF on SENSE, Cref raised by
-# four units (1 pF at tt), and a third bridge whose output gives the null shift
-# per pF. With offset, the imbalance_offset deck's two pairs of bridges, with
-# +5 mV and -5 mV at the preamplifier input, each against the plain hand value.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. check y11.tcl]
 source [file join $here .. check measures.tcl]
@@ -41,13 +33,13 @@ if {[catch {
     set hand [hand::imbalance $design $env(SIGNOFF_CORNER)]
     if {$pad} {
         # the null: d that the nominal bridge needs for the same output, per pF
-        set per_d [hand::scale [dict get $hand plus] [expr {1.0 / ([dict get $hand bridge exc] * [dict get $hand d])}]]
-        set shift [measures::divide [measures::divide $null $exc] $per_d]
+        set per_d [numbers::scale [dict get $hand plus] [expr {1.0 / ([dict get $hand bridge exc] * [dict get $hand d])}]]
+        set shift [numbers::divide [numbers::divide $null $exc] $per_d]
         puts "null_shift_per_pf = [format %.4g [expr {100 * [lindex $shift 0]}]]"
         # the pad's bridge: Cref raised by whole units, the sensor still at the
         # design's Cref with d, plus the 1 pF pad
         set units [expr {[front_end::value $design bridge cref_rows] * [front_end::value $design bridge cref_columns]}]
-        set raised [expr {$units + int(round(1e-12 / 250e-15))}]
+        set raised [expr {$units + int(round(1e-12 / [dogwood::leaf mim_unit c]))}]
         set bridge [dict get $hand bridge]
         set sensor [dict get $bridge cref]
         dict set bridge cref [expr {$sensor * $raised / $units}]
@@ -55,7 +47,7 @@ if {[catch {
         set d [dict get $hand d]
         foreach {label sign} {plus 1 minus -1} {
             set cs [expr {$sensor * (1 + $sign * $d) + 1e-12}]
-            dict set hand $label [hand::scale [hand::solve $bridge [dict get $bridge nr] $cs] $factor]
+            dict set hand $label [numbers::scale [hand::solve $bridge [dict get $bridge nr] $cs] $factor]
         }
     }
     set vexc [dict get $hand bridge exc]
@@ -63,13 +55,13 @@ if {[catch {
     foreach pair $pairs {
         lassign $pair first second
         foreach label $pair sign {plus minus} {
-            set measured [measures::divide [set $label] $exc]
-            set expected [hand::scale [dict get $hand $sign] [expr {1.0 / $vexc}]]
-            puts "output_${label}_mv = [format %.4g [expr {1e3 * $vexc * [hand::magnitude $measured]}]]"
+            set measured [numbers::divide [set $label] $exc]
+            set expected [numbers::scale [dict get $hand $sign] [expr {1.0 / $vexc}]]
+            puts "output_${label}_mv = [format %.4g [expr {1e3 * $vexc * [numbers::magnitude $measured]}]]"
             puts "error = [format %.4g [measures::projection_error $measured $expected]]"
             set ratio_$label $measured
         }
-        puts "flip = [format %.5g [measures::phase_step [set ratio_$first] [set ratio_$second]]]"
+        puts "flip = [format %.5g [numbers::phase_step [set ratio_$first] [set ratio_$second]]]"
     }
 } message]} {
     puts stderr "bench/imbalance_post.tcl: $message"

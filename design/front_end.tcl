@@ -1,7 +1,3 @@
-# Schematics of the front end, written from design/bridge_fe.tcl. The matched
-# parts are the primitives' own subcircuits with the design file's sizes, so the
-# layout built from the same primitives lines up with them.
-
 namespace eval front_end {
     variable folder [file dirname [file normalize [info script]]]
 
@@ -14,15 +10,8 @@ namespace eval front_end {
         if {![file readable $path]} {
             error "front_end: no design file at $path"
         }
+        # fields is defined by the design file itself
         set interp [interp create -safe]
-        interp eval $interp {proc fields {text} {
-            set result {}
-            foreach line [split $text \n] {
-                regsub {;#.*$} $line {} line
-                append result " " $line
-            }
-            return [string trim $result]
-        }}
         set handle [open $path]
         set text [read $handle]
         close $handle

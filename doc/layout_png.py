@@ -1,5 +1,3 @@
-# Draws a cell of a GDS file into a PNG with the kit's layer colours.
-# klayout -b -r doc/layout_png.py -rd gds=FILE -rd cell=NAME -rd out=FILE.png
 import os
 import sys
 
@@ -9,7 +7,7 @@ pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
 properties = os.path.join(pdk, "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 for name in ("gds", "cell", "out"):
     if name not in globals():
-        sys.exit(f"layout_png.py: -rd {name}=... is required")
+        sys.exit("usage: klayout -b -r doc/layout_png.py -rd gds=FILE -rd cell=NAME -rd out=FILE.png")
 if not os.path.exists(gds):
     sys.exit(f"layout_png.py: no GDS file at {gds}")
 

@@ -1,5 +1,3 @@
-# Run by make from the project's root, after layout/primitives.tcl.
-
 namespace eval fe_amp {
     variable gap 3.0            ;# between stacked primitives, n-well to n-well of another net
     variable margin 3.0         ;# from the widest primitive to the first spine
