@@ -39,3 +39,35 @@ dict set primitives mim_array {
     proc mim_array
     parameters {name mim_array rows 5 columns 8}
 }
+dict set primitives row_p_diode {
+    proc device_row
+    parameters {name row_p_diode kind p fingers 4 ports {gate PG drain PG source VDD body VDD}}
+}
+dict set primitives row_p_well {
+    proc device_row
+    parameters {name row_p_well kind p fingers 8 rows 2 ports {gate PG drain NG source S2 body S2}}
+}
+dict set primitives row_n {
+    proc device_row
+    parameters {name row_n kind n fingers 6 rows 2 ports {gate NG drain X source VSS body VSS}}
+}
+dict set primitives row_n_source {
+    proc device_row
+    parameters {name row_n_source kind n fingers 4 rows 2 ports {gate G drain D source S body VSS}}
+}
+dict set primitives string_series {
+    proc res_string
+    parameters {name string_series segments 12 mode series rows 3 ports {start VDD end X body VSS}}
+}
+dict set primitives string_bridged {
+    proc res_string
+    parameters {name string_bridged segments 9 mode series rows 3 ports {start VDD end S2 body VSS}}
+}
+dict set primitives string_parallel {
+    proc res_string
+    parameters {name string_parallel segments 5 mode parallel ports {start T2A end T2B body VSS}}
+}
+dict set primitives string_parallel_rows {
+    proc res_string
+    parameters {name string_parallel_rows segments 6 mode parallel rows 2 ports {start T2A end T2B body VSS}}
+}

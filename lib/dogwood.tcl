@@ -17,6 +17,7 @@ namespace eval dogwood {
     dict set rules strap_share    0.6    ;# part of a strap slot filled with metal2
     dict set rules riser          0.8    ;# metal3 riser that joins rows, two via2 cuts across
     dict set rules riser_pitch    1.1    ;# riser width plus met3.2 spacing
+    dict set rules landing        1.0    ;# metal2 under a riser's via2 on a track, via2.4a surround along it
     dict set rules label          0.3    ;# length of a port label along its strap
     dict set rules track          0.5    ;# metal2 link track over or under a resistor row
     dict set rules track_pitch    0.9    ;# track plus met2.2 spacing, rounded up

@@ -409,4 +409,119 @@ namespace eval dogwood {
         ring_label [dict get $p ports body] $outer
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
+
+    # DEVICE ROW
+    proc device_row {parameters} {
+        set p [row_check $parameters]
+        start_cell [dict get $p name]
+        draw_fingers [dict get $p leaf] [row_devices $p] [row_straps $p] {gate pad_top} \
+            [dict get $p ports] [row_strapped $p] [row_risers $p]
+        return [finish_cell [dict get $p name] [dict get $p outdir]]
+    }
+
+    # RESISTOR STRING
+    # Joints are drawn as in the ratio array: a metal2 piece on a track, a metal1
+    # stub from each head it ties down and a via1 of two cuts where they cross.
+    proc res_string {parameters} {
+        set p [string_check $parameters]
+        set layout [string_layout $p]
+        set ports [dict get $p ports]
+        set leaf rhpo_segment
+        set width [leaf $leaf width]
+        set height [leaf $leaf height]
+        set pitch [string_pitch]
+        set rows [dict get $p rows]
+        set columns [dict get $layout columns]
+        set right [snap [expr {$columns * $width}]]
+        set zone [res_zone 1]
+        set stub [expr {[rule stub] / 2}]
+        set stub_via [expr {[rule stub_via] / 2}]
+        set stub_via_high [expr {[rule stub_via_high] / 2}]
+        set track [expr {[rule track] / 2}]
+        set inset [rule via2_m3]
+
+        start_cell [dict get $p name]
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                place $leaf [snap [expr {$column * $width}]] [snap [expr {$row * $pitch}]] 0
+            }
+        }
+
+        # pieces, stubs and vias
+        set order {}
+        foreach piece [dict get $layout pieces] {
+            lassign $piece row side x0 x1 net role heads
+            set base [expr {$row * $pitch}]
+            set middle [snap [expr {$base + [res_track_y $side 0]}]]
+            set y0 [snap [expr {$middle - $track}]]
+            set y1 [snap [expr {$middle + $track}]]
+            paint_box metal2 $x0 $y0 $x1 $y1
+            foreach column $heads {
+                set x [expr {$column * $width + [leaf $leaf head_x]}]
+                lassign [leaf $leaf head_$side] pad_low pad_high
+                if {$side eq "top"} {
+                    paint_box metal1 [snap [expr {$x - $stub}]] [snap [expr {$base + $pad_high}]] \
+                        [snap [expr {$x + $stub}]] $y1
+                } else {
+                    paint_box metal1 [snap [expr {$x - $stub}]] $y0 \
+                        [snap [expr {$x + $stub}]] [snap [expr {$base + $pad_low}]]
+                }
+                paint_box via1 [snap [expr {$x - $stub_via}]] [snap [expr {$middle - $stub_via_high}]] \
+                    [snap [expr {$x + $stub_via}]] [snap [expr {$middle + $stub_via_high}]]
+            }
+            if {$role in {start end}} {
+                lappend order [list $role $net $x0 $y0 $y1]
+            }
+        }
+
+        # bridges up to the next row, and risers over a row
+        foreach bridge [dict get $layout bridges] {
+            lassign $bridge x0 x1 row
+            paint_box metal2 $x0 [snap [expr {$row * $pitch + [res_track_y top 0]}]] \
+                $x1 [snap [expr {($row + 1) * $pitch + [res_track_y bottom 0]}]]
+        }
+        foreach riser [dict get $layout risers] {
+            lassign $riser x0 x1 landings
+            set middles [lmap landing $landings {
+                lassign $landing row side
+                expr {$row * $pitch + [res_track_y $side 0]}
+            }]
+            paint_box metal3 $x0 [snap [expr {[tcl::mathfunc::min {*}$middles] - $track - $inset}]] \
+                $x1 [snap [expr {[tcl::mathfunc::max {*}$middles] + $track + $inset}]]
+            foreach middle $middles {
+                paint_box via2 [snap [expr {$x0 + $inset}]] [snap [expr {$middle - $track}]] \
+                    [snap [expr {$x1 - $inset}]] [snap [expr {$middle + $track}]]
+            }
+        }
+
+        # dummy heads tied to the ring in metal1
+        for {set row 0} {$row < $rows} {incr row} {
+            set base [expr {$row * $pitch}]
+            foreach column [list 0 [expr {$columns - 1}]] {
+                set x0 [snap [expr {$column * $width}]]
+                foreach side {bottom top} {
+                    lassign [leaf $leaf head_$side] pad_low pad_high
+                    set low [snap [expr {$base + $pad_low}]]
+                    set high [snap [expr {$base + $pad_high}]]
+                    if {$column == 0} {
+                        paint_box metal1 [snap [expr {-[rule segment] / 2}]] $low \
+                            [snap [expr {$x0 + [leaf $leaf pad_left] + 0.2}]] $high
+                    } else {
+                        paint_box metal1 [snap [expr {$x0 + [leaf $leaf pad_right] - 0.2}]] $low \
+                            [snap [expr {$right + [rule segment] / 2}]] $high
+                    }
+                }
+            }
+        }
+
+        set top [snap [expr {($rows - 1) * $pitch + $height + $zone}]]
+        set outer [draw_ring ptap [list 0 [snap [expr {-$zone}]] $right $top]]
+        set length [rule label]
+        foreach role {start end} {
+            lassign [lsearch -inline -index 0 $order $role] - net x0 y0 y1
+            port_label $net metal2 $x0 $y0 [snap [expr {$x0 + $length}]] $y1
+        }
+        ring_label [dict get $ports body] $outer
+        return [finish_cell [dict get $p name] [dict get $p outdir]]
+    }
 }

@@ -585,4 +585,233 @@ namespace eval dogwood {
         return [list [snap [expr {$x0 - $segment}]] [snap [expr {$y0 - $segment}]] \
             [snap [expr {$x0 + ($columns + 1) * $segment}]] [snap [expr {$y0 + ($rows + 1) * $segment}]]]
     }
+
+    # DEVICE ROW
+    # Fingers of one device with a dummy at each row end. Gate and drain may share
+    # a net (a diode), and so may source and body; such a pair shares one strap.
+    proc row_defaults {} {
+        return {name {} kind p fingers 1 rows 1 ports {} outdir .}
+    }
+
+    proc row_check {parameters} {
+        set p [merge device_row [row_defaults] $parameters]
+        require_name device_row [dict get $p name]
+        require_choice device_row kind [dict get $p kind] {p n}
+        require_count device_row fingers [dict get $p fingers]
+        require_count device_row rows [dict get $p rows]
+        set body [expr {[dict get $p kind] eq "p" ? "VDD" : "VSS"}]
+        dict set p ports [port_names device_row [dict create gate G drain D source S body $body] \
+            [dict get $p ports]]
+        set ports [dict get $p ports]
+        foreach {first second} {drain source gate source gate body drain body} {
+            if {[dict get $ports $first] eq [dict get $ports $second]} {
+                error "device_row: ports puts $first and $second on one net '[dict get $ports $first]'"
+            }
+        }
+        dict set p leaf [finger_leaf [dict get $p kind]]
+        row_slots [dict get $p fingers] [dict get $p rows]
+        return $p
+    }
+
+    # Tokens: M for the device, D for the dummies.
+    proc row_slots {fingers rows} {
+        if {$fingers % $rows} {
+            error "device_row: fingers $fingers do not split evenly over rows $rows"
+        }
+        return [lrepeat $rows [list D {*}[lrepeat [expr {$fingers / $rows}] M] D]]
+    }
+
+    proc row_roles {} {
+        return {gate drain source body}
+    }
+
+    # Roles with a strap of their own, in port order. A diode's drain is tied to
+    # its gate in metal1, and a source on the body net lands on the body strap.
+    proc row_strapped {p} {
+        set ports [dict get $p ports]
+        set roles gate
+        if {[dict get $ports drain] ne [dict get $ports gate]} {
+            lappend roles drain
+        }
+        if {[dict get $ports source] ne [dict get $ports body]} {
+            lappend roles source
+        }
+        return [concat $roles body]
+    }
+
+    proc row_straps {p} {
+        return [finger_straps [dict get $p leaf] [lrange [row_strapped $p] 1 end] {gate pad_top}]
+    }
+
+    # Riser roles left to right, the gate's in the middle.
+    proc row_risers {p} {
+        set strapped [row_strapped $p]
+        set roles {}
+        foreach role {drain gate source} {
+            if {$role in $strapped} {
+                lappend roles $role
+            }
+        }
+        return $roles
+    }
+
+    proc row_devices {p} {
+        set ports [dict get $p ports]
+        set body [dict get $ports body]
+        set gate [dict get $ports gate]
+        set drain [dict get $ports drain]
+        set nets [dict create M [list $drain $gate [dict get $ports source]] D [list $body $body $body]]
+        set ties [dict create D source]
+        if {$drain eq $gate} {
+            dict set ties M drain
+        }
+        return [finger_devices [dict get $p leaf] \
+            [row_slots [dict get $p fingers] [dict get $p rows]] $nets {M pad_top} $ties $body]
+    }
+
+    # RESISTOR STRING
+    # Segments in series or in parallel from start to end, a dummy at each row end.
+    proc string_defaults {} {
+        return {name {} segments 1 mode series rows 1 ports {} outdir .}
+    }
+
+    proc string_check {parameters} {
+        set p [merge res_string [string_defaults] $parameters]
+        require_name res_string [dict get $p name]
+        require_count res_string segments [dict get $p segments]
+        require_choice res_string mode [dict get $p mode] {series parallel}
+        require_count res_string rows [dict get $p rows]
+        if {[dict get $p segments] % [dict get $p rows]} {
+            error "res_string: segments [dict get $p segments] do not split evenly over rows [dict get $p rows]"
+        }
+        dict set p ports [port_names res_string {start A end B body VSS} [dict get $p ports]]
+        set ports [dict get $p ports]
+        foreach role {start end} {
+            if {[dict get $ports $role] eq [dict get $ports body]} {
+                error "res_string: ports puts $role on the body net '[dict get $ports body]'"
+            }
+        }
+        if {[dict get $ports start] eq [dict get $ports end]} {
+            error "res_string: ports puts start and end on one net '[dict get $ports start]'"
+        }
+        return $p
+    }
+
+    proc string_roles {} {
+        return {start end body}
+    }
+
+    # Rows are stacked at this pitch, each with one track below and one above.
+    proc string_pitch {} {
+        return [snap [expr {[leaf rhpo_segment height] + 2 * [res_zone 1]}]]
+    }
+
+    # Segments and wiring of the string. Segments are {row column} in the order of
+    # the series chain, which runs left to right in even rows and back in odd rows,
+    # entering each row at a bottom head. Pieces are {row side x0 x1 net role
+    # columns} on the row's track on that side, with columns the segments whose
+    # heads are tied down to the piece. A bridge {x0 x1 row} is metal2 from the
+    # row's top track to the next row's bottom track; a riser {x0 x1 landings} is
+    # metal3 with a via2 on each landing {row side}.
+    proc string_layout {p} {
+        set width [leaf rhpo_segment width]
+        set rows [dict get $p rows]
+        set count [expr {[dict get $p segments] / $rows}]
+        set half [expr {[rule stub] / 2}]
+        set reach [expr {[rule landing] / 2}]
+        set riser [expr {[rule riser] / 2}]
+        set ports [dict get $p ports]
+        set segments {}
+        set pieces {}
+        set bridges {}
+        set risers {}
+
+        if {[dict get $p mode] eq "parallel"} {
+            set columns {}
+            for {set column 1} {$column <= $count} {incr column} {
+                lappend columns $column
+            }
+            for {set row 0} {$row < $rows} {incr row} {
+                foreach column $columns {
+                    lappend segments [list $row $column]
+                }
+            }
+            set places {{} {}}
+            if {$rows > 1} {
+                set places [riser_places [expr {($count + 2) * $width}] 2]
+            }
+            foreach role {start end} side {bottom top} place $places {
+                set x0 [expr {1.5 * $width - $half}]
+                set x1 [expr {($count + 0.5) * $width + $half}]
+                if {$place ne ""} {
+                    set x0 [expr {min($x0, $place - $reach)}]
+                    set x1 [expr {max($x1, $place + $reach)}]
+                    set landings {}
+                    for {set row 0} {$row < $rows} {incr row} {
+                        lappend landings [list $row $side]
+                    }
+                    lappend risers [list [snap [expr {$place - $riser}]] [snap [expr {$place + $riser}]] $landings]
+                }
+                for {set row 0} {$row < $rows} {incr row} {
+                    lappend pieces [list $row $side [snap $x0] [snap $x1] [dict get $ports $role] $role $columns]
+                }
+            }
+            return [dict create columns [expr {$count + 2}] segments $segments pieces $pieces \
+                bridges $bridges risers $risers]
+        }
+
+        set node 0
+        for {set row 0} {$row < $rows} {incr row} {
+            set columns {}
+            for {set column 1} {$column <= $count} {incr column} {
+                lappend columns $column
+            }
+            if {$row % 2} {
+                set columns [lreverse $columns]
+            }
+            foreach column $columns {
+                lappend segments [list $row $column]
+            }
+            set x [lmap column $columns {expr {($column + 0.5) * $width}}]
+            if {$row == 0} {
+                lappend pieces [list 0 bottom [snap [expr {[lindex $x 0] - $half}]] \
+                    [snap [expr {[lindex $x 0] + $half}]] [dict get $ports start] start [lindex $columns 0]]
+            }
+            for {set k 0} {$k < $count - 1} {incr k} {
+                set side [expr {$k % 2 ? "bottom" : "top"}]
+                set left [expr {min([lindex $x $k], [lindex $x $k+1])}]
+                set right [expr {max([lindex $x $k], [lindex $x $k+1])}]
+                lappend pieces [list $row $side [snap [expr {$left - $half}]] [snap [expr {$right + $half}]] \
+                    R_[incr node] link [lrange $columns $k $k+1]]
+            }
+
+            # The last segment leaves by its top head when the row holds an odd count,
+            # and metal2 bridges the gap to the next row. From a bottom head a metal3
+            # riser climbs over the row instead.
+            set column [lindex $columns end]
+            set middle [lindex $x end]
+            set side [expr {$count % 2 ? "top" : "bottom"}]
+            if {$row == $rows - 1} {
+                lappend pieces [list $row $side [snap [expr {$middle - $half}]] [snap [expr {$middle + $half}]] \
+                    [dict get $ports end] end $column]
+            } elseif {$side eq "top"} {
+                set net R_[incr node]
+                set x0 [snap [expr {$middle - $half}]]
+                set x1 [snap [expr {$middle + $half}]]
+                lappend pieces [list $row top $x0 $x1 $net joint $column] \
+                    [list [expr {$row + 1}] bottom $x0 $x1 $net joint $column]
+                lappend bridges [list $x0 $x1 $row]
+            } else {
+                set net R_[incr node]
+                set x0 [snap [expr {$middle - $reach}]]
+                set x1 [snap [expr {$middle + $reach}]]
+                lappend pieces [list $row bottom $x0 $x1 $net joint $column] \
+                    [list [expr {$row + 1}] bottom $x0 $x1 $net joint $column]
+                lappend risers [list [snap [expr {$middle - $riser}]] [snap [expr {$middle + $riser}]] \
+                    [list [list $row bottom] [list [expr {$row + 1}] bottom]]]
+            }
+        }
+        return [dict create columns [expr {$count + 2}] segments $segments pieces $pieces \
+            bridges $bridges risers $risers]
+    }
 }

@@ -106,10 +106,47 @@ namespace eval dogwood {
         return ".subckt [dict get $p name] [dict get $p net]\n.ends [dict get $p name]\n"
     }
 
+    proc row_netlist {parameters {kit sky130A}} {
+        require_kit $kit
+        set p [row_check $parameters]
+        return [finger_netlist [dict get $p name] [port_nets $p [row_roles]] \
+            [dict get $p leaf] [row_devices $p]]
+    }
+
+    # Series segments in the order of the chain; the dummies have both heads on the body net.
+    proc string_netlist {parameters {kit sky130A}} {
+        require_kit $kit
+        set p [string_check $parameters]
+        set ports [dict get $p ports]
+        set body [dict get $ports body]
+        set start [dict get $ports start]
+        set end [dict get $ports end]
+        set model "[leaf rhpo_segment model] l=[leaf rhpo_segment l]"
+        set name [dict get $p name]
+        set count [dict get $p segments]
+        set lines [list ".subckt $name [join [port_nets $p [string_roles]]]"]
+        set node $start
+        for {set k 1} {$k <= $count} {incr k} {
+            if {[dict get $p mode] eq "parallel"} {
+                lappend lines "XR$k $start $end $body $model"
+                continue
+            }
+            set next [expr {$k == $count ? $end : "R_$k"}]
+            lappend lines "XR$k $node $next $body $model"
+            set node $next
+        }
+        for {set k 1} {$k <= 2 * [dict get $p rows]} {incr k} {
+            lappend lines "XRD$k $body $body $body $model"
+        }
+        lappend lines ".ends $name"
+        return "[join $lines \n]\n"
+    }
+
     # The schematic of an instance of any tiling proc.
     proc netlist_of {procname parameters {kit sky130A}} {
         set writers {diffpair_abba diffpair_netlist mirror_interdigitated mirror_netlist
-            res_ratio res_netlist mim_array mim_netlist guard_ring ring_netlist}
+            res_ratio res_netlist mim_array mim_netlist guard_ring ring_netlist
+            device_row row_netlist res_string string_netlist}
         if {![dict exists $writers $procname]} {
             error "netlist: no writer for proc '$procname'"
         }

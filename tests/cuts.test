@@ -319,7 +319,7 @@ test risers-roles {each B role takes the mirror place of its A role} -body {
 } -result {1 1 1 1 1}
 
 # BUILT PRIMITIVES
-# Cells of the pairs, mirrors and ratio arrays, flattened from build/mag.
+# Cells of the pairs, mirrors, ratio arrays, rows and strings, flattened from build/mag.
 set checked [dict create]
 dict for {name instance} $primitives {
     set parameters [dict get $instance parameters]
@@ -332,6 +332,14 @@ dict for {name instance} $primitives {
         }
         res_ratio {
             set rows 1
+        }
+        device_row {
+            set rows [dict get [dogwood::row_check $parameters] rows]
+        }
+        res_string {
+            # via2 only where a riser joins the rows
+            set layout [dogwood::string_layout [dogwood::string_check $parameters]]
+            set rows [expr {[llength [dict get $layout risers]] ? 2 : 1}]
         }
         default continue
     }
@@ -351,7 +359,7 @@ unset env(CELLS) env(FLAT_DIR)
 
 test cuts-flattened {the cells flatten} -body {
     list $flattened [lsort [dict keys $checked]]
-} -result {0 {mirror_p14 pair_n1x2 pair_n4 pair_p4 res_ratio res_ratio_21}}
+} -result {0 {mirror_p14 pair_n1x2 pair_n4 pair_p4 res_ratio res_ratio_21 row_n row_n_source row_p_diode row_p_well string_bridged string_parallel string_parallel_rows string_series}}
 
 dict for {cell layers} $checked {
     foreach layer $layers {

@@ -1,6 +1,6 @@
 # dogwood-bridge
 
-dogwood-bridge is a library of low-noise layout primitives for SKY130 thick-oxide (g5v0d10v5) analog design, written as a Tcl package that runs in Magic. Six hand-drawn leaf cells (an nfet finger, a pfet finger, a res_high_po segment, a cap_mim_m3_1 unit and two guard ring segments) are tiled by the package into matched pairs, mirrors, ratio arrays, MiM arrays and closed guard rings.
+dogwood-bridge is a library of low-noise layout primitives for SKY130 thick-oxide (g5v0d10v5) analog design, written as a Tcl package that runs in Magic. Six hand-drawn leaf cells (an nfet finger, a pfet finger, a res_high_po segment, a cap_mim_m3_1 unit and two guard ring segments) are tiled by the package into matched pairs, mirrors, ratio arrays, MiM arrays, single-device rows, resistor strings and closed guard rings.
 
 The library's first user is a capacitive bridge sensor front end on the same kit. A Meacham-style bridge is excited at 100 kHz and read by a 10 V/V low-noise preamplifier and a 4 V/V second stage at 3.3 V. The front end is built only from the library's primitives, and each block is held to its specification over corners and mismatch, after extraction.
 
@@ -67,8 +67,10 @@ Each proc of the package takes a dict of parameters, checks it, places leaves an
 | mirror_interdigitated | mirror with every output's centroid on the reference's, a dummy at each row end | name, kind (p), ratios ({1 4}), fingers a unit (1), rows (1) | IREF OUT1 ... and VDD or VSS |
 | res_ratio | common-centroid rhpo_segment array, each arm one series chain, a dummy at each row end | name, ratio p q ({1 1}), units (1) | EXC REF SENSE VSS |
 | mim_array | rows by columns of mim_unit, a ring of dummy units, a metal2 shield under it all on VSS | name, rows (5), columns (8) | TOP VSS |
+| device_row | fingers of one transistor split evenly over rows, a dummy at each row end | name, kind (p), fingers in all (1), rows (1) | gate drain source body: G D S and VDD or VSS |
+| res_string | rhpo_segment string in series or in parallel, a dummy at each row end; a series string snakes from row to row | name, segments in all (1), mode (series), rows (1) | start end body: A B VSS |
 
-Every proc also takes `ports`, a dict from role to net name, and `outdir`. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), and mim_array is 40 units, 10 pF at tt.
+Every proc also takes `ports`, a dict from role to net name, and `outdir`. A schematic's ports are the role nets in the order given in the table, each net once. A device_row may put its gate and drain on one net (a diode) and its source on the body net, and then those roles share a strap; a pfet row whose body is its source sits in its own n-well on that net. The rows of a pair, mirror, device_row or parallel res_string are joined by metal3 risers with two via2 cuts or more at each landing. A series res_string leaves a row by a top head when the row holds an odd count, and is then joined to the next row by metal2, and otherwise by a metal3 riser. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), and mim_array is 40 units, 10 pF at tt.
 
 ## Own checks
 
