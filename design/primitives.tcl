@@ -35,6 +35,11 @@ dict set primitives res_ratio {
     proc res_ratio
     parameters {name res_ratio ratio {1 1} units 20}
 }
+dict set primitives res_ratio_par {
+    proc res_ratio
+    parameters {name res_ratio_par ratio {1 1} units 2 parallel 2
+        ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}}
+}
 dict set primitives mim_array {
     proc mim_array
     parameters {name mim_array rows 5 columns 8}

@@ -348,9 +348,11 @@ namespace eval dogwood {
     }
 
     # RATIO ARRAY
-    # ratio is p q: the B arm (nr*Rb) holds p*units segments, the A arm (Rb) q*units.
+    # ratio is p q: each chain of the B arm (nr*Rb) holds p*units segments and each
+    # chain of the A arm (Rb) q*units. Every arm is parallel such chains joined at
+    # both ends.
     proc res_defaults {} {
-        return {name {} ratio {1 1} units 1 ports {} outdir .}
+        return {name {} ratio {1 1} units 1 parallel 1 ports {} outdir .}
     }
 
     proc res_check {parameters} {
@@ -364,6 +366,7 @@ namespace eval dogwood {
             require_count res_ratio ratio $number
         }
         require_count res_ratio units [dict get $p units]
+        require_count res_ratio parallel [dict get $p parallel]
         dict set p ports [port_names res_ratio [dict create start_a EXC start_b EXC \
             end_a REF end_b SENSE body VSS] [dict get $p ports]]
         set ports [dict get $p ports]
@@ -386,21 +389,38 @@ namespace eval dogwood {
     proc res_row {p} {
         lassign [dict get $p ratio] arm_b arm_a
         set units [dict get $p units]
-        if {[catch {palindrome [dict create A [expr {$arm_a * $units}] \
-                B [expr {$arm_b * $units}]]} run]} {
-            error "res_ratio: ratio [join [dict get $p ratio] :] with $units units cannot share a centroid in a row ([string range $run 12 end])"
+        set parallel [dict get $p parallel]
+        if {[catch {palindrome [dict create A [expr {$arm_a * $units * $parallel}] \
+                B [expr {$arm_b * $units * $parallel}]]} run]} {
+            set given "$units units"
+            if {$parallel > 1} {
+                append given " and parallel $parallel"
+            }
+            error "res_ratio: ratio [join [dict get $p ratio] :] with $given cannot share a centroid in a row ([string range $run 12 end])"
         }
         return [list D {*}$run D]
     }
 
-    # Segments, chains and metal2 pieces of the array. Each arm is one series chain
-    # in order of x, joined head to head, top and bottom in turn, starting at the
-    # bottom head of its first segment. Pieces are {track x0 x1 net role columns}, with
-    # columns the segments whose heads are tied to the piece.
+    # Net between the k-th and next segment of a chain.
+    proc res_link_net {arm chain k parallel} {
+        if {$parallel > 1} {
+            return "$arm${chain}_$k"
+        }
+        return "${arm}_$k"
+    }
+
+    # Segments, chains and metal2 pieces of the array. An arm's segments are taken
+    # in order of x and cut into parallel runs, its chains. A chain is joined head
+    # to head, top and bottom in turn, starting at the bottom head of its first
+    # segment, and the chains of an arm share one start piece and one end piece.
+    # chains maps an arm to its segments, chain after chain. Pieces are
+    # {track x0 x1 net role columns}, with columns the segments whose heads are
+    # tied to the piece.
     proc res_layout {p} {
         set leaf rhpo_segment
         set width [leaf $leaf width]
         set ports [dict get $p ports]
+        set parallel [dict get $p parallel]
         set row [res_row $p]
         set shared [expr {[dict get $ports start_a] eq [dict get $ports start_b]}]
         set half [expr {[rule stub] / 2}]
@@ -414,45 +434,91 @@ namespace eval dogwood {
             incr column
         }
 
-        set pieces {}
+        # pieces as {side arm x0 x1 net role columns}
+        set drafts {}
+        set firsts {}
         foreach arm {A B} {
-            set chain [dict get $chains $arm]
+            set segments [dict get $chains $arm]
+            set length [expr {[llength $segments] / $parallel}]
             set arm_lower [string tolower $arm]
-            set x [lmap c $chain {expr {($c + 0.5) * $width}}]
-            for {set k 0} {$k < [llength $chain] - 1} {incr k} {
-                set side [expr {$k % 2 ? "bottom" : "top"}]
-                lappend pieces [list "$side $arm" [snap [expr {[lindex $x $k] - $half}]] \
-                    [snap [expr {[lindex $x $k+1] + $half}]] "${arm}_[expr {$k + 1}]" link \
-                    [lrange $chain $k $k+1]]
+            set starts {}
+            set ends {}
+            for {set chain 0} {$chain < $parallel} {incr chain} {
+                set columns [lrange $segments [expr {$chain * $length}] [expr {($chain + 1) * $length - 1}]]
+                set x [lmap c $columns {expr {($c + 0.5) * $width}}]
+                for {set k 0} {$k < $length - 1} {incr k} {
+                    set side [expr {$k % 2 ? "bottom" : "top"}]
+                    lappend drafts [list $side $arm [snap [expr {[lindex $x $k] - $half}]] \
+                        [snap [expr {[lindex $x $k+1] + $half}]] \
+                        [res_link_net $arm [expr {$chain + 1}] [expr {$k + 1}] $parallel] link \
+                        [lrange $columns $k $k+1]]
+                }
+                lappend starts [lindex $columns 0]
+                lappend ends [lindex $columns end]
             }
+
             # the last segment's free head is away from its last link
-            set last [expr {[llength $chain] - 1}]
+            set last [expr {$length - 1}]
             set side top
             if {$last > 0} {
                 set side [expr {($last - 1) % 2 ? "top" : "bottom"}]
             }
-            lappend pieces [list "$side $arm" [snap [expr {[lindex $x end] - $half}]] \
-                [snap [expr {[lindex $x end] + $half}]] [dict get $ports end_$arm_lower] \
-                end_$arm_lower [lindex $chain end]]
+            lappend drafts [list $side $arm [snap [expr {([lindex $ends 0] + 0.5) * $width - $half}]] \
+                [snap [expr {([lindex $ends end] + 0.5) * $width + $half}]] \
+                [dict get $ports end_$arm_lower] end_$arm_lower $ends]
             if {!$shared} {
-                lappend pieces [list "bottom $arm" [snap [expr {[lindex $x 0] - $half}]] \
-                    [snap [expr {[lindex $x 0] + $half}]] [dict get $ports start_$arm_lower] \
-                    start_$arm_lower [lindex $chain 0]]
+                lappend drafts [list bottom $arm [snap [expr {([lindex $starts 0] + 0.5) * $width - $half}]] \
+                    [snap [expr {([lindex $starts end] + 0.5) * $width + $half}]] \
+                    [dict get $ports start_$arm_lower] start_$arm_lower $starts]
+            }
+            lappend firsts {*}$starts
+        }
+        if {$shared} {
+            set x [lmap c $firsts {expr {($c + 0.5) * $width}}]
+            lappend drafts [list bottom common [snap [expr {[tcl::mathfunc::min {*}$x] - $half}]] \
+                [snap [expr {[tcl::mathfunc::max {*}$x] + $half}]] [dict get $ports start_a] start_a $firsts]
+        }
+
+        # Each arm has a track of its own on each side, and a piece that would
+        # overlap another of its arm there moves out to the arm's next track.
+        set taken [dict create]
+        set pieces {}
+        foreach draft $drafts {
+            lassign $draft side arm x0 x1 net role columns
+            set index 0
+            while {[dict exists $taken "$side $arm $index"]} {
+                set clear 1
+                foreach span [dict get $taken "$side $arm $index"] {
+                    if {$x0 < [lindex $span 1] && [lindex $span 0] < $x1} {
+                        set clear 0
+                    }
+                }
+                if {$clear} break
+                incr index
+            }
+            dict lappend taken "$side $arm $index" [list $x0 $x1]
+            set trackname [expr {$index ? "$arm[expr {$index + 1}]" : $arm}]
+            lappend pieces [list "$side $trackname" $x0 $x1 $net $role $columns]
+        }
+
+        # tracks out from the row: the first of each arm, then any further ones
+        set tracks [dict create top {A B} bottom {A B}]
+        foreach side {top bottom} {
+            for {set index 1} {1} {incr index} {
+                set added 0
+                foreach arm {A B} {
+                    if {[dict exists $taken "$side $arm $index"]} {
+                        dict lappend tracks $side "$arm[expr {$index + 1}]"
+                        incr added
+                    }
+                }
+                if {!$added} break
             }
         }
         if {$shared} {
-            set first [list [lindex [dict get $chains A] 0] [lindex [dict get $chains B] 0]]
-            set x [lmap c $first {expr {($c + 0.5) * $width}}]
-            lappend pieces [list "bottom common" [snap [expr {min([lindex $x 0], [lindex $x 1]) - $half}]] \
-                [snap [expr {max([lindex $x 0], [lindex $x 1]) + $half}]] \
-                [dict get $ports start_a] start_a $first]
-        }
-
-        set tracks [dict create top {A B} bottom {A B}]
-        if {$shared} {
             dict lappend tracks bottom common
         }
-        return [dict create row $row chains $chains pieces $pieces tracks $tracks]
+        return [dict create row $row chains $chains parallel $parallel pieces $pieces tracks $tracks]
     }
 
     # Centre of a track, from the row's lower edge.

@@ -54,24 +54,30 @@ namespace eval dogwood {
             [dict get $p leaf] [mirror_devices $p]]
     }
 
-    # Each arm as its chain of segments; the dummies have both heads on the body net.
+    # Each arm as its chains of segments in series, every chain from the arm's start
+    # to its end; the dummies have both heads on the body net.
     proc res_netlist {parameters {kit sky130A}} {
         require_kit $kit
         set p [res_check $parameters]
         set layout [res_layout $p]
         set ports [dict get $p ports]
         set body [dict get $ports body]
+        set parallel [dict get $p parallel]
         set model "[leaf rhpo_segment model] l=[leaf rhpo_segment l]"
         set name [dict get $p name]
         set lines [list ".subckt $name [join [port_nets $p [concat [res_roles $p] body]]]"]
         foreach arm {A B} {
             set lower [string tolower $arm]
-            set chain [dict get $layout chains $arm]
-            set node [dict get $ports start_$lower]
-            for {set k 1} {$k <= [llength $chain]} {incr k} {
-                set next [expr {$k == [llength $chain] ? [dict get $ports end_$lower] : "${arm}_$k"}]
-                lappend lines "XR$arm$k $node $next $body $model"
-                set node $next
+            set length [expr {[llength [dict get $layout chains $arm]] / $parallel}]
+            set index 0
+            for {set chain 1} {$chain <= $parallel} {incr chain} {
+                set node [dict get $ports start_$lower]
+                for {set k 1} {$k <= $length} {incr k} {
+                    set next [expr {$k == $length ? [dict get $ports end_$lower] \
+                        : [res_link_net $arm $chain $k $parallel]}]
+                    lappend lines "XR$arm[incr index] $node $next $body $model"
+                    set node $next
+                }
             }
         }
         lappend lines "XRD1 $body $body $body $model" "XRD2 $body $body $body $model"

@@ -351,7 +351,7 @@ unset env(CELLS) env(FLAT_DIR)
 
 test cuts-flattened {the cells flatten} -body {
     list $flattened [lsort [dict keys $checked]]
-} -result {0 {mirror_p14 pair_n1x2 pair_n4 pair_p4 res_ratio res_ratio_21}}
+} -result {0 {mirror_p14 pair_n1x2 pair_n4 pair_p4 res_ratio res_ratio_21 res_ratio_par}}
 
 dict for {cell layers} $checked {
     foreach layer $layers {

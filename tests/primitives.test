@@ -96,6 +96,183 @@ test res-shared-end {both arms ending on one net is refused} -body {
     dogwood::res_check {name r ratio {1 1} units 2 ports {end_b REF}}
 } -returnCodes error -match glob -result {res_ratio: ports must keep each arm's end apart*}
 
+# PARALLEL CHAINS
+# The arm's chains, each walked from its start head over its links. A chain is
+# whole when its path starts on the start piece, takes every segment of its run
+# once and stops on the end piece.
+proc walk_chains {layout arm start end} {
+    set segments [dict get $layout chains $arm]
+    set parallel [dict get $layout parallel]
+    set length [expr {[llength $segments] / $parallel}]
+    set edges {}
+    set starts {}
+    set ends {}
+    foreach piece [dict get $layout pieces] {
+        lassign $piece name - - net role columns
+        if {$role eq "link" && [regexp "^$arm\[0-9\]*\$" [lindex $name 1]]} {
+            lappend edges $columns
+        } elseif {$net eq $start} {
+            foreach column $columns {
+                if {$column in $segments} {
+                    lappend starts $column
+                }
+            }
+        } elseif {$net eq $end && $role eq "end_[string tolower $arm]"} {
+            set ends $columns
+        }
+    }
+    set result {}
+    for {set chain 0} {$chain < $parallel} {incr chain} {
+        set run [lrange $segments [expr {$chain * $length}] [expr {($chain + 1) * $length - 1}]]
+        set here [lindex $starts $chain]
+        set path [list $here]
+        while {1} {
+            set next [lsearch -inline -index 0 $edges $here]
+            if {$next eq ""} break
+            set here [lindex $next 1]
+            lappend path $here
+        }
+        lappend result [expr {$path eq $run && [lindex $run end] eq [lindex $ends $chain]}]
+    }
+    list $result [expr {[llength $starts] == $parallel}] [expr {[llength $ends] == $parallel}]
+}
+
+foreach {ratio units parallel ports} {
+    {1 1} 2 2 {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}
+    {1 1} 1 2 {}
+    {1 1} 3 2 {start_a TA start_b TB}
+    {2 1} 2 3 {}
+} {
+    set tag [join $ratio :]x${units}p$parallel
+    set p [dogwood::res_check [list name r ratio $ratio units $units parallel $parallel ports $ports]]
+    set layout [dogwood::res_layout $p]
+    set row [dict get $layout row]
+    set nets [dict get $p ports]
+
+    test res-centroid-$tag "both arms centred in the row at $tag" -body {
+        set middle [expr {([llength $row] - 1) / 2.0}]
+        list [expr {[lindex [dogwood::centroid [list $row] A] 0] == $middle}] \
+            [expr {[lindex [dogwood::centroid [list $row] B] 0] == $middle}]
+    } -result {1 1}
+
+    test res-counts-$tag "each arm holds parallel chains of the ratio's length at $tag" -body {
+        list [llength [lsearch -all $row A]] [llength [lsearch -all $row B]]
+    } -result [list [expr {[lindex $ratio 1] * $units * $parallel}] \
+        [expr {[lindex $ratio 0] * $units * $parallel}]]
+
+    test res-dummies-$tag "a dummy at both row ends only at $tag" -body {
+        lsearch -all $row D
+    } -result [list 0 [expr {[llength $row] - 1}]]
+
+    test res-chains-$tag "every chain runs whole from the arm's start piece to its end piece at $tag" -body {
+        list [walk_chains $layout A [dict get $nets start_a] [dict get $nets end_a]] \
+            [walk_chains $layout B [dict get $nets start_b] [dict get $nets end_b]]
+    } -result [list [list [lrepeat $parallel 1] 1 1] [list [lrepeat $parallel 1] 1 1]]
+
+    test res-apart-$tag "pieces on one track never overlap at $tag" -body {
+        set touching 0
+        foreach a [dict get $layout pieces] {
+            foreach b [dict get $layout pieces] {
+                if {$a ne $b && [lindex $a 0] eq [lindex $b 0]
+                        && [lindex $a 1] < [lindex $b 2] && [lindex $b 1] < [lindex $a 2]} {
+                    incr touching
+                }
+            }
+        }
+        set touching
+    } -result 0
+
+    test res-tracks-$tag "every piece is on a listed track at $tag" -body {
+        set missing 0
+        foreach piece [dict get $layout pieces] {
+            lassign [lindex $piece 0] side track
+            if {$track ni [dict get $layout tracks $side]} {
+                incr missing
+            }
+        }
+        set missing
+    } -result 0
+}
+
+test res-parallel-row {1:1, two units, two chains an arm: the row and its tracks} -body {
+    set layout [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 2 parallel 2
+        ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}}]]
+    list [dict get $layout row] [dict get $layout chains] [dict get $layout tracks]
+} -result {{D A B A B B A B A D} {A {1 3 6 8} B {2 4 5 7}} {top {A B} bottom {A B A2 B2}}}
+
+test res-parallel-pieces {two chains an arm share a start piece and an end piece below the row} -body {
+    set layout [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 2 parallel 2
+        ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}}]]
+    lmap piece [dict get $layout pieces] {
+        lassign $piece track x0 x1 net role columns
+        if {$role eq "link"} continue
+        list $track $x0 $x1 $net $columns
+    }
+} -result {{{bottom A} 8.450 21.550 VSS {3 8}} {{bottom A2} 3.450 16.550 OUTP {1 6}} {{bottom B} 10.950 19.050 VSS {4 7}} {{bottom B2} 5.950 14.050 OUTN {2 5}}}
+
+test res-parallel-netlist {two chains an arm ending on the body: segments in series, chains in parallel} -body {
+    dogwood::res_netlist {name r ratio {1 1} units 2 parallel 2
+        ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}}
+} -result [join {
+    {.subckt r OUTP OUTN VSS}
+    {XRA1 OUTP A1_1 VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRA2 A1_1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRA3 OUTP A2_1 VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRA4 A2_1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRB1 OUTN B1_1 VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRB2 B1_1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRB3 OUTN B2_1 VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRB4 B2_1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRD1 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {XRD2 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.3}
+    {.ends r} {}} \n]
+
+test res-parallel-three {three chains of two segments: each chain starts at EXC and ends at SENSE} -body {
+    set lines [split [dogwood::res_netlist {name r ratio {2 1} units 1 parallel 3}] \n]
+    list [llength [lsearch -all -regexp $lines {^XRB[0-9]+ EXC B[0-9]_1 }]] \
+        [llength [lsearch -all -regexp $lines {^XRB[0-9]+ B[0-9]_1 SENSE }]] \
+        [llength [lsearch -all -regexp $lines {^XRA[0-9]+ EXC REF }]] [llength [lsearch -all $lines *m=*]]
+} -result {3 3 3 0}
+
+test res-parallel-past-limit {1:1 with one unit and three chains cannot share a centroid} -body {
+    dogwood::res_check {name r ratio {1 1} units 1 parallel 3}
+} -returnCodes error -result {res_ratio: ratio 1:1 with 1 units and parallel 3 cannot share a centroid in a row (A and B have odd counts, and only one can take the centre)}
+
+test res-parallel-inside-limit {1:1 with one unit and two chains shares a centroid} -body {
+    dict get [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 1 parallel 2}]] row
+} -result {D A B B A D}
+
+test res-parallel-zero {no chains is refused} -body {
+    dogwood::res_check {name r ratio {1 1} units 2 parallel 0}
+} -returnCodes error -result {res_ratio: parallel must be a whole number of at least 1, got '0'}
+
+test res-parallel-garbled {a chain count that is not a whole number} -body {
+    dogwood::res_check {name r ratio {1 1} units 2 parallel 1.5}
+} -returnCodes error -result {res_ratio: parallel must be a whole number of at least 1, got '1.5'}
+
+# The netlists and placements of tests/cases/res/parallel_one.txt were written by
+# res_netlist and res_layout at c9503e8, before parallel existed.
+set handle [open [file join [file dirname [file normalize [info script]]] cases res parallel_one.txt]]
+set text [read $handle]
+close $handle
+
+test res-parallel-one-cases {the reference file holds five cases of six fields} -body {
+    llength $text
+} -result 30
+
+foreach {parameters netlist row chains pieces tracks} $text {
+    set name [dict get $parameters name]
+    foreach given {default explicit} {
+        set call [expr {$given eq "default" ? $parameters : [concat $parameters parallel 1]}]
+        test res-parallel-one-$name-$given "one chain an arm ($given) places and writes $name as before" -body {
+            set layout [dogwood::res_layout [dogwood::res_check $call]]
+            list [expr {[dogwood::res_netlist $call] eq $netlist}] [expr {[dict get $layout row] eq $row}] \
+                [expr {[dict get $layout chains] eq $chains}] [expr {[dict get $layout pieces] eq $pieces}] \
+                [expr {[dict get $layout tracks] eq $tracks}]
+        } -result {1 1 1 1 1}
+    }
+}
+
 # MIRROR
 foreach {ratios fingers} {{1 1} 2 {1 2} 1 {1 4} 1 {1 1 2} 2} {
     set tag [join $ratios :]x$fingers

@@ -65,10 +65,12 @@ Each proc of the package takes a dict of parameters, checks it, places leaves an
 | guard_ring | closed p+ tap or n-well ring round a box; an n-well ring also fills the n-well inside | name, kind (ptap), box, net (VSS or VDD) | the net |
 | diffpair_abba | ABBA pair, a dummy at each row end, odd rows swapped | name, kind (p), fingers a side a row (4), rows (1), sources (common) | INP INN OUTN OUTP TAIL (or TAILA TAILB) and VDD or VSS |
 | mirror_interdigitated | mirror with every output's centroid on the reference's, a dummy at each row end | name, kind (p), ratios ({1 4}), fingers a unit (1), rows (1) | IREF OUT1 ... and VDD or VSS |
-| res_ratio | common-centroid rhpo_segment array, each arm one series chain, a dummy at each row end | name, ratio p q ({1 1}), units (1) | EXC REF SENSE VSS |
+| res_ratio | common-centroid rhpo_segment array, each arm `parallel` series chains joined at both ends, a dummy at each row end | name, ratio p q ({1 1}), units (1), parallel (1) | EXC REF SENSE VSS |
 | mim_array | rows by columns of mim_unit, a ring of dummy units, a metal2 shield under it all on VSS | name, rows (5), columns (8) | TOP VSS |
 
-Every proc also takes `ports`, a dict from role to net name, and `outdir`. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), and mim_array is 40 units, 10 pF at tt.
+In res_ratio each chain of the A arm (Rb) holds q*units segments in series and each chain of the B arm (nr*Rb) p*units, and an arm is `parallel` such chains joined at both ends. An arm's resistance is therefore q*units/parallel (A) or p*units/parallel (B) segments, and the row holds parallel*(p+q)*units segments and two dummies. The chains of an arm share one metal2 start piece and one end piece on the tracks under or over the row. Where a piece would overlap another of its arm on a track, the arm takes a further track on that side, so a row of parallel chains can be taller than one of single chains. An arm may end on the body net (a load to ground), and its end stubs then run on to the ring. Counts that leave both arms with an odd number of segments are refused, because the two cannot share the centre of the row.
+
+Every proc also takes `ports`, a dict from role to net name, and `outdir`. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), res_ratio_par is a 1:1 load pair of two chains of two segments an arm ending on VSS (one segment, 7.95 kOhm, an arm at tt), and mim_array is 40 units, 10 pF at tt.
 
 ## Own checks
 
