@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout passives-report clean
+.PHONY: all layouts netlists benches signoff test check-layout passives-report pictures clean
 
 all: layouts netlists benches
 
@@ -56,6 +56,11 @@ passives-report: layouts netlists
 	tclsh bench/sweep.tcl build/bench/sweep_mim.dat build/bench/mim_reduced.dat ydut ykit
 	tclsh bench/sweep.tcl build/bench/sweep_res.dat build/bench/res_reduced.dat ya yb yka ykb
 	gnuplot doc/passives.gp
+
+# Outside CI: the amplifier's layout drawn by KLayout into doc/fe_amp.png.
+pictures: layouts
+	cd build/mag && CELLS=fe_amp $(MAGIC) ../../layout/gds.tcl </dev/null >/dev/null
+	klayout -b -r doc/layout_png.py -rd gds=build/gds/fe_amp.gds -rd cell=fe_amp -rd out=doc/fe_amp.png
 
 clean:
 	rm -rf build

@@ -86,22 +86,28 @@ proc front_end_decks {} {
             "cp outp 0 10p" "cn outn 0 10p"] [sensor s sense $w $l $units] \
         [list .control "op" "let idd = -i(vdd) * 1e6" "print idd" .endc]]
 
+    # A period and a half settles the bridge from its operating point (Rb*Cref
+    # is 2.2 us at ss_cold), and one period is integrated, because each period
+    # of the extracted amplifier is costly. One period of settling moved the
+    # ss_cold error by 0.7 %.
     set period [expr {1.0 / $frequency}]
+    set start [format %g [expr {1.5 * $period}]]
+    set stop [format %g [expr {2.5 * $period}]]
     write_deck imbalance "imbalance: bridge_fe output phasors with the sensor at Cref(1 - d) and Cref(1 + d)" [concat \
         [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)" \
             "xplus exc senp outpp outnp vdd 0 bridge_fe" "cpp outpp 0 10p" "cnp outnp 0 10p" \
             "xminus exc senm outpm outnm vdd 0 bridge_fe" "cpm outpm 0 10p" "cnm outnm 0 10p"] \
         [sensor p senp $w [format %.6g [expr {$l * (1 + $d)}]] $units] \
         [sensor m senm $w [format %.6g [expr {$l * (1 - $d)}]] $units] \
-        [list .control "tran 50n [expr {4 * $period}] 0 50n" \
+        [list .control "tran 50n $stop 0 50n" \
             "let wt = 2 * pi * $frequency * time" \
             "let plus = v(outpp) - v(outnp)" "let minus = v(outpm) - v(outnm)" \
             "let pc = plus * cos(wt)" "let ps = plus * sin(wt)" \
             "let mc = minus * cos(wt)" "let ms = minus * sin(wt)" \
             "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
             "foreach name pc ps mc ms ec es" \
-            "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
-            "end" "let window = [expr {2 * $period}]" "print window" .endc]]
+            "  meas tran i_\$name integ \$name from=$start to=$stop" \
+            "end" "let window = $period" "print window" .endc]]
 
     # design review, finding 2: 1 pF from SENSE to VSS with Cref raised by 1 pF,
     # as the bridge built from kit devices round fe_amp, and a third bridge with
@@ -115,7 +121,7 @@ proc front_end_decks {} {
             "cpad$tag sen$tag 0 1p"
     }
     write_deck imbalance_pad "imbalance_pad: 1 pF on SENSE with Cref raised by 1 pF, and the null shift per pF" [concat \
-        $lines [list .control "tran 50n [expr {4 * $period}] 0 50n" \
+        $lines [list .control "tran 50n $stop 0 50n" \
             "let wt = 2 * pi * $frequency * time" \
             "let plus = v(opp) - v(onp)" "let minus = v(opm) - v(onm)" "let null = v(opn) - v(onn)" \
             "let pc = plus * cos(wt)" "let ps = plus * sin(wt)" \
@@ -123,8 +129,8 @@ proc front_end_decks {} {
             "let nc = null * cos(wt)" "let ns = null * sin(wt)" \
             "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
             "foreach name pc ps mc ms nc ns ec es" \
-            "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
-            "end" "let window = [expr {2 * $period}]" "print window" .endc]]
+            "  meas tran i_\$name integ \$name from=$start to=$stop" \
+            "end" "let window = $period" "print window" .endc]]
 
     # second review, case 1: the imbalance with 5 mV of offset at the
     # preamplifier's input, either sign, in a bridge of kit devices round fe_amp
@@ -137,12 +143,12 @@ proc front_end_decks {} {
         lappend measures "let out$tag = v(op$tag) - v(on$tag)" "let ${tag}c = out$tag * cos(wt)" "let ${tag}s = out$tag * sin(wt)"
     }
     write_deck imbalance_offset "imbalance_offset: imbalance with 5 mV of either sign at the preamplifier input" [concat \
-        $lines [list .control "tran 50n [expr {4 * $period}] 0 50n" \
+        $lines [list .control "tran 50n $stop 0 50n" \
             "let wt = 2 * pi * $frequency * time"] $measures \
         [list "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
             "foreach name ppc pps pmc pms mpc mps mmc mms ec es" \
-            "  meas tran i_\$name integ \$name from=[expr {2 * $period}] to=[expr {4 * $period}]" \
-            "end" "let window = [expr {2 * $period}]" "print window" .endc]]
+            "  meas tran i_\$name integ \$name from=$start to=$stop" \
+            "end" "let window = $period" "print window" .endc]]
 
     write_deck psrr "psrr: bridge_fe differential output against VDD at 100 kHz, referred by the chain gain of 40" [concat \
         [list "vdd vdd 0 dc {vdd} ac 1" "vexc exc 0 dc 0" "xdut exc sense outp outn vdd 0 bridge_fe" \

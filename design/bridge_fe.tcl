@@ -57,7 +57,7 @@ dict set design tail [fields {
 dict set design preamp [fields {
     fingers 20              ;# pfet fingers a side in each row
     rows 2
-    rl 10                   ;# rhpo segments in series, each side
+    rl 10                   ;# rhpo segments of load, each side
 }]
 
 # SECOND STAGE
@@ -65,6 +65,6 @@ dict set design preamp [fields {
 dict set design second [fields {
     fingers 12              ;# pfet fingers a side in each row
     rows 2
-    rl 1                    ;# rhpo segments in series, each side
+    rl 1                    ;# rhpo segments of load, each side
     rdeg 5                  ;# rhpo segments in parallel between the sources
 }]

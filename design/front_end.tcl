@@ -31,6 +31,17 @@ namespace eval front_end {
         return [dict get $design $group $key]
     }
 
+    # A load pair of rl segments a side as a 1:1 ratio array. An odd rl cannot
+    # share a centroid as one chain a side, so it is built as two chains of rl
+    # twice over, in parallel.
+    proc load_array {rl} {
+        dogwood::require_count front_end "load segments" $rl
+        if {$rl % 2} {
+            return [list units [expr {2 * $rl}] parallel 2]
+        }
+        return [list units $rl parallel 1]
+    }
+
     # PRIMITIVES OF THE AMPLIFIER
     # Every part of fe_amp sits in a primitive, in the order the layout stacks
     # them from the supply end down, as {procname parameters}.
@@ -61,9 +72,9 @@ namespace eval front_end {
                 ports {gate_a PRE_N gate_b PRE_P drain_a OUTP drain_b OUTN source_a T2A source_b T2B body VDD}] \
             res_string [list name fe_rdeg segments [dict get $second rdeg] mode parallel \
                 ports {start T2A end T2B body VSS}] \
-            res_ratio [list name fe_pre_loads ratio {1 1} units [dict get $pre rl] \
+            res_ratio [list name fe_pre_loads ratio {1 1} {*}[load_array [dict get $pre rl]] \
                 ports {start_a PRE_N start_b PRE_P end_a VSS end_b VSS body VSS}] \
-            res_ratio [list name fe_second_loads ratio {1 1} units [dict get $second rl] \
+            res_ratio [list name fe_second_loads ratio {1 1} {*}[load_array [dict get $second rl]] \
                 ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}] \
             mirror_interdigitated [list name fe_nmos_mirror kind n fingers [dict get $bias mn2] \
                 rows [dict get $bias mirror_rows] \

@@ -69,11 +69,11 @@ namespace eval sizing {
             "xoff oinp oinn ooutp ooutn vdd3 0 fe_amp" "cp3 ooutp 0 10p" "cn3 ooutn 0 10p" \
             ".control" "op" \
             "let idd = -i(vdd) * 1e6" \
-            "let iref = @m.xamp.xmp1_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6 * [front_end::value [front_end::load] bias mp1]" \
-            "let pre_id = @m.xamp.xpre.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6" \
-            "let pre_gm = @m.xamp.xpre.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[gm\] * 1e6" \
-            "let second_id = @m.xamp.xsecond.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6" \
-            "let second_gm = @m.xamp.xsecond.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[gm\] * 1e6" \
+            "let iref = @m.xamp.xfe_mp1.xm_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6 * [front_end::value [front_end::load] bias mp1]" \
+            "let pre_id = @m.xamp.xfe_pre_pair.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6" \
+            "let pre_gm = @m.xamp.xfe_pre_pair.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[gm\] * 1e6" \
+            "let second_id = @m.xamp.xfe_second_pair.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6" \
+            "let second_gm = @m.xamp.xfe_second_pair.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[gm\] * 1e6" \
             "let pre_out = v(xamp.pre_p)" "let tail = v(xamp.tail)" "let out = v(outp)" \
             "let mp2_drain = v(xamp.ng)" \
             "print idd iref pre_id pre_gm second_id second_gm pre_out tail out mp2_drain" \
@@ -167,7 +167,7 @@ namespace eval sizing {
             "xamp inp inn outp outn vdd 0 fe_amp" \
             ".control" "op" \
             "let idd = -i(vdd) * 1e6" \
-            "let iref = @m.xamp.xmp1_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6 * [front_end::value [front_end::load] bias mp1]" \
+            "let iref = @m.xamp.xfe_mp1.xm_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6 * [front_end::value [front_end::load] bias mp1]" \
             "let mp2_drain = v(xamp.ng)" \
             "print idd iref mp2_drain" \
             ".endc" ".end"] \n]

@@ -8,10 +8,11 @@ return the midpoints to VSS, and a preamplifier with a gain of 10 and a second
 stage with a gain of 4 amplify the difference. The plan was searched for
 failing cases before any design work started, and each case changed the plan.
 
-The six leaf cells, the five tiling procs, the layout checker, the passive
-characterisation benches and the front end's schematics and benches are
-built. The front end is not laid out yet, so every run named below is on the
-schematic, and the runs on the extracted netlist are still to come.
+The six leaf cells, the tiling procs, the layout checker, the passive
+characterisation benches, the front end's schematics and benches, and the
+layout of the amplifier fe_amp are built. Rows on fe_amp now run on its RC
+extraction (doc/fe_amp.md). bridge_fe is not laid out yet, so its rows still
+run on the schematic.
 
 
 Findings of the first review
@@ -264,9 +265,19 @@ of the present design are in doc/sizing.md and in row 15.
      - Planted faults that change the circuit patch the design file or both
        writers and rebuild layouts, netlists and benches. Every net that a
        bench probes is labelled in the top cell of its block.
-     - Not built yet. It comes with the layouts. On the schematic the fault is
-       caught at ff_cold and ss_cold (tail ratio 0.0002 without the start-up)
-       and not at tt, ss_hot or ff_hot, where the reference starts by itself.
+     - Faults gain_resistor_halved and tail_mirror_quarter patch the design
+       file, and startup_removed patches the primitive list that both the
+       netlist writer and layout/fe_amp.tcl read, and each rebuilds layouts,
+       netlists and benches. With fe_amp laid out and signed off on its RC
+       extraction, signoff run signoff/bridge_fe.toml catches all three, and
+       LVS of fe_amp passes on each fault's build (run on copies of the tree),
+       so the catch is the row's and not LVS's. PRE_P and PRE_N are labelled in
+       fe_amp's top cell. The start-up row runs on bridge_fe, which has no
+       layout yet, so startup_removed is caught on the schematic of bridge_fe
+       built round the faulty fe_amp, at ff_cold and ss_cold (tail ratio
+       0.0002), and not at tt, ss_hot or ff_hot, where the reference starts by
+       itself. With bridge_fe laid out, the same patch will reach its layout
+       through fe_amp.
    * - 17
      - The Verilog-A comparison at 100 kHz alone passes a model with no poles
        or with both poles halved, and never compares noise, input

@@ -1,17 +1,29 @@
 namespace eval fe_amp {
-    variable gap 3.0            ;# between stacked primitives, n-well to n-well of another net
-    variable margin 3.0         ;# from the widest primitive to the first spine
-    variable pitch 2.5          ;# spine pitch
+    variable gap 3.0            ;# between primitives, n-well to n-well of another net
+    variable margin 3.0         ;# from the widest tier to the first spine
+    variable pitch 1.8          ;# spine pitch
     variable spine 1.0          ;# metal4 spine width
     variable rail 2.0           ;# metal4 width of the VDD and VSS rails
     variable tap_width 0.5      ;# metal3 tap width
-    variable access 1.0         ;# from a run's end to its via's centre
+    variable access 1.5         ;# from a run's end to its via's centre, clear of a head's via1
     variable lane_pitch 1.2     ;# metal3 lanes beyond a primitive for the exits of short pieces
 
+    # Tiers from the supply end down. A tier of one is centred on the axis; in a
+    # tier of two, each primitive reaches only the spines on its own side.
+    # A net with spines on both sides needs one primitive in a tier of its own to
+    # join them, as MP2 joins S2 and MS2 joins X.
+    variable tiers {
+        fe_tail_mirror fe_pre_pair fe_pre_loads fe_second_pair fe_second_loads fe_rdeg
+        fe_nmos_mirror {fe_mp1 fe_ms1} fe_mp2 fe_ms2 {fe_rs fe_rb}
+    }
+
     # Nets on one side of the axis only; every other net has a spine on each side.
+    # Spines are given tracks in this order from the axis out, and nets whose
+    # spines do not overlap in height share a track. The rails take the outermost.
     variable left {INP PRE_N T2A OUTP}
     variable right {INN PRE_P T2B OUTN}
-    variable order {TAIL INP PRE_N T2A OUTP PT PG NG S2 X VSS VDD}
+    variable order {TAIL INP PRE_N T2A OUTP PT PG NG S2 X}
+    variable rails {VSS VDD}
     variable pins {INP INN OUTP OUTN VDD VSS}
     variable probes {PRE_P PRE_N}
 
@@ -22,27 +34,11 @@ namespace eval fe_amp {
         if {$index >= 0} {
             return [lindex $right $index]
         }
-        return $net
-    }
-
-    # Spine centres: the k-th net of the order at the k-th place out from the axis.
-    proc spines {half} {
-        variable order
-        variable margin
-        variable pitch
-        variable rail
-        set result [dict create]
-        set k 0
-        foreach net $order {
-            set offset [expr {$half + $margin + $k * $pitch}]
-            if {$net in {VDD VSS}} {
-                set offset [expr {$offset + ($rail - 1.0) / 2}]
-            }
-            dict set result left $net [dogwood::snap [expr {-$offset}]]
-            dict set result right [mirror_net $net] [dogwood::snap $offset]
-            incr k
+        set index [lsearch $right $net]
+        if {$index >= 0} {
+            return [lindex $left $index]
         }
-        return $result
+        return $net
     }
 
     proc sides {net} {
@@ -57,6 +53,20 @@ namespace eval fe_amp {
         return {left right}
     }
 
+    proc left_only {net} {
+        if {"left" ni [sides $net]} {
+            error "fe_amp: $net has no spine on the left, where its primitive sits"
+        }
+        return left
+    }
+
+    proc right_only {net} {
+        if {"right" ni [sides $net]} {
+            error "fe_amp: $net has no spine on the right, where its primitive sits"
+        }
+        return right
+    }
+
     proc build {design} {
         variable gap
         variable spine
@@ -66,62 +76,116 @@ namespace eval fe_amp {
         variable pins
         variable probes
         variable access
+        variable tiers
+        variable order
+        variable rails
+        variable margin
+        variable pitch
 
-        # primitives
-        set cells {}
+        # primitives by name
+        set paths [dict create]
         foreach {procname parameters} [front_end::primitives $design] {
-            lappend cells [dogwood::$procname $parameters]
+            dict set paths [dict get $parameters name] [dogwood::$procname $parameters]
+        }
+        set named [concat {*}$tiers]
+        foreach name [dict keys $paths] {
+            if {$name ni $named} {
+                error "fe_amp: primitive $name is in no tier"
+            }
         }
 
-        # stack, centred on the axis at x 0, from the supply end down, with room
-        # for the lanes of the exits on each side of every gap
+        # tiers, each centred on the axis at x 0, with room for the lanes of the
+        # exits on each edge
         dogwood::start_cell fe_amp
         set top 0.0
         set widest 0.0
         set placed {}
-        set below 0
-        foreach path $cells {
-            set ports [dogwood::cell_ports $path]
-            set taps [dogwood::route_taps $ports fe_amp::sides $access]
-            set lanes_top [dogwood::exit_lanes $taps top]
-            set lanes_bottom [dogwood::exit_lanes $taps bottom]
-            set top [expr {$top - [dogwood::lane_depth $lanes_top] * $lane_pitch}]
-            lassign [dict get $ports ""] x0 y0 x1 y1
-            set x [dogwood::snap [expr {-($x0 + $x1) / 2.0}]]
-            set y [dogwood::snap [expr {$top - $y1}]]
-            dogwood::place_cell $path $x $y
-            lappend placed [list $x $y $taps $lanes_top $lanes_bottom [expr {$y + $y1}] [expr {$y + $y0}]]
-            set top [expr {$y + $y0 - [dogwood::lane_depth $lanes_bottom] * $lane_pitch - $gap}]
-            set widest [expr {max($widest, $x1 - $x0)}]
+        foreach tier $tiers {
+            set members {}
+            set width [expr {-$gap}]
+            set height 0.0
+            set depth_top 0
+            set depth_bottom 0
+            foreach name $tier {
+                if {![dict exists $paths $name]} {
+                    error "fe_amp: tier names $name, which is no primitive of the design"
+                }
+                set path [dict get $paths $name]
+                set ports [dogwood::cell_ports $path]
+                set sides fe_amp::sides
+                if {[llength $tier] == 2} {
+                    set sides [expr {$name eq [lindex $tier 0] ? "fe_amp::left_only" : "fe_amp::right_only"}]
+                } elseif {[llength $tier] > 2} {
+                    error "fe_amp: a tier holds one or two primitives, got '$tier'"
+                }
+                set taps [dogwood::route_taps $ports $sides $access]
+                set lanes_top [dogwood::exit_lanes $taps top]
+                set lanes_bottom [dogwood::exit_lanes $taps bottom]
+                lassign [dict get $ports ""] x0 y0 x1 y1
+                lappend members [list $path $x0 $y0 $x1 $y1 $taps $lanes_top $lanes_bottom]
+                set width [expr {$width + $gap + $x1 - $x0}]
+                set height [expr {max($height, $y1 - $y0)}]
+                set depth_top [expr {max($depth_top, [dogwood::lane_depth $lanes_top])}]
+                set depth_bottom [expr {max($depth_bottom, [dogwood::lane_depth $lanes_bottom])}]
+            }
+            set top [expr {$top - $depth_top * $lane_pitch}]
+            set left [expr {-$width / 2.0}]
+            foreach member $members {
+                lassign $member path x0 y0 x1 y1 taps lanes_top lanes_bottom
+                set x [dogwood::snap [expr {$left - $x0}]]
+                set y [dogwood::snap [expr {$top - $y1}]]
+                dogwood::place_cell $path $x $y
+                lappend placed [list $x $y $taps $lanes_top $lanes_bottom [expr {$y + $y1}] [expr {$y + $y0}] \
+                    [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]]]
+                set left [expr {$left + $x1 - $x0 + $gap}]
+            }
+            set top [expr {$top - $height - $depth_bottom * $lane_pitch - $gap}]
+            set widest [expr {max($widest, $width)}]
         }
-        set places [spines [expr {$widest / 2.0}]]
 
-        # taps out to the spines
+        # every tap where it lies, with the height it reaches its spine at
+        set routes {}
+        set boxes {}
         set reach [dict create]
         foreach cell $placed {
-            lassign $cell dx dy taps lanes_top lanes_bottom upper lower
+            lassign $cell dx dy taps lanes_top lanes_bottom upper lower box
             set moved {}
             foreach tap $taps {
                 lassign $tap net side x middle width height from exit
-                lappend moved [list $net $side [expr {$x + $dx}] [expr {$middle + $dy}] $width $height $from $exit]
-            }
-            dogwood::tap_crossings [lsearch -all -inline -index 7 $moved ""] $places
-            foreach tap $moved {
-                lassign $tap net side x middle width height from exit
-                set target [dict get $places $side $net]
-                if {$from eq "metal1"} {
-                    dogwood::via metal1 $x $middle $width $height
-                }
-                dogwood::via metal2 $x $middle $width $height
+                set x [expr {$x + $dx}]
+                set middle [expr {$middle + $dy}]
                 set level $middle
                 if {$exit eq "top"} {
                     set level [expr {$upper + [dict get $lanes_top $net $side] * $lane_pitch - $lane_pitch / 2}]
                 } elseif {$exit eq "bottom"} {
                     set level [expr {$lower - [dict get $lanes_bottom $net $side] * $lane_pitch + $lane_pitch / 2}]
                 }
-                dogwood::wire metal3 $tap_width [list [list $x $middle] [list $x $level] [list $target $level]]
-                dogwood::via metal3 $target $level 0.8 0.8
+                lappend moved [list $net $side $x $middle $width $height $from $exit $level]
                 dict lappend reach "$side $net" $level
+            }
+            lappend routes $moved
+            lappend boxes $box
+        }
+        set places [dogwood::spine_places [expr {$widest / 2.0}] $reach $order $rails $margin $pitch $rail fe_amp::mirror_net]
+        dogwood::sides_joined $routes
+
+        # taps out to the spines
+        foreach moved $routes box $boxes {
+            dogwood::tap_crossings $moved $places $box
+            foreach tap $moved {
+                lassign $tap net side x middle width height from exit level
+                set target [dict get $places $side $net]
+                if {$from eq "metal1"} {
+                    dogwood::via metal1 $x $middle $width $height
+                }
+                dogwood::via metal2 $x $middle $width $height
+                # an exit runs as wide as its via's landing, so the landing leaves
+                # no step that faces the lane
+                if {$exit ne ""} {
+                    dogwood::wire metal3 [expr {max($tap_width, $width + 0.05)}] [list [list $x $middle] [list $x $level]]
+                }
+                dogwood::wire metal3 $tap_width [list [list $x $level] [list $target $level]]
+                dogwood::via metal3 $target $level 0.8 0.8
             }
         }
 
@@ -136,20 +200,18 @@ namespace eval fe_amp {
         }
 
         # pins in the subcircuit's order, then the probed nets
-        foreach net $pins {
+        foreach net [concat $pins $probes] {
             set side [lindex [sides $net] 0]
             set x [dict get $places $side $net]
             set low [tcl::mathfunc::min {*}[dict get $reach "$side $net"]]
-            dogwood::port_label $net metal4 [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$low - 0.4}]] \
-                [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$low + 0.4}]]
-        }
-        foreach net $probes {
-            set side [lindex [sides $net] 0]
-            set x [dict get $places $side $net]
-            set low [tcl::mathfunc::min {*}[dict get $reach "$side $net"]]
-            dogwood::paint_box metal4 [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$low - 0.4}]] \
-                [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$low + 0.4}]]
-            label $net c metal4
+            set box [list [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$low - 0.4}]] \
+                [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$low + 0.4}]]]
+            if {$net in $pins} {
+                dogwood::port_label $net metal4 {*}$box
+            } else {
+                dogwood::paint_box metal4 {*}$box
+                label $net c metal4
+            }
         }
         return [dogwood::finish_cell fe_amp .]
     }

@@ -196,32 +196,79 @@ namespace eval dogwood {
     }
 
     # TAPS TO SPINES
-    # A tap runs at its via's height from the via out to its spine; it must not
-    # pass over another net's via in the same primitive.
-    proc tap_crossings {taps places} {
-        foreach tap $taps {
-            lassign $tap net side x middle
-            set target [dict get $places $side $net]
-            foreach other $taps {
-                lassign $other other_net - other_x other_middle - other_height
-                if {$other_net eq $net} continue
-                if {abs($other_middle - $middle) > ($other_height + 1.0) / 2} continue
-                if {$other_x > min($x, $target) && $other_x < max($x, $target)} {
-                    error "tap_crossings: the tap of $net at y $middle passes over the via of $other_net at x $other_x"
+    # Metal3 of a tap inside its cell: the via's landing, and the wire from it to
+    # the cell's edge, out to the side of its spine or to the edge it exits by.
+    proc tap_boxes {tap places box {width 0.5}} {
+        lassign $tap net side x y via_width via_height from exit
+        lassign $box bx0 by0 bx1 by1
+        set half [expr {$width / 2.0}]
+        set result [list [list [expr {$x - $via_width / 2 - 0.025}] [expr {$y - $via_height / 2 - 0.025}] \
+            [expr {$x + $via_width / 2 + 0.025}] [expr {$y + $via_height / 2 + 0.025}]]]
+        switch $exit {
+            "" {
+                set edge [expr {[dict get $places $side $net] < $x ? $bx0 : $bx1}]
+                lappend result [list [expr {min($x, $edge)}] [expr {$y - $half}] [expr {max($x, $edge)}] [expr {$y + $half}]]
+            }
+            top {
+                lappend result [list [expr {$x - $half}] $y [expr {$x + $half}] $by1]
+            }
+            bottom {
+                lappend result [list [expr {$x - $half}] $by0 [expr {$x + $half}] $y]
+            }
+            default {
+                error "tap_boxes: unknown exit '$exit'"
+            }
+        }
+        return $result
+    }
+
+    # The metal3 of taps of different nets in one cell must keep the spacing
+    # apart (met3.2), or a tap shorts to another net or breaks the rule.
+    proc tap_crossings {taps places box {space 0.3}} {
+        set count [llength $taps]
+        for {set i 0} {$i < $count} {incr i} {
+            set tap [lindex $taps $i]
+            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+                set other [lindex $taps $j]
+                if {[lindex $tap 0] eq [lindex $other 0]} continue
+                foreach a [tap_boxes $tap $places $box] {
+                    lassign $a ax0 ay0 ax1 ay1
+                    foreach b [tap_boxes $other $places $box] {
+                        lassign $b cx0 cy0 cx1 cy1
+                        if {$ax0 < $cx1 + $space - 1e-9 && $cx0 < $ax1 + $space - 1e-9
+                                && $ay0 < $cy1 + $space - 1e-9 && $cy0 < $ay1 + $space - 1e-9} {
+                            error "tap_crossings: the taps of [lindex $tap 0] at [lindex $tap 2] [lindex $tap 3] and [lindex $other 0] at [lindex $other 2] [lindex $other 3] come closer than $space um"
+                        }
+                    }
                 }
             }
         }
     }
 
     # Taps of one placed cell, as {net side x y width height from exit}, where
-    # sides is a command that gives the sides of a net's spines. A long run is reached near its end on each side. A short piece
-    # (a resistor array's port) is reached at its middle and leaves the primitive
-    # straight up or down (exit top or bottom) to a lane of its own beyond it,
-    # and a net with a spine on each side then goes to the nearer one only.
+    # sides is a command that gives the sides of a net's spines. A long run is
+    # reached near its end on each side. A short piece (a resistor array's port)
+    # is reached at its middle and leaves the cell straight up or down (exit top
+    # or bottom) to a lane of its own beyond it, and a net with a spine on each
+    # side then goes to the nearer one only.
     proc route_taps {ports sides access} {
         lassign [dict get $ports ""] bx0 by0 bx1 by1
         set centre [expr {($bx0 + $bx1) / 2.0}]
         set result {}
+
+        # where any port is a short piece, every tap exits, so that no tap runs
+        # along the cell past another net's piece
+        set exiting 0
+        dict for {net runs} $ports {
+            if {$net eq ""} continue
+            foreach run $runs {
+                lassign $run - x0 y0 x1 y1
+                if {$x1 - $x0 < 2 * $access + 0.8} {
+                    set exiting 1
+                }
+            }
+        }
+
         dict for {net runs} $ports {
             if {$net eq ""} continue
             set run [lsearch -inline -index 0 $runs metal2]
@@ -243,8 +290,12 @@ namespace eval dogwood {
             foreach side $both {
                 if {$long} {
                     set x [expr {$side eq "left" ? $x0 + $access : $x1 - $access}]
+                    set exit ""
+                    if {$exiting} {
+                        set exit [expr {$middle < ($by0 + $by1) / 2.0 ? "bottom" : "top"}]
+                    }
                     lappend result [list $net $side [snap $x] [snap $middle] 0.800 \
-                        [snap [expr {min(0.8, $y1 - $y0)}]] $from ""]
+                        [snap [expr {min(0.8, $y1 - $y0)}]] $from $exit]
                 } else {
                     set exit [expr {$middle < ($by0 + $by1) / 2.0 ? "bottom" : "top"}]
                     lappend result [list $net $side [snap [expr {($x0 + $x1) / 2.0}]] [snap $middle] \
@@ -279,5 +330,90 @@ namespace eval dogwood {
             }
         }
         return $count
+    }
+
+    # SPINES
+    # Spine centres from the heights each net is reached at ("side net" ->
+    # heights), as side -> net -> x. Extents are taken over a net and its
+    # mirror, so both sides get one plan. Nets in order take tracks from the
+    # cells out and share a track where their spines do not overlap in height;
+    # the rails take the outermost places.
+    proc spine_places {half reach order rails margin pitch rail mirror} {
+        set extents [dict create]
+        dict for {key heights} $reach {
+            lassign $key side net
+            set name [expr {$side eq "left" ? $net : [{*}$mirror $net]}]
+            set low [expr {[tcl::mathfunc::min {*}$heights] - $pitch}]
+            set high [expr {[tcl::mathfunc::max {*}$heights] + $pitch}]
+            if {[dict exists $extents $name]} {
+                lassign [dict get $extents $name] a b
+                set low [expr {min($low, $a)}]
+                set high [expr {max($high, $b)}]
+            }
+            dict set extents $name [list $low $high]
+        }
+        foreach name [dict keys $extents] {
+            if {$name ni $order && $name ni $rails} {
+                error "spine_places: net $name has no place in the spine order"
+            }
+        }
+        set tracks {}
+        set result [dict create]
+        foreach name $order {
+            if {![dict exists $extents $name]} continue
+            lassign [dict get $extents $name] low high
+            set track 0
+            while {$track < [llength $tracks]} {
+                set free 1
+                foreach span [lindex $tracks $track] {
+                    lassign $span a b
+                    if {$low < $b && $a < $high} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} break
+                incr track
+            }
+            if {$track == [llength $tracks]} {
+                lappend tracks {}
+            }
+            lset tracks $track [concat [lindex $tracks $track] [list [list $low $high]]]
+            set offset [expr {$half + $margin + $track * $pitch}]
+            dict set result left $name [dogwood::snap [expr {-$offset}]]
+            dict set result right [{*}$mirror $name] [dogwood::snap $offset]
+        }
+        set offset [expr {$half + $margin + [llength $tracks] * $pitch + ($rail - $pitch) / 2}]
+        foreach name $rails {
+            dict set result left $name [dogwood::snap [expr {-$offset}]]
+            dict set result right $name [dogwood::snap $offset]
+            set offset [expr {$offset + $rail + $pitch}]
+        }
+        return $result
+    }
+
+    # Each net with spines on both sides must have a cell whose taps reach both,
+    # or its two spines are apart. Routes hold the taps of each cell.
+    proc sides_joined {routes} {
+        set sides [dict create]
+        set joins [dict create]
+        foreach moved $routes {
+            set here [dict create]
+            foreach tap $moved {
+                lassign $tap net side
+                dict set sides $net $side 1
+                dict set here $net $side 1
+            }
+            dict for {net reached} $here {
+                if {[dict size $reached] == 2} {
+                    dict set joins $net 1
+                }
+            }
+        }
+        dict for {net reached} $sides {
+            if {[dict size $reached] == 2 && ![dict exists $joins $net]} {
+                error "sides_joined: the spines of $net on the two sides are not joined by any cell"
+            }
+        }
     }
 }

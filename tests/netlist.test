@@ -102,4 +102,19 @@ test leaf-netlist-unknown {a leaf that is not signed off alone} -body {
     dogwood::leaf_netlist pfet5_finger
 } -returnCodes error -result {netlist: leaf 'pfet5_finger' is signed off inside its primitives only}
 
+# LOAD ARRAYS OF THE FRONT END
+source [file join [file dirname [file dirname [file normalize [info script]]]] design front_end.tcl]
+
+test load-even {an even load is one chain a side} -body {
+    front_end::load_array 10
+} -result {units 10 parallel 1}
+
+test load-odd {an odd load is two chains of twice its length a side} -body {
+    list [front_end::load_array 1] [front_end::load_array 5]
+} -result {{units 2 parallel 2} {units 10 parallel 2}}
+
+test load-garbled {a load that is no whole number fails} -body {
+    front_end::load_array 2.5
+} -returnCodes error -match glob -result {front_end: *load segments*}
+
 cleanupTests

@@ -52,10 +52,15 @@ proc both {net} {
     expr {$net in {VSS} ? {left right} : $net eq "OUT" ? "left" : "right"}
 }
 
-test taps-long {a long run is tapped near its end on its side; a short piece exits} -body {
+test taps-long {a long run is tapped near its end on its side; beside a short piece both exit} -body {
     set ports [dogwood::cell_ports [file join $cases strap.mag]]
     lsort -index 0 [dogwood::route_taps [dict remove $ports VSS] both 1.0]
-} -result {{OUT left 1.000 2.150 0.800 0.800 metal2 {}} {PIECE right 10.300 2.000 0.600 0.800 metal2 top}}
+} -result {{OUT left 1.000 2.150 0.800 0.800 metal2 top} {PIECE right 10.300 2.000 0.600 0.800 metal2 top}}
+
+test taps-long-alone {a cell of long runs only keeps its taps inside, with no exit} -body {
+    set ports [dict create "" {0 0 20 10} OUT {{metal2 0 1 20 2}}]
+    dogwood::route_taps $ports both 1.0
+} -result {{OUT left 1.000 1.500 0.800 0.800 metal2 {}}}
 
 test taps-short-both {a short run of a net with two spines goes to the nearer side only} -body {
     set ports [dict create "" {0 0 20 10} VSS {{metal2 15 1 15.6 1.5}}]
@@ -71,15 +76,66 @@ test lanes-depth {the depth is the deepest lane of either side} -body {
     dogwood::lane_depth {C {left 1} B {right 1} A {right 2}}
 } -result 2
 
-test crossing-found {a tap that passes over another net's via at its height fails} -body {
-    set places {right {A 20 B 20}}
-    dogwood::tap_crossings {{A right 5 1.0 0.8 0.8} {B right 10 1.5 0.8 0.8}} $places
-} -returnCodes error -result {tap_crossings: the tap of A at y 1.0 passes over the via of B at x 10}
+set box {0 0 30 10}
+set places {left {A -20 B -20} right {A 40 B 40}}
 
-test crossing-clear {the same taps 1 um further apart in height pass} -body {
-    set places {right {A 20 B 20}}
-    dogwood::tap_crossings {{A right 5 1.0 0.8 0.8} {B right 10 2.0 0.8 0.8}} $places
+test crossing-found {a tap that passes over another net's via fails} -body {
+    dogwood::tap_crossings {{A right 5 1.0 0.8 0.8 metal2 {}} {B right 10 1.5 0.8 0.8 metal2 {}}} $places $box
+} -returnCodes error -result {tap_crossings: the taps of A at 5 1.0 and B at 10 1.5 come closer than 0.3 um}
+
+test crossing-past {a via 0.275 um from a tap fails, in either order} -body {
+    set taps {{A right 5 1.0 0.8 0.8 metal2 {}} {B right 10 1.95 0.8 0.8 metal2 {}}}
+    list [catch {dogwood::tap_crossings $taps $places $box}] [catch {dogwood::tap_crossings [lreverse $taps] $places $box}]
+} -result {1 1}
+
+test crossing-clear {a via 0.325 um from a tap passes, in either order} -body {
+    set taps {{A right 5 1.0 0.8 0.8 metal2 {}} {B right 10 2.05 0.8 0.8 metal2 {}}}
+    list [catch {dogwood::tap_crossings $taps $places $box}] [catch {dogwood::tap_crossings [lreverse $taps] $places $box}]
+} -result {0 0}
+
+test crossing-behind {a tap that leaves away from a via does not meet it} -body {
+    dogwood::tap_crossings {{A left 5 1.0 0.8 0.8 metal2 {}} {B right 10 1.5 0.8 0.8 metal2 {}}} $places $box
 } -result {}
+
+test crossing-exit {an exit down past another net's via fails} -body {
+    dogwood::tap_crossings {{A left 5 8.0 0.6 0.8 metal2 bottom} {B right 5.2 3.0 0.8 0.8 metal2 top}} $places $box
+} -returnCodes error -match glob -result {tap_crossings: the taps of A at 5 8.0 and B at 5.2 3.0 come closer than 0.3 um}
+
+test crossing-exit-unknown {an exit that is neither top nor bottom fails} -body {
+    dogwood::tap_boxes {A left 5 8.0 0.6 0.8 metal2 sideways} $places $box
+} -returnCodes error -result {tap_boxes: unknown exit 'sideways'}
+
+# SPINES
+proc same {net} {
+    return $net
+}
+
+test spines-share {nets whose spines do not overlap in height share a track} -body {
+    set reach {{left A} {0 10} {left B} {20 30} {left C} {5 25}}
+    dogwood::spine_places 10 $reach {A B C} {} 3 2 2 same
+} -result {left {A -13.000 B -13.000 C -15.000} right {A 13.000 B 13.000 C 15.000}}
+
+test spines-apart {nets whose spines overlap take a track each, in the order given} -body {
+    set reach {{left A} {0 10} {left B} {9 30}}
+    list [dogwood::spine_places 10 $reach {A B} {} 3 2 2 same] [dogwood::spine_places 10 $reach {B A} {} 3 2 2 same]
+} -result {{left {A -13.000 B -15.000} right {A 13.000 B 15.000}} {left {B -13.000 A -15.000} right {B 13.000 A 15.000}}}
+
+test spines-rails {the rails take the places beyond the last track} -body {
+    set reach {{left A} {0 10} {left VSS} {0 40} {right VSS} {0 40}}
+    dogwood::spine_places 10 $reach {A} {VSS} 3 2 2 same
+} -result {left {A -13.000 VSS -15.000} right {A 13.000 VSS 15.000}}
+
+test spines-unknown {a net that the order does not name fails} -body {
+    dogwood::spine_places 10 {{left D} {0 10}} {A} {} 3 2 2 same
+} -returnCodes error -result {spine_places: net D has no place in the spine order}
+
+test joined-found {a net reached on both sides by one cell is joined} -body {
+    dogwood::sides_joined {{{A left} {A right}} {{A left}}}
+} -result {}
+
+test joined-apart {a net reached on the left by one cell and the right by another fails} -body {
+    dogwood::sides_joined {{{A left}} {{A right}}}
+} -returnCodes error -result {sides_joined: the spines of A on the two sides are not joined by any cell}
 
 test wire-bent {a wire piece that is neither horizontal nor vertical fails} -body {
     dogwood::wire metal3 0.5 {{0 0} {1 1}}

@@ -188,7 +188,7 @@ test row-drain-body {drain on the body net} -body {
 
 test row-unknown-role {a port role the row does not have} -body {
     dogwood::row_check {name r ports {collector C}}
-} -returnCodes error -result {device_row: ports has an unknown role 'collector'}
+} -returnCodes error -result {device_row: ports has an unknown role 'collector' (roles: gate, drain, source, body)}
 
 test row-garbled-fingers {a finger count that is not a number names the parameter} -body {
     dogwood::row_check {name r fingers four}
@@ -392,7 +392,7 @@ test string-zero-segments {no segments} -body {
 
 test string-unknown-parameter {an unknown parameter is named} -body {
     dogwood::string_check {name s segment 4}
-} -returnCodes error -result {res_string: unknown parameter 'segment'}
+} -returnCodes error -result {res_string: unknown parameter 'segment' (parameters: name, segments, mode, rows, ports, outdir)}
 
 test string-bad-net {a net name that is not plain} -body {
     dogwood::string_check {name s ports {start {V DD}}}

@@ -65,12 +65,14 @@ Each proc of the package takes a dict of parameters, checks it, places leaves an
 | guard_ring | closed p+ tap or n-well ring round a box; an n-well ring also fills the n-well inside | name, kind (ptap), box, net (VSS or VDD) | the net |
 | diffpair_abba | ABBA pair, a dummy at each row end, odd rows swapped | name, kind (p), fingers a side a row (4), rows (1), sources (common) | INP INN OUTN OUTP TAIL (or TAILA TAILB) and VDD or VSS |
 | mirror_interdigitated | mirror with every output's centroid on the reference's, a dummy at each row end | name, kind (p), ratios ({1 4}), fingers a unit (1), rows (1) | IREF OUT1 ... and VDD or VSS |
-| res_ratio | common-centroid rhpo_segment array, each arm one series chain, a dummy at each row end | name, ratio p q ({1 1}), units (1) | EXC REF SENSE VSS |
+| res_ratio | common-centroid rhpo_segment array, each arm `parallel` series chains joined at both ends, a dummy at each row end | name, ratio p q ({1 1}), units (1), parallel (1) | EXC REF SENSE VSS |
 | mim_array | rows by columns of mim_unit, a ring of dummy units, a metal2 shield under it all on VSS | name, rows (5), columns (8) | TOP VSS |
 | device_row | fingers of one transistor split evenly over rows, a dummy at each row end | name, kind (p), fingers in all (1), rows (1) | gate drain source body: G D S and VDD or VSS |
 | res_string | rhpo_segment string in series or in parallel, a dummy at each row end; a series string snakes from row to row | name, segments in all (1), mode (series), rows (1) | start end body: A B VSS |
 
-Every proc also takes `ports`, a dict from role to net name, and `outdir`. A schematic's ports are the role nets in the order given in the table, each net once. A device_row may put its gate and drain on one net (a diode) and its source on the body net, and then those roles share a strap; a pfet row whose body is its source sits in its own n-well on that net. The rows of a pair, mirror, device_row or parallel res_string are joined by metal3 risers with two via2 cuts or more at each landing. A series res_string leaves a row by a top head when the row holds an odd count, and is then joined to the next row by metal2, and otherwise by a metal3 riser. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), and mim_array is 40 units, 10 pF at tt.
+In res_ratio each chain of the A arm (Rb) holds q*units segments in series and each chain of the B arm (nr*Rb) p*units, and an arm is `parallel` such chains joined at both ends. An arm's resistance is therefore q*units/parallel (A) or p*units/parallel (B) segments, and the row holds parallel*(p+q)*units segments and two dummies. The chains of an arm share one metal2 start piece and one end piece on the tracks under or over the row. Where a piece would overlap another of its arm on a track, the arm takes a further track on that side, so a row of parallel chains can be taller than one of single chains. An arm may end on the body net (a load to ground), and its end stubs then run on to the ring. Counts that leave both arms with an odd number of segments are refused, because the two cannot share the centre of the row.
+
+Every proc also takes `ports`, a dict from role to net name, and `outdir`. A schematic's ports are the role nets in the order given in the table, each net once. A device_row may put its gate and drain on one net (a diode) and its source on the body net, and then those roles share a strap; a pfet row whose body is its source sits in its own n-well on that net. The rows of a pair, mirror, device_row or parallel res_string are joined by metal3 risers with two via2 cuts or more at each landing. A series res_string leaves a row by a top head when the row holds an odd count, and is then joined to the next row by metal2, and otherwise by a metal3 riser. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), res_ratio_par is a 1:1 load pair of two chains of two segments an arm ending on VSS (one segment, 7.95 kOhm, an arm at tt), and mim_array is 40 units, 10 pF at tt.
 
 ## Own checks
 
@@ -93,7 +95,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ## Front end
 
-`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), using the primitives' own subcircuits for the pairs and mirrors. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
+`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice). Every part of fe_amp is a primitive with its own ring, and the schematic is one instance of each primitive's own subcircuit, so LVS compares like with like: the pairs and mirrors, the loads as 1:1 ratio arrays, and MP1, MP2, MS1, MS2, RB, RS and RDEG as device rows and resistor strings. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -103,9 +105,22 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | VDD | supply | 3.3 V |
 | VSS | supply | ground and the only substrate net |
 
+### Amplifier layout
+
+`layout/fe_amp.tcl` builds fe_amp in build/mag from the same primitive list, after the primitives' test instances. The primitives are stacked in tiers on one vertical axis: the tail mirror, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference and start-up at the far end from the input pair. A tier of one is centred on the axis, and in a tier of two each primitive reaches only the spines on its own side. Every port is tapped on metal3 and taken to a metal4 spine beside the stack: INP, PRE_N, T2A and OUTP on the left, their mirror nets on the right, and every other net on both sides, with VDD and VSS as the outermost rails. A resistor array's ports are short pieces, so its taps leave the primitive straight up or down to lanes of their own. The routing procs are in `lib/route.tcl`:
+
+| Proc | Does |
+|---|---|
+| cell_ports | reads a built cell's port labels and the metal run under each |
+| place_cell | places a built cell and returns its ports where they now lie |
+| route_taps, exit_lanes, tap_crossings | plan each port's tap and lane, and refuse taps of different nets that come closer than the metal3 spacing |
+| wire, via, via_stack, rail | draw a wire through points, a via with its landings, a stack of vias, a labelled rail |
+
+`make layouts` runs it, `make check-layout` judges fe_amp with the primitives, and `make pictures` (outside CI) writes build/gds/fe_amp.gds and draws doc/fe_amp.png with KLayout (`doc/layout_png.py`).
+
 ### Front-end benches
 
-`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at the five corners of the specification, on the schematic until the layout exists.
+`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at the five corners of the specification, the fe_amp benches on fe_amp's RC extraction and the bridge_fe benches on the schematic until bridge_fe is laid out.
 
 | Bench | Cell | Figures | Conditions |
 |---|---|---|---|
