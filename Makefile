@@ -14,10 +14,11 @@ netlists: build/spice/.built
 benches: build/bench/.built
 
 build/mag/.built: $(LIBRARY) $(wildcard leaf/*.mag) design/primitives.tcl layout/primitives.tcl \
-		design/bridge_fe.tcl design/front_end.tcl layout/fe_amp.tcl
+		design/bridge_fe.tcl design/front_end.tcl layout/fe_amp.tcl layout/bridge_fe.tcl
 	rm -rf build/mag
 	$(MAGIC) layout/primitives.tcl </dev/null
 	$(MAGIC) layout/fe_amp.tcl </dev/null
+	$(MAGIC) layout/bridge_fe.tcl </dev/null
 	touch $@
 
 build/spice/.built: $(LIBRARY) design/primitives.tcl design/netlist.tcl design/front_end.tcl design/bridge_fe.tcl

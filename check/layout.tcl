@@ -765,6 +765,17 @@ namespace eval layout_check {
         variable enclosure
         variable shield_layers
         variable shield_net
+        # The shield's net is the VSS port's node where the probe found one.
+        set reference $shield_net
+        foreach probe $probes {
+            lassign $probe - - player pnode
+            if {$player eq "port"} {
+                if {$pnode eq ""} {
+                    error "the $shield_net port has no node"
+                }
+                set reference $pnode
+            }
+        }
         set count 0
         set bare {}
         foreach device $devices {
@@ -796,7 +807,7 @@ namespace eval layout_check {
                 if {!$probed} {
                     error "no probe of $layer inside the MiM at $x0 $y0"
                 }
-                if {$node eq $shield_net} {
+                if {$node eq $reference} {
                     set ok 1
                     break
                 }

@@ -16,8 +16,8 @@ dict set design bridge [fields {
     frequency 100e3         ;# Hz
     nr {1 1}                ;# p q: nr*Rb over Rb
     rb_units 20             ;# rhpo segments in Rb
-    cref_rows 5
-    cref_columns 8          ;# 40 MiM units, 10 pF at tt
+    cref_rows 8
+    cref_columns 5          ;# 40 MiM units, 10 pF at tt
     sense_extra 0           ;# expected capacitance on SENSE outside the die, F
     cin_cm 0.25e-12         ;# amplifier input capacitance a side in common mode, F (design/sizing.tcl)
     cin_dm 1.39e-12         ;# the same in differential mode, Miller included, F (design/sizing.tcl)

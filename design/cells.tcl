@@ -1,2 +1,2 @@
 source [file join [file dirname [info script]] primitives.tcl]
-puts [concat [dict keys $primitives] fe_amp]
+puts [concat [dict keys $primitives] fe_amp bridge_fe]

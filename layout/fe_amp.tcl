@@ -25,6 +25,9 @@ namespace eval fe_amp {
     variable order {TAIL INP PRE_N T2A OUTP PT PG NG S2 X}
     variable rails {VSS VDD}
     variable pins {INP INN OUTP OUTN VDD VSS}
+    # The inputs reach the top edge, towards the bridge, and the outputs the
+    # bottom edge, so the level above meets them there.
+    variable edges {INP top INN top OUTP bottom OUTN bottom}
     variable probes {PRE_P PRE_N}
 
     proc mirror_net {net} {
@@ -81,6 +84,7 @@ namespace eval fe_amp {
         variable rails
         variable margin
         variable pitch
+        variable edges
 
         # primitives by name
         set paths [dict create]
@@ -166,6 +170,19 @@ namespace eval fe_amp {
             lappend routes $moved
             lappend boxes $box
         }
+        # the edge pins' spines run on to their edge, and the rails run the
+        # whole height on both sides, so the level above can join them anywhere
+        set ceiling 0.0
+        set floor [expr {$top + $gap}]
+        dict for {net edge} $edges {
+            set side [lindex [sides $net] 0]
+            dict lappend reach "$side $net" [expr {$edge eq "top" ? $ceiling : $floor}]
+        }
+        foreach net $rails {
+            foreach side {left right} {
+                dict lappend reach "$side $net" $ceiling $floor
+            }
+        }
         set places [dogwood::spine_places [expr {$widest / 2.0}] $reach $order $rails $margin $pitch $rail fe_amp::mirror_net]
         dogwood::sides_joined $routes
 
@@ -204,6 +221,9 @@ namespace eval fe_amp {
             set side [lindex [sides $net] 0]
             set x [dict get $places $side $net]
             set low [tcl::mathfunc::min {*}[dict get $reach "$side $net"]]
+            if {[dict exists $edges $net] && [dict get $edges $net] eq "top"} {
+                set low $ceiling
+            }
             set box [list [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$low - 0.4}]] \
                 [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$low + 0.4}]]]
             if {$net in $pins} {

@@ -271,7 +271,7 @@ namespace eval dogwood {
                     [snap [expr {$x + $stub_via}]] [snap [expr {$middle + $stub_via_high}]]
             }
             if {$role ne "link"} {
-                lappend order [list $role $net $x0 $y0 $y1]
+                lappend order [list $role $net $x0 $y0 $y1 $x1]
             }
         }
 
@@ -293,9 +293,38 @@ namespace eval dogwood {
         set outer [draw_ring ptap [list 0 [snap [expr {-$below}]] $right [snap [expr {$height + $above}]]]]
         set length [rule label]
         set labelled {}
+
+        # A shared start joins the two arms' start pieces in metal3 over the
+        # ring's top, clear of the ends below the row, and is labelled where
+        # the two meet.
+        if {[dict get $ports start_a] eq [dict get $ports start_b]} {
+            set net [dict get $ports start_a]
+            set half_via [expr {[rule stub] / 2}]
+            set level [snap [expr {$height + $above + [rule segment] + [rule track]}]]
+            set places {}
+            foreach role {start_a start_b} {
+                lassign [lsearch -inline -index 0 $order $role] - - x0 y0 y1 x1
+                set middle [expr {($x0 + $x1) / 2.0}]
+                set centre [expr {($y0 + $y1) / 2.0}]
+                paint_box metal2 [snap [expr {$middle - $half_via}]] [snap [expr {$centre - 0.4 - 0.025}]] \
+                    [snap [expr {$middle + $half_via}]] [snap [expr {$centre + 0.4 + 0.025}]]
+                paint_box via2 [snap [expr {$middle - $half_via + 0.025}]] [snap [expr {$centre - 0.4}]] \
+                    [snap [expr {$middle + $half_via - 0.025}]] [snap [expr {$centre + 0.4}]]
+                paint_box metal3 [snap [expr {$middle - $half_via}]] [snap [expr {$centre - 0.4 - 0.025}]] \
+                    [snap [expr {$middle + $half_via}]] [snap [expr {$level + [rule track] / 2}]]
+                lappend places $middle
+            }
+            lassign [lsort -real $places] left right_place
+            paint_box metal3 [snap [expr {$left - $half_via}]] [snap [expr {$level - [rule track] / 2}]] \
+                [snap [expr {$right_place + $half_via}]] [snap [expr {$level + [rule track] / 2}]]
+            set centre_x [expr {($left + $right_place) / 2.0}]
+            port_label $net metal3 [snap [expr {$centre_x - $length / 2}]] [snap [expr {$level - [rule track] / 2}]] \
+                [snap [expr {$centre_x + $length / 2}]] [snap [expr {$level + [rule track] / 2}]]
+            lappend labelled $net
+        }
         foreach role [res_roles $p] {
             set entry [lsearch -inline -index 0 $order $role]
-            lassign $entry - net x0 y0 y1
+            lassign $entry - net x0 y0 y1 x1
             if {$net in $labelled} continue
             lappend labelled $net
             port_label $net metal2 $x0 $y0 [snap [expr {$x0 + $length}]] $y1

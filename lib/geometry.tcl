@@ -468,15 +468,12 @@ namespace eval dogwood {
             incr column
         }
 
-        # arms with starts of their own run from opposite ends, so that their
-        # ports are mirror images about the row's centre
-        if {!$shared} {
-            dict set chains B [lreverse [dict get $chains B]]
-        }
+        # the arms run from opposite ends, so that their ports are near mirror
+        # images about the row's centre, and a shared start spans the row
+        dict set chains B [lreverse [dict get $chains B]]
 
         # pieces as {side arm x0 x1 net role columns}
         set drafts {}
-        set firsts {}
         foreach arm {A B} {
             set segments [dict get $chains $arm]
             set length [expr {[llength $segments] / $parallel}]
@@ -507,17 +504,9 @@ namespace eval dogwood {
             lappend drafts [list $side $arm [snap [expr {([tcl::mathfunc::min {*}$ends] + 0.5) * $width - $half}]] \
                 [snap [expr {([tcl::mathfunc::max {*}$ends] + 0.5) * $width + $half}]] \
                 [dict get $ports end_$arm_lower] end_$arm_lower $ends]
-            if {!$shared} {
-                lappend drafts [list bottom $arm [snap [expr {([tcl::mathfunc::min {*}$starts] + 0.5) * $width - $half}]] \
-                    [snap [expr {([tcl::mathfunc::max {*}$starts] + 0.5) * $width + $half}]] \
-                    [dict get $ports start_$arm_lower] start_$arm_lower $starts]
-            }
-            lappend firsts {*}$starts
-        }
-        if {$shared} {
-            set x [lmap c $firsts {expr {($c + 0.5) * $width}}]
-            lappend drafts [list bottom common [snap [expr {[tcl::mathfunc::min {*}$x] - $half}]] \
-                [snap [expr {[tcl::mathfunc::max {*}$x] + $half}]] [dict get $ports start_a] start_a $firsts]
+            lappend drafts [list bottom $arm [snap [expr {([tcl::mathfunc::min {*}$starts] + 0.5) * $width - $half}]] \
+                [snap [expr {([tcl::mathfunc::max {*}$starts] + 0.5) * $width + $half}]] \
+                [dict get $ports start_$arm_lower] start_$arm_lower $starts]
         }
 
         # Each arm has a track of its own on each side, and a piece that would
@@ -555,9 +544,6 @@ namespace eval dogwood {
                 }
                 if {!$added} break
             }
-        }
-        if {$shared} {
-            dict lappend tracks bottom common
         }
         return [dict create row $row chains $chains parallel $parallel pieces $pieces tracks $tracks]
     }

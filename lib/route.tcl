@@ -7,6 +7,7 @@ namespace eval dogwood {
         metal2 {metal2 via1 m2contact via2 m3contact}
         metal3 {metal3 via2 m3contact via3 m4contact}
         metal4 {metal4 via3 m4contact via4 m5contact}
+        metal5 {metal5 via4 m5contact}
     }
 
     # The ports of a saved cell, from its .mag, in um from the cell's origin:
@@ -21,14 +22,20 @@ namespace eval dogwood {
         set handle [open $path]
         set lines [split [read $handle] \n]
         close $handle
-        set scale [expr {[grid_units] * 1.0}]
+        # units are 0.01 um, or finer by the magscale line
+        set scale 100.0
         set rects [dict create]
         set labels {}
         set section ""
         set box {}
         set pending ""
+        set transform {1 0 0 0 1 0}
         foreach line $lines {
             if {[regexp {^<< (\S+) >>$} $line -> section]} {
+                continue
+            }
+            if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+                set scale [expr {100.0 * $denominator / $numerator}]
                 continue
             }
             if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
@@ -43,8 +50,20 @@ namespace eval dogwood {
                 set pending ""
             } elseif {[regexp {^use \S+ (\S+)} $line]} {
                 set pending ""
+                set transform {1 0 0 0 1 0}
+            } elseif {[regexp {^transform (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d e f]} {
+                set transform [list $a $b $c $d $e $f]
             } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x0 y0 x1 y1]} {
-                set box [grow_box $box [list $x0 $y0 $x1 $y1]]
+                # a subcell's box is in its own coordinates
+                lassign $transform a b c d e f
+                set xs {}
+                set ys {}
+                foreach {x y} [list $x0 $y0 $x1 $y1 $x0 $y1 $x1 $y0] {
+                    lappend xs [expr {$a * $x + $b * $y + $c}]
+                    lappend ys [expr {$d * $x + $e * $y + $f}]
+                }
+                set box [grow_box $box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                    [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
             }
         }
         if {![llength $labels]} {

@@ -275,6 +275,28 @@ test arms-no-dummy {an arm segment at the end of the row fails the rows rule} -b
     lindex [layout_check::rule_rows $units [same_ring $units]] 0
 } -result FAIL
 
+# SHIELD NET BY THE VSS PORT
+# A unit plate at 0..100 with a metal2 shield probed inside it.
+set unit {cap_mim 0 0 {TOP VSS}}
+set plates [dict create mimcap {{0 0 100 100}} metal2 {{-50 -50 150 150}}]
+
+test shield-port-name {the shield passes on the node of the VSS port, whatever Magic named it} -body {
+    lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 fe_cref_0.VSS} {0 0 port fe_cref_0.VSS}}] 0
+} -result PASS
+
+test shield-port-other {a shield on another node than the VSS port's fails} -body {
+    lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 fe_cref_0.VSS} {0 0 port VSS}}] 0
+} -result FAIL
+
+test shield-port-empty {a VSS port whose node the probe could not read is an error, not a pass} -body {
+    layout_check::rule_shields $plates [list $unit] {{10 10 metal2 {}} {0 0 port {}}}
+} -returnCodes error -result {the VSS port has no node}
+
+test shield-no-port {with no port probe the shield must be on a node named VSS} -body {
+    list [lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 VSS}}] 0] \
+        [lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 fe_cref_0.VSS}}] 0]
+} -result {PASS FAIL}
+
 # TAP RINGS ON NUMBERS
 test tap-closed {a closed ring of four bars is one closed piece} -body {
     layout_check::closed_piece $ring

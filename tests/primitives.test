@@ -13,8 +13,8 @@ proc walk_arm {layout arm start end} {
         lassign $piece name - - net role columns
         if {$role eq "link" && [lindex $name 1] eq $arm} {
             lappend edges $columns
-        } elseif {$net eq $start} {
-            set begin [lsearch -inline -all -exact $columns [lindex $chain 0]]
+        } elseif {$net eq $start && [lindex $chain 0] in $columns} {
+            set begin [lindex $chain 0]
         } elseif {$net eq $end} {
             set finish $columns
         }
@@ -251,9 +251,10 @@ test res-parallel-garbled {a chain count that is not a whole number} -body {
 } -returnCodes error -result {res_ratio: parallel must be a whole number of at least 1, got '1.5'}
 
 # The netlists and placements of tests/cases/res/parallel_one.txt were written by
-# res_netlist and res_layout at c9503e8, before parallel existed, except those of
-# loads and split. Their B chain now runs from the right end, so that the arms'
-# starts are mirror images, and they were written again after that change.
+# res_netlist and res_layout at c9503e8, before parallel existed, and written
+# again once the B chain ran from the right end, so that the arms' ports are near
+# mirror images, and a shared start became one piece an arm joined over the top.
+# B's chain, its netlist order, the pieces and the tracks changed; the rows did not.
 set handle [open [file join [file dirname [file normalize [info script]]] cases res parallel_one.txt]]
 set text [read $handle]
 close $handle

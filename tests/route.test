@@ -28,7 +28,7 @@ test ports-none {a cell with no port fails} -body {
 
 test ports-layer {a port on a metal routing does not reach fails} -body {
     dogwood::cell_ports [file join $cases highport.mag]
-} -returnCodes error -match glob -result {cell_ports: */highport.mag: port TOP is on metal5, which routing does not reach}
+} -returnCodes error -match glob -result {cell_ports: */highport.mag: port GATE is on poly, which routing does not reach}
 
 test ports-missing {a cell that is not there fails} -body {
     dogwood::cell_ports [file join $cases nokit.mag]
