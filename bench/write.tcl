@@ -156,6 +156,25 @@ proc front_end_decks {} {
         [list .control "ac lin 1 100k 100k" "let supply = mag(v(outp) - v(outn))" \
             "let psrr_100k = 20 * log10(40 / supply)" "print psrr_100k" .endc]]
 
+    # Output noise at the null and the output change for 1 fF more sensor, both
+    # at 100 kHz with EXC in rms. The kit's MiM model is a bare capacitor, so the
+    # sensor of Cref's kit units is noiseless; a second set of units alone gives
+    # the same capacitance for the thermal limit.
+    set rms [format %.7g [expr {$exc / sqrt(2)}]]
+    set step 1e-15
+    write_deck resolution "resolution: bridge_fe output noise and output per aF at the null, 100 kHz" [concat \
+        [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 ac $rms" "xdut exc sense outp outn vdd 0 bridge_fe" \
+            "cp outp 0 10p" "cn outn 0 10p" "cstep sense 0 0" "vcref cref 0 dc 0 ac 1"] \
+        [sensor s sense $w $l $units] [sensor c cref $w $l $units] \
+        [list .control "let exc_peak = $exc" "let excitation_hz = $frequency" "print exc_peak excitation_hz" \
+            "ac lin 1 $frequency $frequency" \
+            "let cref_pf = imag(-i(vcref)) / (2 * pi * $frequency) * 1e12" "print cref_pf" \
+            "let null = v(outp) - v(outn)" \
+            "alter cstep = $step" "ac lin 1 $frequency $frequency" \
+            "let per_af_uv = mag(v(outp) - v(outn) - ac1.null) / ($step / 1e-18) * 1e6" "print per_af_uv" \
+            "alter cstep = 0" "noise v(outp, outn) vexc lin 1 $frequency $frequency" \
+            "let vn_nv = onoise_spectrum * 1e9" "print vn_nv" .endc]]
+
     # both ramps in one run, each instance on its own supply; the tail current is
     # the sum of the preamplifier's load currents, so its ratio needs no load value
     write_deck startup "startup: preamplifier tail after VDD ramps from 0 V in 1 us and 1 ms, over its operating point" [concat \

@@ -1,0 +1,241 @@
+namespace eval balance {
+    variable limit_ff 2.0
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+
+    # A SPICE value in F: a number with at most a scale suffix.
+    proc value {text} {
+        variable number
+        variable scales
+        if {![regexp -nocase "^($number)(t|g|meg|k|m|u|n|p|f|a)?\$" $text -> mantissa suffix]} {
+            error "'$text' is not a capacitance"
+        }
+        set result [expr {double($mantissa)}]
+        if {$suffix ne ""} {
+            set result [expr {$result * [dict get $scales [string tolower $suffix]]}]
+        }
+        return $result
+    }
+
+    # The net of an extracted node: the part before the first '__', or the
+    # whole name of a bare net.
+    proc net_of {node} {
+        set cut [string first __ $node]
+        if {$cut < 0} {
+            return $node
+        }
+        return [string range $node 0 [expr {$cut - 1}]]
+    }
+
+    # NETLIST
+    # Ports of the first subcircuit, the nets seen on any element, and every
+    # wiring capacitor as {a b farad}.
+    proc read_netlist {path} {
+        if {![file isfile $path] || ![file readable $path]} {
+            error "balance: no netlist at $path"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+
+        # continuation lines joined to theirs, with the number of the first
+        set lines {}
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set line [string trim $line]
+            if {[string index $line 0] eq "+" && [llength $lines]} {
+                lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            } else {
+                lappend lines [list $number $line]
+            }
+        }
+
+        set ports {}
+        set found_subcircuit 0
+        set nets [dict create]
+        set capacitors {}
+        foreach entry $lines {
+            lassign $entry number line
+            if {$line eq "" || [string index $line 0] eq "*"} {
+                continue
+            }
+            set fields [regexp -all -inline {\S+} $line]
+            set head [string tolower [lindex $fields 0]]
+            if {$head eq ".subckt"} {
+                if {!$found_subcircuit} {
+                    set ports [lrange $fields 2 end]
+                    set found_subcircuit 1
+                }
+                foreach node [lrange $fields 2 end] {
+                    dict set nets [string tolower [net_of $node]] 1
+                }
+                continue
+            }
+            if {[string index $head 0] eq "."} {
+                continue
+            }
+            set nodes {}
+            switch -glob -- $head {
+                cw* {
+                    if {[llength $fields] != 4} {
+                        error "balance: $path line $number: a wiring capacitor needs two nodes and a value: '$line'"
+                    }
+                    lassign $fields name a b text
+                    if {[catch {value $text} farad]} {
+                        error "balance: $path line $number: $farad"
+                    }
+                    if {$farad < 0} {
+                        error "balance: $path line $number: negative capacitance $text"
+                    }
+                    lappend capacitors [list $a $b $farad]
+                    set nodes [list $a $b]
+                }
+                r* - c* {
+                    set nodes [lrange $fields 1 2]
+                }
+                x* {
+                    set nodes [lrange [lsearch -all -inline -not $fields *=*] 1 end-1]
+                }
+            }
+            foreach node $nodes {
+                dict set nets [string tolower [net_of $node]] 1
+            }
+        }
+        if {![llength $capacitors]} {
+            error "balance: $path has no wiring capacitor (Cw), so it was not extracted with capacitance"
+        }
+        return [dict create path $path ports $ports subcircuit $found_subcircuit \
+            nets $nets capacitors $capacitors]
+    }
+
+    # Wiring capacitance of a net in fF: every Cw with one end on the net and
+    # the other end off it.
+    proc wiring {netlist net} {
+        set path [dict get $netlist path]
+        set key [string tolower $net]
+        if {![dict exists $netlist nets $key]} {
+            error "balance: $path has no node of net $net"
+        }
+        set total 0.0
+        set count 0
+        foreach capacitor [dict get $netlist capacitors] {
+            lassign $capacitor a b farad
+            set on_a [string equal -nocase [net_of $a] $net]
+            set on_b [string equal -nocase [net_of $b] $net]
+            if {$on_a != $on_b} {
+                set total [expr {$total + $farad}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "balance: $path has no wiring capacitor from net $net to another net"
+        }
+        return [expr {$total * 1e15}]
+    }
+
+    # The top plate of Cref is the first port of its netlist's subcircuit.
+    proc top_net {netlist} {
+        if {![dict get $netlist subcircuit] || ![llength [dict get $netlist ports]]} {
+            error "balance: [dict get $netlist path] has no .subckt line with ports, so Cref's top plate is unknown"
+        }
+        return [lindex [dict get $netlist ports] 0]
+    }
+
+    # REF wiring less Cref's own, SENSE wiring, and their difference, in fF.
+    # An empty cref_path measures the two nets as they are.
+    proc measure {bridge_path cref_path {ref REF} {sense SENSE}} {
+        variable limit_ff
+        if {[string equal -nocase $ref $sense]} {
+            error "balance: the two nets are both $ref"
+        }
+        set bridge [read_netlist $bridge_path]
+        set result [dict create ref $ref sense $sense bridge $bridge_path \
+            ref_ff [wiring $bridge $ref] sense_ff [wiring $bridge $sense]]
+        set own 0.0
+        if {$cref_path ne ""} {
+            set cref [read_netlist $cref_path]
+            set top [top_net $cref]
+            set own [wiring $cref $top]
+            dict set result cref $cref_path
+            dict set result cref_top $top
+            dict set result cref_own_ff $own
+        }
+        # rounded to 1 zF, so a sum that lands exactly on the limit is not
+        # pushed over it by the last bit of a double
+        set difference [expr {round(([dict get $result ref_ff] - $own - [dict get $result sense_ff]) * 1e6) / 1e6}]
+        dict set result difference_ff $difference
+        dict set result limit_ff $limit_ff
+        dict set result verdict [expr {abs($difference) <= $limit_ff ? "PASS" : "FAIL"}]
+        return $result
+    }
+
+    proc report {result} {
+        set ref [dict get $result ref]
+        set sense [dict get $result sense]
+        set bridge [dict get $result bridge]
+        set lines [list [format "ref_ff = %.4f (%s in %s)" [dict get $result ref_ff] $ref $bridge]]
+        if {[dict exists $result cref_own_ff]} {
+            lappend lines [format "cref_own_ff = %.4f (%s in %s)" [dict get $result cref_own_ff] \
+                [dict get $result cref_top] [dict get $result cref]]
+            set about "$ref less Cref's own, less $sense"
+        } else {
+            set about "$ref less $sense, no Cref netlist"
+        }
+        set difference [dict get $result difference_ff]
+        set limit [dict get $result limit_ff]
+        lappend lines [format "sense_ff = %.4f (%s in %s)" [dict get $result sense_ff] $sense $bridge] \
+            [format "difference_ff = %.4f (%s)" $difference $about]
+        if {[dict get $result verdict] eq "PASS"} {
+            lappend lines [format "PASS balance: |difference| %.3f fF is within %g fF" [expr {abs($difference)}] $limit]
+        } else {
+            lappend lines [format "FAIL balance: |difference| %.3f fF is over %g fF" [expr {abs($difference)}] $limit]
+        }
+        return [join $lines \n]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {
+    set usage [join [list \
+        "usage: tclsh check/balance.tcl \[-ref NET\] \[-sense NET\] BRIDGE.spice CREF.spice" \
+        "       tclsh check/balance.tcl \[-ref NET\] \[-sense NET\] -nocref NETLIST.spice"] \n]
+    set ref REF
+    set sense SENSE
+    set nocref 0
+    set files {}
+    set status [catch {
+        for {set k 0} {$k < [llength $argv]} {incr k} {
+            set word [lindex $argv $k]
+            switch -- $word {
+                -ref - -sense {
+                    if {$k + 1 >= [llength $argv]} {
+                        error "balance: $word needs a net name\n$usage"
+                    }
+                    set [string range $word 1 end] [lindex $argv [incr k]]
+                }
+                -nocref {
+                    set nocref 1
+                }
+                default {
+                    if {[string index $word 0] eq "-"} {
+                        error "balance: unknown option $word\n$usage"
+                    }
+                    lappend files $word
+                }
+            }
+        }
+        if {[llength $files] != ($nocref ? 1 : 2)} {
+            error "balance: wrong number of netlists\n$usage"
+        }
+        set result [balance::measure [lindex $files 0] [lindex $files 1] $ref $sense]
+    } message]
+    if {$status} {
+        if {![string match "balance: *" $message]} {
+            set message "balance: $message"
+        }
+        puts "FAIL $message"
+        exit 1
+    }
+    puts [balance::report $result]
+    exit [expr {[dict get $result verdict] ne "PASS"}]
+}

@@ -1,0 +1,5 @@
+* a wiring capacitor with one node
+.subckt bridge_fe EXC SENSE OUTP OUTN VDD VSS
+Cw0 ref__a_0_0t0 VSS 4e-15
+Cw1 SENSE__label1xt0 4e-15
+.ends bridge_fe

@@ -79,8 +79,17 @@ Every proc also takes `ports`, a dict from role to net name, and `outdir`. A sch
 | Command | Checks | Stands in for |
 |---|---|---|
 | `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on VSS that covers its plate and 0.14 um round it; every row of matched transistors or resistor arms mirror-symmetric about its centroid with a dummy at each end, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
+| `tclsh check/balance.tcl BRIDGE.spice CREF.spice` | the wiring capacitance of REF in bridge_fe's RC extraction less that of Cref's top plate in fe_cref's own, against that of SENSE, within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
+
+The balance measure reads the netlists that `signoff extract` writes. A net's wiring capacitance is the sum of every Cw element with one end on a subnode of the net (the node name up to its first `__`, in either case, or the bare net) and the other end off it, so a REF-SENSE capacitor counts on both sides and one within a net on neither. Cref's top plate is the first port of its subcircuit. The measure prints ref_ff, cref_own_ff, sense_ff and difference_ff in fF, then PASS or FAIL, and exits 1 on a FAIL. A netlist that is missing, holds no Cw, has a Cw that does not parse, or has no node of either net (or no capacitor off it) is a FAIL with no figures. `-ref NET -sense NET -nocref NETLIST` compares two nets of one netlist, as for INN and INP of fe_amp:
+
+| Netlist | INN (fF) | INP (fF) | INN less INP (fF) |
+|---|---|---|---|
+| fe_amp, RC extraction at 1e8d69d | 121.745 | 121.995 | -0.250 |
+
+Cref's own top-plate wiring in the extraction of the 40-unit mim_array is 108.810 fF.
 
 ## Benches
 
@@ -133,3 +142,14 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices |
 | psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |
 | startup | bridge_fe | tail_ratio (both ramps) | VDD ramps of 1 us and 1 ms from 0 V with uic; `bench/startup_post.tcl` |
+| resolution | bridge_fe | resolution (aF/rtHz), limit (aF/rtHz), resolution_excess, amplifier_share_pct | output noise density at 100 kHz at the null and output per aF from a 1 fF step, EXC 0.1 V peak as rms, sensor of 40 kit units (noiseless in the kit's model); `bench/resolution_post.tcl` |
+
+The resolution is the output noise density over the output per aF, both rms. Its limit is the bridge's own thermal noise, 2*sqrt(2)*sqrt(4kT*Cref/w)/Vexc with Vexc the 0.1 V peak amplitude (2*sqrt(4kT*Cref/w) over the rms amplitude), taken with the corner's temperature and the deck's own Cref. The row resolution_excess holds the ratio at 1.10 or less. The amplifier share, 1 - (limit/resolution)^2, also carries what the bridge loses away from x = 1 and to the amplifier's input capacitance. On the schematic:
+
+| Corner | Noise at the output (nV/rtHz) | Output per aF (uV rms) | Resolution (aF/rtHz) | Limit (aF/rtHz) | resolution_excess | Share (%) |
+|---|---|---|---|---|---|---|
+| tt | 1992.5 | 0.13178 | 15.12 | 14.53 | 1.041 | 7.69 |
+| ss_hot | 2172.8 | 0.11314 | 19.20 | 17.82 | 1.078 | 13.92 |
+| ff_cold | 1774.0 | 0.14012 | 12.66 | 11.98 | 1.057 | 10.51 |
+| ff_hot | 2462.6 | 0.15021 | 16.39 | 15.65 | 1.047 | 8.86 |
+| ss_cold | 1562.5 | 0.10792 | 14.48 | 13.63 | 1.062 | 11.32 |
