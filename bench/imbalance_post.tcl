@@ -9,25 +9,25 @@ if {[catch {
             error "$name is not set"
         }
     }
-    set pad [expr {[lindex $argv 0] eq "pad"}]
-    set offset [expr {[lindex $argv 0] eq "offset"}]
-    set names {i_ec i_es window}
-    if {$offset} {
-        lappend names i_ppc i_pps i_pmc i_pms i_mpc i_mps i_mmc i_mms
-    } else {
-        lappend names i_pc i_ps i_mc i_ms
+    set mode [lindex $argv 0]
+    set outputs [dict create "" {plus minus} pad {plus minus null} \
+        offset {plus_high minus_high plus_low minus_low}]
+    if {![dict exists $outputs $mode]} {
+        error "no mode '$mode' (pad, offset or none)"
     }
-    if {$pad} {
-        lappend names i_nc i_ns
+    set pad [expr {$mode eq "pad"}]
+    set offset [expr {$mode eq "offset"}]
+    set labels [concat exc [dict get $outputs $mode]]
+    set names {}
+    if {$mode eq ""} {
+        lappend names cref_pf
+    }
+    foreach label $labels {
+        lappend names ${label}_re ${label}_im
     }
     set values [y11::read_log [file join $env(SIGNOFF_DIR) run.log] $names]
-    set scale [expr {2.0 / [dict get $values window]}]
-    foreach {label cosine sine} {plus i_pc i_ps minus i_mc i_ms exc i_ec i_es null i_nc i_ns
-            plus_high i_ppc i_pps minus_high i_pmc i_pms plus_low i_mpc i_mps minus_low i_mmc i_mms} {
-        if {[dict exists $values $cosine]} {
-            set $label [measures::phasor [expr {$scale * [dict get $values $cosine]}] \
-                [expr {$scale * [dict get $values $sine]}]]
-        }
+    foreach label $labels {
+        set $label [measures::phasor [dict get $values ${label}_re] [dict get $values ${label}_im]]
     }
     set design [hand::design]
     set hand [hand::imbalance $design $env(SIGNOFF_CORNER)]
@@ -49,6 +49,10 @@ if {[catch {
             set cs [expr {$sensor * (1 + $sign * $d) + 1e-12}]
             dict set hand $label [numbers::scale [hand::solve $bridge [dict get $bridge nr] $cs] $factor]
         }
+    }
+    if {$mode eq ""} {
+        set null_pf [measures::null_point [dict get $values cref_pf] $plus $minus [dict get $hand d]]
+        puts "null_pf = [format %.6g $null_pf]"
     }
     set vexc [dict get $hand bridge exc]
     set pairs [expr {$offset ? {{plus_high minus_high} {plus_low minus_low}} : {{plus minus}}}]

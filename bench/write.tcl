@@ -49,6 +49,17 @@ proc kit_bridge {tag segments w l cref length sensor input} {
     return $lines
 }
 
+# Control lines that print each output's phasor, and the excitation's, as
+# NAME_re and NAME_im, from {name expression ...}.
+proc phasor_lines {outputs} {
+    set lines {}
+    foreach {name voltage} [concat $outputs {exc v(exc)}] {
+        lappend lines "let ${name}_re = real($voltage)" "let ${name}_im = imag($voltage)" \
+            "print ${name}_re ${name}_im"
+    }
+    return $lines
+}
+
 proc front_end_decks {} {
     global here
     source [file join $here .. design front_end.tcl]
@@ -86,69 +97,56 @@ proc front_end_decks {} {
             "cp outp 0 10p" "cn outn 0 10p"] [sensor s sense $w $l $units] \
         [list .control "op" "let idd = -i(vdd) * 1e6" "print idd" .endc]]
 
-    # A period and a half settles the bridge from its operating point (Rb*Cref
-    # is 2.2 us at ss_cold), and one period is integrated, because each period
-    # of the extracted amplifier is costly. One period of settling moved the
-    # ss_cold error by 0.7 %.
-    set period [expr {1.0 / $frequency}]
-    set start [format %g [expr {1.5 * $period}]]
-    set stop [format %g [expr {2.5 * $period}]]
-    write_deck imbalance "imbalance: bridge_fe output phasors with the sensor at Cref(1 - d) and Cref(1 + d)" [concat \
-        [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)" \
+    # Small-signal runs at EXC's frequency, each from its own operating point
+    set ac [list .control "ac lin 1 $frequency $frequency"]
+    set excitation "dc 0 ac $exc"
+
+    # design review, finding 14: the sensor is the capacitance that the built
+    # Cref presents from REF to VSS at this corner, measured on an instance of
+    # fe_cref of its own, times 1 + d and 1 - d. The sensor is off chip, so it is
+    # an ideal capacitor, set by alter before the second run.
+    set nominal [format %g [expr {$units * [dogwood::leaf mim_unit c]}]]
+    write_deck imbalance "imbalance: bridge_fe output phasors with the sensor at the probed Cref(1 - d) and Cref(1 + d)" [concat \
+        [list "vdd vdd 0 {vdd}" "vexc exc 0 $excitation" \
             "xplus exc senp outpp outnp vdd 0 bridge_fe" "cpp outpp 0 10p" "cnp outnp 0 10p" \
-            "xminus exc senm outpm outnm vdd 0 bridge_fe" "cpm outpm 0 10p" "cnm outnm 0 10p"] \
-        [sensor p senp $w [format %.6g [expr {$l * (1 + $d)}]] $units] \
-        [sensor m senm $w [format %.6g [expr {$l * (1 - $d)}]] $units] \
-        [list .control "tran 50n $stop 0 50n" \
-            "let wt = 2 * pi * $frequency * time" \
-            "let plus = v(outpp) - v(outnp)" "let minus = v(outpm) - v(outnm)" \
-            "let pc = plus * cos(wt)" "let ps = plus * sin(wt)" \
-            "let mc = minus * cos(wt)" "let ms = minus * sin(wt)" \
-            "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
-            "foreach name pc ps mc ms ec es" \
-            "  meas tran i_\$name integ \$name from=$start to=$stop" \
-            "end" "let window = $period" "print window" .endc]]
+            "xminus exc senm outpm outnm vdd 0 bridge_fe" "cpm outpm 0 10p" "cnm outnm 0 10p" \
+            "csp senp 0 $nominal" "csm senm 0 $nominal" \
+            "vprobe probe 0 dc 0 ac 1" "xprobe probe 0 fe_cref"] \
+        $ac [list "let cref = imag(-i(vprobe)) / (2 * pi * $frequency)" "let cref_pf = cref * 1e12" \
+            "print cref_pf" "let sensor_plus = cref * [expr {1 + $d}]" \
+            "let sensor_minus = cref * [expr {1 - $d}]" "alter csp = sensor_plus" "alter csm = sensor_minus" \
+            "ac lin 1 $frequency $frequency"] \
+        [phasor_lines {plus {v(outpp) - v(outnp)} minus {v(outpm) - v(outnm)}}] .endc]
 
     # design review, finding 2: 1 pF from SENSE to VSS with Cref raised by 1 pF,
     # as the bridge built from kit devices round fe_amp, and a third bridge with
-    # the pad and the sensor at Cref for the null shift
+    # the pad and the sensor at Cref for the null shift. This bench and the next
+    # take no Cref probe. Their Cref is kit units in the bench, with none of
+    # fe_cref's wiring, so a sensor of the same units already matches it.
     set segments [front_end::value $design bridge rb_units]
     set pad_units [expr {$units + int(round(1e-12 / [dogwood::leaf mim_unit c]))}]
-    set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)"]
+    set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 $excitation"]
     foreach {tag cref length} [list p $pad_units [expr {$l * (1 + $d)}] \
             m $pad_units [expr {$l * (1 - $d)}] n $units $l] {
         lappend lines {*}[kit_bridge $tag $segments $w $l $cref [format %.6g $length] $units sen$tag] \
             "cpad$tag sen$tag 0 1p"
     }
     write_deck imbalance_pad "imbalance_pad: 1 pF on SENSE with Cref raised by 1 pF, and the null shift per pF" [concat \
-        $lines [list .control "tran 50n $stop 0 50n" \
-            "let wt = 2 * pi * $frequency * time" \
-            "let plus = v(opp) - v(onp)" "let minus = v(opm) - v(onm)" "let null = v(opn) - v(onn)" \
-            "let pc = plus * cos(wt)" "let ps = plus * sin(wt)" \
-            "let mc = minus * cos(wt)" "let ms = minus * sin(wt)" \
-            "let nc = null * cos(wt)" "let ns = null * sin(wt)" \
-            "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
-            "foreach name pc ps mc ms nc ns ec es" \
-            "  meas tran i_\$name integ \$name from=$start to=$stop" \
-            "end" "let window = $period" "print window" .endc]]
+        $lines $ac [phasor_lines {plus {v(opp) - v(onp)} minus {v(opm) - v(onm)} null {v(opn) - v(onn)}}] .endc]
 
     # second review, case 1: the imbalance with 5 mV of offset at the
     # preamplifier's input, either sign, in a bridge of kit devices round fe_amp
-    set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 dc 0 sin(0 $exc $frequency)"]
-    set measures {}
-    foreach {tag offset length} [list pp 5m [expr {$l * (1 + $d)}] pm 5m [expr {$l * (1 - $d)}] \
-            mp -5m [expr {$l * (1 + $d)}] mm -5m [expr {$l * (1 - $d)}]] {
+    set lines [list "vdd vdd 0 {vdd}" "vexc exc 0 $excitation"]
+    set outputs {}
+    foreach {tag offset length label} [list pp 5m [expr {$l * (1 + $d)}] plus_high \
+            pm 5m [expr {$l * (1 - $d)}] minus_high mp -5m [expr {$l * (1 + $d)}] plus_low \
+            mm -5m [expr {$l * (1 - $d)}] minus_low] {
         lappend lines {*}[kit_bridge $tag $segments $w $l $units [format %.6g $length] $units in$tag] \
             "vos$tag in$tag sen$tag dc $offset"
-        lappend measures "let out$tag = v(op$tag) - v(on$tag)" "let ${tag}c = out$tag * cos(wt)" "let ${tag}s = out$tag * sin(wt)"
+        lappend outputs $label "v(op$tag) - v(on$tag)"
     }
     write_deck imbalance_offset "imbalance_offset: imbalance with 5 mV of either sign at the preamplifier input" [concat \
-        $lines [list .control "tran 50n $stop 0 50n" \
-            "let wt = 2 * pi * $frequency * time"] $measures \
-        [list "let ec = v(exc) * cos(wt)" "let es = v(exc) * sin(wt)" \
-            "foreach name ppc pps pmc pms mpc mps mmc mms ec es" \
-            "  meas tran i_\$name integ \$name from=$start to=$stop" \
-            "end" "let window = $period" "print window" .endc]]
+        $lines $ac [phasor_lines $outputs] .endc]
 
     write_deck psrr "psrr: bridge_fe differential output against VDD at 100 kHz, referred by the chain gain of 40" [concat \
         [list "vdd vdd 0 dc {vdd} ac 1" "vexc exc 0 dc 0" "xdut exc sense outp outn vdd 0 bridge_fe" \

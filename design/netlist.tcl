@@ -19,6 +19,14 @@ if {[catch {
         puts -nonewline $handle [front_end::$writer $design $kit]
         close $handle
     }
+    # Cref alone, for the benches that probe it
+    foreach {procname parameters} [front_end::bridge_primitives $design] {
+        if {$procname eq "mim_array"} {
+            set handle [open build/spice/[dict get $parameters name].spice w]
+            puts -nonewline $handle [dogwood::netlist_of $procname $parameters $kit]
+            close $handle
+        }
+    }
     foreach leaf {rhpo_segment mim_unit} {
         set handle [open build/spice/$leaf.spice w]
         puts -nonewline $handle [dogwood::leaf_netlist $leaf $kit]

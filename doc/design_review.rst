@@ -205,10 +205,13 @@ the plan, and the test or run that must show the change works.
      - medium
      - Each sample runs both d values in one run. CI time is budgeted at
        40 minutes on 2 cores.
-     - CI run time printed by .ci/run. The imbalance bench runs four periods
-       (two to settle, two integrated) and takes about 9 s a run. .ci/run on
-       a fresh clone took 150 s on 8 cores, 122 s of it in signoff; a
-       machine of 2 cores has not been timed.
+     - CI run time printed by .ci/run. The three imbalance benches are ac
+       runs at 100 kHz, so they need no settling and no integration. A whole
+       signoff run of signoff/bridge_fe.toml, with fe_amp on its RC
+       extraction, took 25.1 min of user CPU time on 8 cores, against 43.3
+       min with the earlier transient benches. Before fe_amp was laid out,
+       .ci/run on a fresh clone took 150 s on 8 cores, 122 s of it in
+       signoff. A machine of 2 cores has not been timed.
 
 
 Findings of the review of the layout step
@@ -240,7 +243,13 @@ of the present design are in doc/sizing.md and in row 15.
        presents from REF to VSS, as extracted at the same corner. Every other
        parasitic of REF and SENSE is balanced within 2 fF, and the datasheet
        gives the null point at each corner.
-     - Not built yet. It comes with the layout of bridge_fe.
+     - The imbalance bench drives an instance of fe_cref of its own in a
+       first ac run, prints its capacitance as cref_pf, and sets the off-chip
+       sensor to that value times 1 + d and 1 - d by alter before the second
+       run. It prints the null point as null_pf. On the schematic the null
+       lies at the probed Cref at all five corners, 0.005 % high from the
+       linear reading in d (README, Front-end benches). The REF and SENSE
+       balance measure comes with the layout of bridge_fe.
    * - 15
      - The constant-gm bias makes every current follow T/R, and no corner was
        hot with low resistors. The schematic drew 380 uA at ff, 125 C, res

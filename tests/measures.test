@@ -54,18 +54,52 @@ test step-straddle {phasors on either side of the axis, 175.39 and -4.08 degrees
 } -result 179.47
 
 # PHASOR
-test phasor-sign {integrals of 2*cos(wt + 30 degrees) over one period give 2 at 30 degrees} -body {
-    set steps 10000
-    set cosine 0.0
-    set sine 0.0
-    for {set k 0} {$k < $steps} {incr k} {
-        set wt [expr {2 * acos(-1) * ($k + 0.5) / $steps}]
-        set v [expr {2 * cos($wt + acos(-1) / 6)}]
-        set cosine [expr {$cosine + $v * cos($wt) * 2.0 / $steps}]
-        set sine [expr {$sine + $v * sin($wt) * 2.0 / $steps}]
-    }
-    lmap value [measures::phasor $cosine $sine] {format %.4f $value}
-} -result {1.7321 1.0000}
+test phasor-parts {an ac run's real and imaginary parts in that order} -body {
+    measures::phasor -1.805e-02 2.982e-03
+} -result {-1.805e-02 2.982e-03}
+
+test phasor-garbled {a part that is not a number fails} -body {
+    measures::phasor -1.805e-02 2.98x2e-03
+} -returnCodes error -result {measures: imaginary is not a number: '2.98x2e-03'}
+
+# NULL POINT
+# Outputs k*(s - s0) at s = +d and -d for a known null s0, with k complex
+proc bridge_outputs {k s0 d} {
+    list [numbers::scale $k [expr {$d - $s0}]] [numbers::scale $k [expr {-$d - $s0}]]
+}
+
+test null-centred {outputs equal and opposite put the null at Cref} -body {
+    measures::null_point 10.0 {-0.018 0.003} {0.018 -0.003} 0.01
+} -result 10.0
+
+test null-shifted {a null at +0.2 % of Cref reads 10.02 pF} -body {
+    lassign [bridge_outputs {-0.9 0.3} 0.002 0.01] plus minus
+    format %.6f [measures::null_point 10.0 $plus $minus 0.01]
+} -result 10.020000
+
+test null-orders {the outputs the other way round put the null on the other side} -body {
+    lassign [bridge_outputs {-0.9 0.3} 0.002 0.01] plus minus
+    list [format %.6f [measures::null_point 10.0 $plus $minus 0.01]] \
+        [format %.6f [measures::null_point 10.0 $minus $plus 0.01]]
+} -result {10.020000 9.980000}
+
+test null-quadrature {a residual at right angles to the slope leaves the null in place} -body {
+    lassign [bridge_outputs {-0.9 0.3} 0.0 0.01] plus minus
+    set residual [numbers::multiply {0 0.001} {-0.9 0.3}]
+    format %.6f [measures::null_point 10.0 [numbers::add $plus $residual] [numbers::add $minus $residual] 0.01]
+} -result 10.000000
+
+test null-flat {equal outputs at +d and -d fail} -body {
+    measures::null_point 10.0 {0.01 0.002} {0.01 0.002} 0.01
+} -returnCodes error -result {measures: the outputs at +d and -d are equal, so there is no null}
+
+test null-cref-zero {a probe that reads no capacitance fails} -body {
+    measures::null_point 0 {-0.018 0.003} {0.018 -0.003} 0.01
+} -returnCodes error -result {measures: cref is not positive: 0}
+
+test null-garbled {an output part that is not a number fails} -body {
+    measures::null_point 10.0 {-0.018 nan} {0.018 -0.003} 0.01
+} -returnCodes error -result {measures: plus is not a number: 'nan'}
 
 # RATIO
 test ratio-past-limits {ratios just outside 0.9 and 1.1 are reported as they are} -body {
@@ -81,7 +115,7 @@ test ratio-garbled {a garbled value fails} -body {
 } -returnCodes error -result {measures: after is not a number: '0.9x'}
 
 # POST SCRIPTS
-proc post {script log {corner tt}} {
+proc post {script log {corner tt} {mode ""}} {
     global root cases env
     set dir [file join $root build tests post_measures]
     file delete -force $dir
@@ -93,14 +127,18 @@ proc post {script log {corner tt}} {
     if {$corner ne ""} {
         set env(SIGNOFF_CORNER) $corner
     }
-    set status [catch {exec tclsh [file join $root bench $script] 2>@1} output]
+    set status [catch {exec tclsh [file join $root bench $script] {*}$mode 2>@1} output]
     unset -nocomplain env(SIGNOFF_DIR) env(SIGNOFF_CORNER)
     list $status $output
 }
 
-test imbalance-post {a run at tt gives its errors and a step near 180 degrees} -body {
+test imbalance-post {a run at tt gives the null, its errors and a step near 180 degrees} -body {
     post imbalance_post.tcl imbalance_tt_log.txt
-} -match glob -result {0 {*error = 0.2*error = 0.2*flip = 179.4*}}
+} -match glob -result {0 {null_pf = 9.99989*error = 0.7617*error = 0.76*flip = 179.47*}}
+
+test imbalance-post-no-probe {a run that prints no probed Cref fails} -body {
+    post imbalance_post.tcl imbalance_noprobe_log.txt
+} -match glob -result {1 *has no value of cref_pf*}
 
 test imbalance-post-garbled {a garbled value fails the run} -body {
     lindex [post imbalance_post.tcl imbalance_garbled_log.txt] 0
@@ -113,6 +151,22 @@ test imbalance-post-missing {a run without a log fails} -body {
 test imbalance-post-corner {a run without its corner fails} -body {
     post imbalance_post.tcl imbalance_tt_log.txt ""
 } -match glob -result {1 *SIGNOFF_CORNER is not set*}
+
+test imbalance-post-pad {the pad run at tt gives the null shift per pF and a step near 180 degrees} -body {
+    post imbalance_post.tcl imbalance_pad_tt_log.txt tt pad
+} -match glob -result {0 {null_shift_per_pf = 9.6*error = 0.56*error = 0.58*flip = 179.53*}}
+
+test imbalance-post-pad-absent {a plain run's log lacks the pad's third bridge and fails in pad mode} -body {
+    post imbalance_post.tcl imbalance_tt_log.txt tt pad
+} -match glob -result {1 *has no value of null_re*}
+
+test imbalance-post-offset {the offset run at tt gives both offsets' errors and steps, unequal at 5 mV} -body {
+    post imbalance_post.tcl imbalance_offset_tt_log.txt tt offset
+} -match glob -result {0 {*error = 0.27*error = 4.43*flip = 177.04*error = 4.40*error = 0.24*flip = 181.9*}}
+
+test imbalance-post-mode {a mode that the post does not know fails} -body {
+    post imbalance_post.tcl imbalance_tt_log.txt tt pads
+} -match glob -result {1 *no mode 'pads'*}
 
 test startup-post {both ramps' ratios, the second 10 % low} -body {
     post startup_post.tcl startup_log.txt
@@ -175,5 +229,31 @@ r2 outn 0 1
     regexp {vn_100k = (\S+)} $output -> noise
     format %.2f $noise
 } -result 4.07
+
+test imbalance-probe {the imbalance deck centres its sensor on the probed Cref, 10.109 pF, and finds the null there} -body {
+    # fe_cref stands for the array with 109 fF of wiring; the bridge holds the
+    # same cell, and the amplifier is an ideal gain of 40
+    set output [run_stand_in imbalance {
+.subckt fe_cref top vss
+c1 top vss 10.109p
+.ends
+.subckt bridge_fe exc sense outp outn vdd vss
+r1 exc ref 159k
+r2 exc sense 159k
+xc ref vss fe_cref
+e1 outp 0 sense ref 20
+e2 outn 0 ref sense 20
+.ends}]
+    set log [file join $root build tests stand_in imbalance.log]
+    set handle [open $log w]
+    puts $handle $output
+    close $handle
+    lassign [post imbalance_post.tcl $log] status text
+    regexp {cref_pf = (\S+)} $output -> cref
+    regexp {null_pf = (\S+)} $text -> null
+    regexp {output_plus_mv = (\S+).*output_minus_mv = (\S+)} $text -> plus minus
+    # a sensor centred on 10 pF instead would give outputs 20 times apart
+    list $status [format %.3f $cref] [expr {abs($null - 10.109) < 0.001}] [expr {abs($plus / $minus - 1) < 0.02}]
+} -result {0 10.109 1 1}
 
 cleanupTests

@@ -95,7 +95,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ## Front end
 
-`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice). Every part of fe_amp is a primitive with its own ring, and the schematic is one instance of each primitive's own subcircuit, so LVS compares like with like: the pairs and mirrors, the loads as 1:1 ratio arrays, and MP1, MP2, MS1, MS2, RB, RS and RDEG as device rows and resistor strings. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
+`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), and of bridge_fe's Cref, fe_cref, on its own for the imbalance bench's probe. Every part of fe_amp is a primitive with its own ring, and the schematic is one instance of each primitive's own subcircuit, so LVS compares like with like: the pairs and mirrors, the loads as 1:1 ratio arrays, and MP1, MP2, MS1, MS2, RB, RS and RDEG as device rows and resistor strings. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -128,8 +128,22 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | noise | fe_amp | vn_100k (nV/rtHz, input-referred) | inputs driven from 0 Ohm |
 | op | bridge_fe | idd (uA) | EXC at its DC level |
 | offset | fe_amp | vos (mV, input-referred) | both inputs at 0 V, 40 samples |
-| imbalance | bridge_fe | error (%, both d), flip (deg) | EXC 100 mV at 100 kHz, sensors of 40 kit units at Cref(1 - 1 %) and Cref(1 + 1 %) in one run; `bench/imbalance_post.tcl` |
-| imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices |
-| imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices |
+| imbalance | bridge_fe | error (%, both d), flip (deg), cref_pf (probed Cref), null_pf (sensor at the null) | ac run at 100 kHz with EXC at 100 mV, sensor an ideal capacitor at the probed Cref(1 - 1 %) and Cref(1 + 1 %), both in one run; `bench/imbalance_post.tcl` |
+| imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices, sensors of 40 kit units with d on the unit length |
+| imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices, sensors as in imbalance_pad |
 | psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |
 | startup | bridge_fe | tail_ratio (both ramps) | VDD ramps of 1 us and 1 ms from 0 V with uic; `bench/startup_post.tcl` |
+
+The three imbalance benches are small-signal ac runs at the excitation frequency, each from its own operating point, so imbalance_offset keeps the 5 mV offsets' effect through the second stage's gain. Each prints the real and imaginary parts of its output phasors and of EXC, and `bench/imbalance_post.tcl` refers the outputs to EXC and compares them with the hand value. On the schematic at the five corners, the ac figures agree with the earlier transient runs (one period integrated after one and a half) within 0.2 % in output magnitude, 0.05 degrees in phase step and 0.16 points of error. The exception is imbalance_pad's small output near its shifted null at ss_hot, whose error moved by 0.28 points. The transient had not settled in its window. Run on for seven periods at ss_hot, it came within 0.02 % of the ac phasor, against 0.13 % in the window that signoff integrated.
+
+The imbalance bench sizes its sensor from the Cref that bridge_fe is built with (design review, finding 14). An instance of fe_cref of its own is driven at 100 kHz in a first ac run, and C = Im(I)/(2*pi*f) is printed as cref_pf. The sensors are then set by alter to C(1 + d) and C(1 - d) before the second run, so they follow the capacitor corner and, once fe_cref is extracted, its wiring. fe_cref is a library cell of signoff/bridge_fe.toml for this reason, because signoff supplies a deck's subcircuits only from the listed cells. Until bridge_fe and fe_cref are laid out, the probe reads the schematic's 40 kit units. The post script places the null from the two outputs, taken as linear in d, and prints the sensor capacitance there as null_pf for the datasheet. The linear reading puts the null about 0.005 % of Cref high (0.5 fF at tt), an eighth of the 0.04 % budget for the bridge's null shift.
+
+| Corner | cref_pf | null_pf | error at +1 % and -1 % | flip |
+|---|---|---|---|---|
+| tt | 9.99939 | 9.99989 | 0.76 %, 0.76 % | 179.47 |
+| ss_hot | 11.3396 | 11.3403 | 3.62 %, 3.62 % | 179.50 |
+| ff_cold | 8.74886 | 8.74917 | 3.00 %, 3.00 % | 179.49 |
+| ff_hot | 8.74886 | 8.74920 | 2.32 %, 2.32 % | 179.48 |
+| ss_cold | 11.3396 | 11.3403 | 3.75 %, 3.75 % | 179.49 |
+
+These are schematic runs. With an exact d, the errors differ from those of the earlier sensor of kit units with d on the unit length, whose capacitance changed by d*l/(l + dw) only (1.3 % less than d at tt, 2.2 % less at ss). imbalance_pad and imbalance_offset keep that sensor and take no probe. Their bridges are kit devices round fe_amp, and their Cref is kit units in the bench with none of fe_cref's wiring, so a sensor of the same units already matches it, and the extracted fe_cref would unbalance them.
