@@ -208,7 +208,7 @@ the plan, and the test or run that must show the change works.
      - CI run time printed by .ci/run. The three imbalance benches are ac
        runs at 100 kHz, so they need no settling and no integration. A whole
        signoff run of signoff/bridge_fe.toml, with fe_amp on its RC
-       extraction, took 25.3 min of user CPU time on 8 cores, against 52.3
+       extraction, took 25.1 min of user CPU time on 8 cores, against 43.3
        min with the earlier transient benches. Before fe_amp was laid out,
        .ci/run on a fresh clone took 150 s on 8 cores, 122 s of it in
        signoff. A machine of 2 cores has not been timed.
