@@ -13,6 +13,12 @@ proc write_deck {name title lines} {
     set handle [open build/bench/$name.sp w]
     puts $handle $title
     puts $handle "* written by bench/write.tcl from design/primitives.tcl"
+    # KLU solves the extracted netlists (some 20,000 resistors) about four
+    # times faster than the default sparse solver, with the same results, but
+    # ngspice has no noise analysis with it
+    if {[lsearch -regexp $lines {^noise }] < 0} {
+        puts $handle ".options klu"
+    }
     puts $handle [join $lines \n]
     puts $handle ".end"
     close $handle

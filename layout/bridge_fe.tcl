@@ -76,8 +76,8 @@ namespace eval bridge_fe {
 
         # Cref's top plates join REF in metal5 at the right end of their lowest
         # row. The row runs through each unit's via4, so the stub steps up
-        # halfway to the next row before it crosses the dummy units' via4. SENSE
-        # gets the same stub outside Cref.
+        # halfway to the next row before it crosses the dummy units. SENSE gets
+        # the mirror image of the stub, which stops short of Cref's rows.
         set run [dogwood::port_run $cref REF metal5]
         lassign $run top_left top_low top_right top_high
         set top_y [expr {($top_low + $top_high) / 2.0}]
@@ -87,7 +87,10 @@ namespace eval bridge_fe {
         set end [expr {$top_right - $width / 2}]
         lassign [dict get $cref ""] cref_left - cref_right
         dogwood::wire metal5 $width [list [list $end $top_y] [list $end $step_y] [list $inn_x $step_y]]
-        dogwood::wire metal5 $width [list [list [expr {$cref_left - 2.0 - $width / 2}] $step_y] [list $inp_x $step_y]]
+        # the mirror image ends 0.7 um further out, to keep the metal5 spacing
+        # from the left end of Cref's rows
+        set mirror [expr {-$end - 0.7}]
+        dogwood::wire metal5 $width [list [list $mirror $top_y] [list $mirror $step_y] [list $inp_x $step_y]]
         foreach x [list $inn_x $inp_x] {
             dogwood::paint_box metal4 [dogwood::snap [expr {$x - 0.8}]] [dogwood::snap [expr {$step_y - 0.8}]] \
                 [dogwood::snap [expr {$x + 0.8}]] [dogwood::snap [expr {$step_y + 0.8}]]

@@ -127,6 +127,10 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 `make layouts` runs it, `make check-layout` judges fe_amp with the primitives, and `make pictures` (outside CI) writes build/gds/fe_amp.gds and draws doc/fe_amp.png with KLayout (`doc/layout_png.py`).
 
+### Front-end layout
+
+`layout/bridge_fe.tcl` builds bridge_fe after fe_amp: the ratio array of the arms on top, Cref (40 MiM units in 8 rows of 5, inside a ring of dummy units) under it, and fe_amp at the bottom, all on fe_amp's axis. The arms' chains start at the two ends of the row, and their start pieces are joined in metal3 over the array, where EXC rises on the axis to its pin at the top edge. REF and SENSE leave the arms straight down into a lane and run out to the lines of INN and INP, which they follow down in metal4 from the top edge to fe_amp's inputs; the SENSE pin is at the top, and REF runs to the top edge as well so the two match. Cref's top plates join REF in metal5, and SENSE has the same stub outside Cref. The arms' ring and Cref's bottom plates tap out to fe_amp's VSS rails, which run on up the sides. OUTP, OUTN, VDD and VSS are pinned on fe_amp's metal in the top cell.
+
 ### Front-end benches
 
 `bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at the five corners of the specification, the fe_amp benches on fe_amp's RC extraction and the bridge_fe benches on the schematic until bridge_fe is laid out.
