@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout passives-report pictures clean
+.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report pictures clean
 
 all: layouts netlists benches
 
@@ -58,10 +58,17 @@ passives-report: layouts netlists
 	tclsh bench/sweep.tcl build/bench/sweep_res.dat build/bench/res_reduced.dat ya yb yka ykb
 	gnuplot doc/passives.gp
 
-# Outside CI: the amplifier's layout drawn by KLayout into doc/fe_amp.png.
+# REF and SENSE wiring of the extracted bridge_fe, balanced within 2 fF once
+# Cref's own wiring is taken off REF.
+check-balance: layouts netlists
+	signoff extract signoff/bridge_fe.toml bridge_fe fe_cref
+	tclsh check/balance.tcl build/extracted/bridge_fe.spice build/extracted/fe_cref.spice
+
+# Outside CI: the layouts of fe_amp and bridge_fe drawn by KLayout into doc/.
 pictures: layouts
-	cd build/mag && CELLS=fe_amp $(MAGIC) ../../layout/gds.tcl </dev/null >/dev/null
+	cd build/mag && CELLS="fe_amp bridge_fe" $(MAGIC) ../../layout/gds.tcl </dev/null >/dev/null
 	klayout -b -r doc/layout_png.py -rd gds=build/gds/fe_amp.gds -rd cell=fe_amp -rd out=doc/fe_amp.png
+	klayout -b -r doc/layout_png.py -rd gds=build/gds/bridge_fe.gds -rd cell=bridge_fe -rd out=doc/bridge_fe.png
 
 clean:
 	rm -rf build

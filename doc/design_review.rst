@@ -10,9 +10,9 @@ failing cases before any design work started, and each case changed the plan.
 
 The six leaf cells, the tiling procs, the layout checker, the passive
 characterisation benches, the front end's schematics and benches, and the
-layout of the amplifier fe_amp are built. Rows on fe_amp now run on its RC
-extraction (doc/fe_amp.md). bridge_fe is not laid out yet, so its rows still
-run on the schematic.
+layouts of the amplifier fe_amp and of the whole front end bridge_fe are
+built, and every row now runs on their RC extractions (doc/fe_amp.md,
+doc/bridge_fe.md).
 
 
 Findings of the first review
@@ -246,10 +246,14 @@ of the present design are in doc/sizing.md and in row 15.
      - The imbalance bench drives an instance of fe_cref of its own in a
        first ac run, prints its capacitance as cref_pf, and sets the off-chip
        sensor to that value times 1 + d and 1 - d by alter before the second
-       run. It prints the null point as null_pf. On the schematic the null
-       lies at the probed Cref at all five corners, 0.005 % high from the
-       linear reading in d (README, Front-end benches). The REF and SENSE
-       balance measure comes with the layout of bridge_fe.
+       run. It prints the null point as null_pf. With bridge_fe and fe_cref
+       laid out and extracted with resistance and capacitance, cref_pf is
+       10.108 pF at tt (the kit units and 108.8 fF of Cref's own wiring), the
+       null lies within 0.03 % of it at every corner, and the imbalance and
+       phase rows are met at the five corners (worst 11.86 % at ss_cold, step
+       181.95 degrees at ss_hot). make check-balance (check/balance.tcl,
+       tests/balance.test) finds REF less Cref's own wiring 0.70 fF over
+       SENSE, within 2 fF (doc/bridge_fe.md).
    * - 15
      - The constant-gm bias makes every current follow T/R, and no corner was
        hot with low resistors. The schematic drew 380 uA at ff, 125 C, res
@@ -281,12 +285,12 @@ of the present design are in doc/sizing.md and in row 15.
        extraction, signoff run signoff/bridge_fe.toml catches all three, and
        LVS of fe_amp passes on each fault's build (run on copies of the tree),
        so the catch is the row's and not LVS's. PRE_P and PRE_N are labelled in
-       fe_amp's top cell. The start-up row runs on bridge_fe, which has no
-       layout yet, so startup_removed is caught on the schematic of bridge_fe
-       built round the faulty fe_amp, at ff_cold and ss_cold (tail ratio
-       0.0002), and not at tt, ss_hot or ff_hot, where the reference starts by
-       itself. With bridge_fe laid out, the same patch will reach its layout
-       through fe_amp.
+       fe_amp's top cell. With bridge_fe laid out too, gain_resistor_halved
+       and tail_mirror_quarter are still caught on the extractions, but
+       startup_removed is not: on the schematic it was caught at ff_cold and
+       ss_cold (tail ratio 0.0002), while on bridge_fe's RC extraction the
+       reference without its start-up starts after both ramps at all five
+       corners. The fault stays open in signoff/pending (doc/bridge_fe.md).
    * - 17
      - The Verilog-A comparison at 100 kHz alone passes a model with no poles
        or with both poles halved, and never compares noise, input
@@ -329,17 +333,18 @@ now stands.
    * - 1
      - Holds. A 35 mV DC input cuts the undegenerated second stage's gain by
        10.6 % at tt and 15.7 % at ff -40 C, against a 5 % budget.
-     - fixed in the schematic: the second stage is degenerated, and 50 mV at
-       its input moves its gain by 0.33 to 0.46 % (design/sizing.tcl); the
-       row imbalance_offset of signoff/bridge_fe.toml (bench
+     - fixed: the second stage is degenerated, and 50 mV at its input moves
+       its gain by 0.68 to 2.07 % over the five corners (design/sizing.tcl);
+       the row imbalance_offset of signoff/bridge_fe.toml (bench
        imbalance_offset, +5 mV and -5 mV at the preamplifier input) is met
-       on the schematic, worst 5.27 % at ff_cold
+       on fe_amp's RC extraction, worst 17.89 % at ss_cold (doc/bridge_fe.md)
      - second stage
    * - 2
      - Holds. 384 Ohm in one arm moves the null by 0.27 % of Cref and the
        output at d = 1 % by 26 %.
-     - fixed for reschar, which runs on the RC extraction (ratio_error
-       0.003 to 0.005 %); still open for the imbalance bench
+     - fixed: reschar runs on the RC extraction, and the imbalance bench
+       runs on bridge_fe's RC extraction with the arms' strap and contact
+       resistance (worst 11.86 % at ss_cold, doc/bridge_fe.md)
      - reschar bench, imbalance bench
    * - 3
      - Holds. The plan's formula is too large by exactly (Cref + Cin)/Cref,

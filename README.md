@@ -78,7 +78,8 @@ Every proc also takes `ports`, a dict from role to net name, and `outdir`. A sch
 
 | Command | Checks | Stands in for |
 |---|---|---|
-| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on VSS that covers its plate and 0.14 um round it; every row of matched transistors or resistor arms mirror-symmetric about its centroid with a dummy at each end, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
+| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the VSS port's net that covers its plate and 0.14 um round it; every row of matched transistors or resistor arms mirror-symmetric about its centroid with a dummy at each end, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
+| `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF | nothing in signoff |
 | `tclsh check/balance.tcl BRIDGE.spice CREF.spice` | the wiring capacitance of REF in bridge_fe's RC extraction less that of Cref's top plate in fe_cref's own, against that of SENSE, within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
@@ -125,7 +126,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | route_taps, exit_lanes, tap_crossings | plan each port's tap and lane, and refuse taps of different nets that come closer than the metal3 spacing |
 | wire, via, via_stack, rail | draw a wire through points, a via with its landings, a stack of vias, a labelled rail |
 
-`make layouts` runs it, `make check-layout` judges fe_amp with the primitives, and `make pictures` (outside CI) writes build/gds/fe_amp.gds and draws doc/fe_amp.png with KLayout (`doc/layout_png.py`).
+`make layouts` runs it, `make check-layout` judges fe_amp and bridge_fe with the primitives, and `make pictures` (outside CI) writes build/gds/fe_amp.gds and build/gds/bridge_fe.gds and draws doc/fe_amp.png and doc/bridge_fe.png with KLayout (`doc/layout_png.py`).
 
 ### Front-end layout
 
@@ -133,7 +134,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ### Front-end benches
 
-`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at the five corners of the specification, the fe_amp benches on fe_amp's RC extraction and the bridge_fe benches on the schematic until bridge_fe is laid out.
+`bench/write.tcl` writes these decks under build/bench from the design file; `signoff run signoff/bridge_fe.toml` runs them at the five corners of the specification, on the RC extractions of fe_amp and bridge_fe.
 
 | Bench | Cell | Figures | Conditions |
 |---|---|---|---|

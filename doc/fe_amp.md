@@ -50,7 +50,7 @@ The area is set by the resistors. RS alone (80 segments, 163 um tall) takes a th
 
 ## Planted faults
 
-gain_resistor_halved (RL1 10 to 5 segments in the design file, built as two chains of ten in parallel) and tail_mirror_quarter (the tail mirror's reference 2 to 8 fingers) patch the design file, and startup_removed takes MS1, MS2 and RS out of the primitive list that both the netlist writer and layout/fe_amp.tcl read. All three build with `make layouts netlists benches`, and fe_amp passes LVS on each fault's build (run on copies of the tree), so signoff's faults check sees them through the rows: preamp_gain and noise on fe_amp's extraction, and startup on bridge_fe's schematic until bridge_fe is laid out.
+gain_resistor_halved (RL1 10 to 5 segments in the design file, built as two chains of ten in parallel) and tail_mirror_quarter (the tail mirror's reference 2 to 8 fingers) patch the design file, and startup_removed takes MS1, MS2 and RS out of the primitive list that both the netlist writer and layout/fe_amp.tcl read. All three build with `make layouts netlists benches`, and fe_amp passes LVS on each fault's build (run on copies of the tree), so signoff's faults check sees them through the rows: preamp_gain and noise on fe_amp's extraction, and, in that run, startup on bridge_fe's schematic. Once bridge_fe was laid out, startup_removed was no longer caught (doc/bridge_fe.md).
 
 ## CI time
 
