@@ -23,7 +23,7 @@ A resistor array's ports are short pieces on its tracks, so its taps leave the a
 
 ## Sign-off on the extraction
 
-signoff/bridge_fe.toml gives fe_amp its layout with parasitics = "rc". The figures below are from the fresh-clone `.ci/run` of commit 1e8d69d (signoff run signoff/bridge_fe.toml in /tmp/ci/main). The schematic column is from `signoff run --only spec` on a copy of the same tree with fe_amp's layout taken out of the configuration, with the same benches.
+signoff/bridge_fe.toml gives fe_amp its layout with parasitics = "rc". The figures below are from the fresh-clone `.ci/run` of commit 1e8d69d (signoff run signoff/bridge_fe.toml). The schematic column is from `signoff run --only spec` on a copy of the same tree with fe_amp's layout taken out of the configuration, with the same benches.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
