@@ -209,9 +209,12 @@ the plan, and the test or run that must show the change works.
        runs at 100 kHz, so they need no settling and no integration. A whole
        signoff run of signoff/bridge_fe.toml, with fe_amp on its RC
        extraction, took 25.1 min of user CPU time on 8 cores, against 43.3
-       min with the earlier transient benches. Before fe_amp was laid out,
-       .ci/run on a fresh clone took 150 s on 8 cores, 122 s of it in
-       signoff. A machine of 2 cores has not been timed.
+       min with the earlier transient benches. With fe_amp, bridge_fe and
+       fe_cref all extracted and the decks on ngspice's KLU solver, .ci/run
+       on a fresh clone of commit a931e05 took 18 min of wall time on 8
+       cores and 50.7 min of user CPU time, 25.3 min over 2 against the 40
+       minute budget (doc/bridge_fe.md). A machine of 2 cores has not been
+       timed.
 
 
 Findings of the review of the layout step

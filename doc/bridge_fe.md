@@ -80,3 +80,7 @@ gain_resistor_halved and tail_mirror_quarter are caught on the extraction (pream
 | fe_cref.area_um2 | 10,361 um2 |
 
 bridge_fe meets the stretch row of 100,000 um2 and is 50 % over the plan's budget of 60,000 um2. fe_amp alone is over it, and its resistors set its height (doc/fe_amp.md).
+
+## CI time
+
+`.ci/run` on a fresh clone of commit a931e05, with a copy of ../shared beside it, took 18 min 0 s of wall time on 8 cores with nothing else running, and 50 min 42 s of user CPU time. User CPU over 2 is 25.3 min, against the budget of 40 minutes on 2 cores. Sign-off of both configurations took 709 s of it, the tests 190 s, make check-layout 163 s and make check-balance 18 s. A machine of 2 cores has not been timed.
