@@ -42,14 +42,20 @@ namespace eval layout_check {
     }
 
     # READERS
-    # Rectangles by layer from a flattened .mag, in database units.
-    proc read_mag {path} {
+    # The lines of a file, which must be there.
+    proc read_lines {path kind} {
         if {![file readable $path]} {
-            error "$path: no layout file"
+            error "$path: no $kind file"
         }
         set handle [open $path]
         set lines [split [read $handle] \n]
         close $handle
+        return $lines
+    }
+
+    # Rectangles by layer from a flattened .mag, in database units.
+    proc read_mag {path} {
+        set lines [read_lines $path layout]
         set known [tech_types]
         set rects [dict create]
         set section ""
@@ -98,12 +104,7 @@ namespace eval layout_check {
     # Devices from a flattened extraction: {model x y terminals} with terminals
     # {gate drain source} for MOS and {top bottom} for capacitors.
     proc read_ext {path} {
-        if {![file readable $path]} {
-            error "$path: no extraction file"
-        }
-        set handle [open $path]
-        set lines [split [read $handle] \n]
-        close $handle
+        set lines [read_lines $path extraction]
         set known {timestamp version tech style scale resistclasses node substrate port
             cap device parameters merge equiv killnode attr resist distance subcap}
         set devices {}
@@ -161,16 +162,11 @@ namespace eval layout_check {
 
     # Names of the ports of a flattened extraction.
     proc read_ports {path} {
-        if {![file readable $path]} {
-            error "$path: no extraction file"
-        }
-        set handle [open $path]
-        set lines [split [read $handle] \n]
-        close $handle
+        set lines [read_lines $path extraction]
         set ports {}
         foreach line $lines {
-            if {[lindex $line 0] eq "port"} {
-                lappend ports [lindex $line 1]
+            if {[regexp {^port "([^"]*)"} $line -> name]} {
+                lappend ports $name
             }
         }
         return $ports
@@ -178,12 +174,7 @@ namespace eval layout_check {
 
     # Node of each probe: {x y layer node}, node empty where no paint was found.
     proc read_nodes {path} {
-        if {![file readable $path]} {
-            error "$path: no probe file"
-        }
-        set handle [open $path]
-        set lines [split [read $handle] \n]
-        close $handle
+        set lines [read_lines $path probe]
         set probes {}
         set number 0
         foreach line $lines {

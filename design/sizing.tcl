@@ -160,31 +160,6 @@ namespace eval sizing {
         return [list $ratio [expr {abs($ratio - 1) <= $tolerance}]]
     }
 
-    proc operating_deck {corner} {
-        return [join [list "fe_amp operating point at $corner" [corners::header $corner] \
-            ".include [file normalize [file join $sizing::folder fe_amp.spice]]" \
-            "vdd vdd 0 {vdd}" "vip inp 0 dc 0" "vin inn 0 dc 0" \
-            "xamp inp inn outp outn vdd 0 fe_amp" \
-            ".control" "op" \
-            "let idd = -i(vdd) * 1e6" \
-            "let iref = @m.xamp.xfe_mp1.xm_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6 * [front_end::value [front_end::load] bias mp1]" \
-            "let mp2_drain = v(xamp.ng)" \
-            "print idd iref mp2_drain" \
-            ".endc" ".end"] \n]
-    }
-
-    # Supply current of the schematic and its hand value at one corner, from an
-    # operating point alone.
-    proc supply {corner} {
-        variable folder
-        file mkdir $folder
-        set handle [open [file join $folder fe_amp.spice] w]
-        puts $handle [front_end::fe_amp_netlist [front_end::load]]
-        close $handle
-        set figures [values [simulate operating_$corner [operating_deck $corner]] {idd iref mp2_drain}]
-        return [dict merge $figures [bias $corner $figures]]
-    }
-
     # Supply current by simulation and by hand at one corner.
     proc bias {corner figures} {
         variable boltzmann

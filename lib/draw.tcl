@@ -200,22 +200,25 @@ namespace eval dogwood {
     }
 
     # ABBA PAIR
+    # A cell of fingers from checked parameters: pads, label order and risers as
+    # draw_fingers takes them.
+    proc finger_cell {p devices straps pads order risers} {
+        start_cell [dict get $p name]
+        draw_fingers [dict get $p leaf] $devices $straps $pads [dict get $p ports] $order $risers
+        return [finish_cell [dict get $p name] [dict get $p outdir]]
+    }
+
     proc diffpair_abba {parameters} {
         set p [diffpair_check $parameters]
-        start_cell [dict get $p name]
-        draw_fingers [dict get $p leaf] [diffpair_devices $p] [diffpair_straps $p] \
-            {gate_a pad_top gate_b pad_bottom} [dict get $p ports] [diffpair_roles $p] \
-            [diffpair_risers $p]
-        return [finish_cell [dict get $p name] [dict get $p outdir]]
+        return [finger_cell $p [diffpair_devices $p] [diffpair_straps $p] \
+            {gate_a pad_top gate_b pad_bottom} [diffpair_roles $p] [diffpair_risers $p]]
     }
 
     # INTERDIGITATED MIRROR
     proc mirror_interdigitated {parameters} {
         set p [mirror_check $parameters]
-        start_cell [dict get $p name]
-        draw_fingers [dict get $p leaf] [mirror_devices $p] [mirror_straps $p] \
-            {reference pad_top} [dict get $p ports] [mirror_roles $p] [mirror_risers $p]
-        return [finish_cell [dict get $p name] [dict get $p outdir]]
+        return [finger_cell $p [mirror_devices $p] [mirror_straps $p] \
+            {reference pad_top} [mirror_roles $p] [mirror_risers $p]]
     }
 
     # RATIO ARRAY
@@ -447,10 +450,8 @@ namespace eval dogwood {
     # DEVICE ROW
     proc device_row {parameters} {
         set p [row_check $parameters]
-        start_cell [dict get $p name]
-        draw_fingers [dict get $p leaf] [row_devices $p] [row_straps $p] {gate pad_top} \
-            [dict get $p ports] [row_strapped $p] [row_risers $p]
-        return [finish_cell [dict get $p name] [dict get $p outdir]]
+        return [finger_cell $p [row_devices $p] [row_straps $p] {gate pad_top} \
+            [row_strapped $p] [row_risers $p]]
     }
 
     # RESISTOR STRING

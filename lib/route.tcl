@@ -97,11 +97,6 @@ namespace eval dogwood {
         return $result
     }
 
-    proc grid_units {} {
-        variable grid
-        return [expr {round(1.0 / $grid)}]
-    }
-
     proc grow_box {box rect} {
         if {$box eq ""} {
             return $rect

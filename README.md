@@ -149,7 +149,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | startup | bridge_fe | tail_ratio (both ramps) | VDD ramps of 1 us and 1 ms from 0 V with uic; `bench/startup_post.tcl` |
 | resolution | bridge_fe | resolution (aF/rtHz), limit (aF/rtHz), resolution_excess, amplifier_share_pct | output noise density at 100 kHz at the null and output per aF from a 1 fF step, EXC 0.1 V peak as rms, sensor of 40 kit units (noiseless in the kit's model); `bench/resolution_post.tcl` |
 
-The resolution is the output noise density over the output per aF, both rms. Its limit is the bridge's own thermal noise, 2*sqrt(2)*sqrt(4kT*Cref/w)/Vexc with Vexc the 0.1 V peak amplitude (2*sqrt(4kT*Cref/w) over the rms amplitude), taken with the corner's temperature and the deck's own Cref. The row resolution_excess holds the ratio at 1.10 or less. The amplifier share, 1 - (limit/resolution)^2, also carries what the bridge loses away from x = 1 and to the amplifier's input capacitance. On the schematic:
+The resolution is the output noise density over the output per aF, both rms. Its limit is the bridge's own thermal noise, 2*sqrt(2)*sqrt(4kT*Cref/w)/Vexc with Vexc the 0.1 V peak amplitude (2*sqrt(4kT*Cref/w) over the rms amplitude), taken with the corner's temperature and the deck's own Cref. The row resolution_excess holds the ratio at 1.10 or less. The amplifier share, 1 - (limit/resolution)^2, also carries what the bridge loses away from x = 1 and to the amplifier's input capacitance. On the schematic, from signoff run signoff/bridge_fe.toml on commit a13ceae, before anything but fe_amp was laid out (the figures on the extraction are in doc/bridge_fe.md):
 
 | Corner | Noise at the output (nV/rtHz) | Output per aF (uV rms) | Resolution (aF/rtHz) | Limit (aF/rtHz) | resolution_excess | Share (%) |
 |---|---|---|---|---|---|---|
@@ -161,7 +161,7 @@ The resolution is the output noise density over the output per aF, both rms. Its
 
 The three imbalance benches are small-signal ac runs at the excitation frequency, each from its own operating point, so imbalance_offset keeps the 5 mV offsets' effect through the second stage's gain. Each prints the real and imaginary parts of its output phasors and of EXC, and `bench/imbalance_post.tcl` refers the outputs to EXC and compares them with the hand value. On the schematic at the five corners, the ac figures agree with the earlier transient runs (one period integrated after one and a half) within 0.2 % in output magnitude, 0.05 degrees in phase step and 0.16 points of error. The exception is imbalance_pad's small output near its shifted null at ss_hot, whose error moved by 0.28 points. The transient had not settled in its window. Run on for seven periods at ss_hot, it came within 0.02 % of the ac phasor, against 0.13 % in the window that signoff integrated.
 
-The imbalance bench sizes its sensor from the Cref that bridge_fe is built with (design review, finding 14). An instance of fe_cref of its own is driven at 100 kHz in a first ac run, and C = Im(I)/(2*pi*f) is printed as cref_pf. The sensors are then set by alter to C(1 + d) and C(1 - d) before the second run, so they follow the capacitor corner and, once fe_cref is extracted, its wiring. fe_cref is a library cell of signoff/bridge_fe.toml for this reason, because signoff supplies a deck's subcircuits only from the listed cells. Until bridge_fe and fe_cref are laid out, the probe reads the schematic's 40 kit units. The post script places the null from the two outputs, taken as linear in d, and prints the sensor capacitance there as null_pf for the datasheet. The linear reading puts the null about 0.005 % of Cref high (0.5 fF at tt), an eighth of the 0.04 % budget for the bridge's null shift.
+The imbalance bench sizes its sensor from the Cref that bridge_fe is built with (design review, finding 14). An instance of fe_cref of its own is driven at 100 kHz in a first ac run, and C = Im(I)/(2*pi*f) is printed as cref_pf. The sensors are then set by alter to C(1 + d) and C(1 - d) before the second run, so they follow the capacitor corner and, once fe_cref is extracted, its wiring. fe_cref is a library cell of signoff/bridge_fe.toml for this reason, because signoff supplies a deck's subcircuits only from the listed cells. On the schematic the probe reads the 40 kit units; with fe_cref laid out it reads the extracted array, 10.108 pF at tt with its own wiring (doc/bridge_fe.md). The post script places the null from the two outputs, taken as linear in d, and prints the sensor capacitance there as null_pf for the datasheet. The linear reading puts the null about 0.005 % of Cref high (0.5 fF at tt), an eighth of the 0.04 % budget for the bridge's null shift.
 
 | Corner | cref_pf | null_pf | error at +1 % and -1 % | flip |
 |---|---|---|---|---|
@@ -171,4 +171,4 @@ The imbalance bench sizes its sensor from the Cref that bridge_fe is built with 
 | ff_hot | 8.74886 | 8.74920 | 2.32 %, 2.32 % | 179.48 |
 | ss_cold | 11.3396 | 11.3403 | 3.75 %, 3.75 % | 179.49 |
 
-These are schematic runs. With an exact d, the errors differ from those of the earlier sensor of kit units with d on the unit length, whose capacitance changed by d*l/(l + dw) only (1.3 % less than d at tt, 2.2 % less at ss). imbalance_pad and imbalance_offset keep that sensor and take no probe. Their bridges are kit devices round fe_amp, and their Cref is kit units in the bench with none of fe_cref's wiring, so a sensor of the same units already matches it, and the extracted fe_cref would unbalance them.
+These are from signoff run --only spec on a copy of the tree at commit 7e0d38a with no layouts in the configuration, so on the schematic, where the probe reads the kit units (the figures on the extraction are in doc/bridge_fe.md). With an exact d, the errors differ from those of the earlier sensor of kit units with d on the unit length, whose capacitance changed by d*l/(l + dw) only (1.3 % less than d at tt, 2.2 % less at ss). imbalance_pad and imbalance_offset keep that sensor and take no probe. Their bridges are kit devices round fe_amp, and their Cref is kit units in the bench with none of fe_cref's wiring, so a sensor of the same units already matches it, and the extracted fe_cref would unbalance them.
