@@ -97,6 +97,10 @@ namespace eval balance {
                 x* {
                     set nodes [lrange [lsearch -all -inline -not $fields *=*] 1 end-1]
                 }
+                default {
+                    # a continuation or another element could hide a capacitor
+                    error "balance: $path line $number: line not understood: '$line'"
+                }
             }
             foreach node $nodes {
                 dict set nets [string tolower [net_of $node]] 1

@@ -124,6 +124,10 @@ test balance-garbled-value {a capacitor value that does not parse fails} -body {
     run [case garbled_value] [case cref]
 } -match glob -result {1 {FAIL balance: *garbled_value.spice line 3: '4.0e-15x' is not a capacitance}}
 
+test balance-unknown-element {an element the measure does not read fails, since it could hide a capacitor} -body {
+    run [case unknown_element] [case cref]
+} -match glob -result {1 {FAIL balance: *unknown_element.spice line 5: line not understood: 'V1 REF VSS 1'}}
+
 test balance-missing-node {a capacitor with one node fails} -body {
     run [case missing_node] [case cref]
 } -match glob -result {1 {FAIL balance: *missing_node.spice line 4: a wiring capacitor needs two nodes and a value*}}
