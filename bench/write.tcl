@@ -84,6 +84,15 @@ proc front_end_decks {} {
         "noise v(outp, outn) vip lin 1 100k 100k" "let vn_100k = inoise_spectrum * 1e9" \
         "print vn_100k" .endc]]
 
+    # Each input's current over its own voltage: both inputs driven together
+    # (common mode), then in opposite phase (difference mode, Miller included).
+    write_deck cin "cin: fe_amp input capacitance in fF at 100 kHz, common and difference mode" [concat \
+        [list "vip inp 0 dc 0 ac 1" "vin inn 0 dc 0 ac 1"] $amp [list .control "ac lin 1 100k 100k" \
+        "let common_p = -imag(i(vip))" "let common_n = -imag(i(vin))" "alter vin ac = -1" "ac lin 1 100k 100k" \
+        "let w = 2 * pi * 100e3 / 1e15" "let cm_inp = ac1.common_p / w" "let cm_inn = ac1.common_n / w" \
+        "let dm_inp = -imag(i(vip)) / w" "let dm_inn = imag(i(vin)) / w" \
+        "print cm_inp cm_inn dm_inp dm_inn" .endc]]
+
     write_deck offset "offset: fe_amp input offset with both inputs at 0 V" [concat \
         [list "vip inp 0 dc 0" "vin inn 0 dc 0"] $amp [list .control "op" \
         "let zero = v(outp) - v(outn)" "alter vip dc = 0.5m" "alter vin dc = -0.5m" "op" \

@@ -55,6 +55,7 @@ namespace eval balance {
         set found_subcircuit 0
         set nets [dict create]
         set capacitors {}
+        set resistors {}
         foreach entry $lines {
             lassign $entry number line
             if {$line eq "" || [string index $line 0] eq "*"} {
@@ -95,7 +96,15 @@ namespace eval balance {
                     set nodes [lrange $fields 1 2]
                 }
                 x* {
-                    set nodes [lrange [lsearch -all -inline -not $fields *=*] 1 end-1]
+                    set words [lsearch -all -inline -not $fields *=*]
+                    set nodes [lrange $words 1 end-1]
+                    # a kit resistor: two ends and its body
+                    if {[string match -nocase *__res_* [lindex $words end]]} {
+                        if {[llength $nodes] != 3} {
+                            error "balance: $path line $number: a resistor needs two ends and a body: '$line'"
+                        }
+                        lappend resistors [lmap node [lrange $nodes 0 1] {string tolower [net_of $node]}]
+                    }
                 }
                 default {
                     # a continuation or another element could hide a capacitor
@@ -110,7 +119,7 @@ namespace eval balance {
             error "balance: $path has no wiring capacitor (Cw), so it was not extracted with capacitance"
         }
         return [dict create path $path ports $ports subcircuit $found_subcircuit \
-            nets $nets capacitors $capacitors]
+            nets $nets capacitors $capacitors resistors $resistors]
     }
 
     # Wiring capacitance of a net in fF: every Cw with one end on the net and
@@ -174,6 +183,159 @@ namespace eval balance {
         return $result
     }
 
+    # ARMS
+    # The nets inside an arm, from its start to its end: the arm is walked from
+    # its end through one kit resistor at a time. A segment with both ends on one
+    # net is a dummy and is passed over.
+    proc arm_nets {netlist start end} {
+        set path [dict get $netlist path]
+        set goal [string tolower $start]
+        set here [string tolower $end]
+        set segments [lsearch -all -inline -not -exact [dict get $netlist resistors] {}]
+        set live [lmap segment $segments {
+            if {[lindex $segment 0] eq [lindex $segment 1]} continue
+            set segment
+        }]
+        set inside {}
+        set used {}
+        while {$here ne $goal} {
+            set next {}
+            set index 0
+            foreach segment $live {
+                if {$index ni $used && $here in $segment} {
+                    lappend next $index
+                }
+                incr index
+            }
+            if {[llength $next] == 0} {
+                error "balance: $path: the arm from $end stops at net $here before it reaches $start"
+            }
+            if {[llength $next] > 1} {
+                error "balance: $path: the arm from $end branches at net $here into [llength $next] segments"
+            }
+            set index [lindex $next 0]
+            lappend used $index
+            set segment [lindex $live $index]
+            set here [lindex $segment [expr {[lindex $segment 0] eq $here}]]
+            if {$here ne $goal} {
+                set inside [linsert $inside 0 $here]
+            }
+        }
+        return $inside
+    }
+
+    # The wiring capacitance of every net inside the two arms, as a table of
+    # {node fF}, nodes named as in the schematic (A_1 next to EXC on the REF arm,
+    # B_1 on the SENSE arm).
+    proc arm_table {netlist {ref REF} {sense SENSE} {exc EXC}} {
+        set table {}
+        foreach arm {A B} end [list $ref $sense] {
+            set k 0
+            foreach net [arm_nets $netlist $exc $end] {
+                lappend table [list ${arm}_[incr k] [wiring $netlist $net]]
+            }
+        }
+        if {![llength $table]} {
+            error "balance: [dict get $netlist path]: neither arm has a node inside, each is one segment"
+        }
+        return $table
+    }
+
+    # A table file: a node and its capacitance in fF on each line, '#' begins a
+    # comment.
+    proc read_table {path} {
+        if {![file isfile $path] || ![file readable $path]} {
+            error "balance: no arm table at $path"
+        }
+        set handle [open $path]
+        set lines [split [read $handle] \n]
+        close $handle
+        set table {}
+        set number 0
+        foreach line $lines {
+            incr number
+            set line [string trim [regsub {#.*$} $line {}]]
+            if {$line eq ""} continue
+            if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+                error "balance: $path line $number: a node and its capacitance in fF are needed: '$line'"
+            }
+            lappend table $line
+        }
+        return $table
+    }
+
+    # Each node of the A arm against the node at its place in the B arm, and the
+    # two arms' sums, each within the limit.
+    proc judge_arms {table} {
+        variable limit_ff
+        if {![llength $table]} {
+            error "balance: the arm table holds no node"
+        }
+        set values [dict create]
+        foreach row $table {
+            lassign $row node ff
+            if {![regexp {^([AB])_([1-9][0-9]*)$} $node -> arm k]} {
+                error "balance: arm node '$node' is not A_k or B_k"
+            }
+            if {![string is double -strict $ff] || $ff < 0} {
+                error "balance: arm node $node has capacitance '$ff'"
+            }
+            if {[dict exists $values $arm $k]} {
+                error "balance: arm node $node is given twice"
+            }
+            dict set values $arm $k $ff
+        }
+        foreach {arm other} {A B B A} {
+            if {![dict exists $values $arm]} {
+                error "balance: the arm table holds no node of arm $arm"
+            }
+            foreach k [dict keys [dict get $values $arm]] {
+                if {![dict exists $values $other $k]} {
+                    error "balance: arm node ${arm}_$k has no mirror node ${other}_$k"
+                }
+            }
+        }
+        set pairs {}
+        set sum_a 0.0
+        set sum_b 0.0
+        set worst {}
+        foreach k [lsort -integer [dict keys [dict get $values A]]] {
+            set a [dict get $values A $k]
+            set b [dict get $values B $k]
+            set difference [expr {round(($b - $a) * 1e6) / 1e6}]
+            lappend pairs [list $k $a $b $difference]
+            set sum_a [expr {$sum_a + $a}]
+            set sum_b [expr {$sum_b + $b}]
+            if {$worst eq "" || abs($difference) > abs([lindex $worst 1])} {
+                set worst [list $k $difference]
+            }
+        }
+        set total [expr {round(($sum_b - $sum_a) * 1e6) / 1e6}]
+        set verdict [expr {abs($total) <= $limit_ff && abs([lindex $worst 1]) <= $limit_ff ? "PASS" : "FAIL"}]
+        return [dict create pairs $pairs sum_a $sum_a sum_b $sum_b total $total worst $worst \
+            limit_ff $limit_ff verdict $verdict]
+    }
+
+    proc report_arms {arms} {
+        set lines {}
+        foreach pair [dict get $arms pairs] {
+            lassign $pair k a b difference
+            lappend lines [format "arm_node %d: A_%d = %.4f B_%d = %.4f difference_ff = %.4f" $k $k $a $k $b $difference]
+        }
+        lappend lines [format "arms_ff = %.4f %.4f (A, B: every node inside)" [dict get $arms sum_a] [dict get $arms sum_b]]
+        lassign [dict get $arms worst] k worst
+        set limit [dict get $arms limit_ff]
+        set total [dict get $arms total]
+        if {[dict get $arms verdict] eq "PASS"} {
+            lappend lines [format "PASS arms: B less A is %.3f fF in all and %.3f fF at node %d, the worst, each within %g fF" \
+                $total $worst $k $limit]
+        } else {
+            lappend lines [format "FAIL arms: B less A is %.3f fF in all and %.3f fF at node %d, the worst, against %g fF each" \
+                $total $worst $k $limit]
+        }
+        return [join $lines \n]
+    }
+
     proc report {result} {
         set ref [dict get $result ref]
         set sense [dict get $result sense]
@@ -202,10 +364,12 @@ namespace eval balance {
 if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {
     set usage [join [list \
         "usage: tclsh check/balance.tcl \[-ref NET\] \[-sense NET\] BRIDGE.spice CREF.spice" \
-        "       tclsh check/balance.tcl \[-ref NET\] \[-sense NET\] -nocref NETLIST.spice"] \n]
+        "       tclsh check/balance.tcl \[-ref NET\] \[-sense NET\] -nocref NETLIST.spice" \
+        "       tclsh check/balance.tcl -table BRIDGE.spice" \
+        "       tclsh check/balance.tcl -arms TABLE"] \n]
     set ref REF
     set sense SENSE
-    set nocref 0
+    set mode bridge
     set files {}
     set status [catch {
         for {set k 0} {$k < [llength $argv]} {incr k} {
@@ -217,8 +381,11 @@ if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {
                     }
                     set [string range $word 1 end] [lindex $argv [incr k]]
                 }
-                -nocref {
-                    set nocref 1
+                -nocref - -table - -arms {
+                    if {$mode ne "bridge"} {
+                        error "balance: $mode and $word do not go together\n$usage"
+                    }
+                    set mode [string range $word 1 end]
                 }
                 default {
                     if {[string index $word 0] eq "-"} {
@@ -228,10 +395,41 @@ if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {
                 }
             }
         }
-        if {[llength $files] != ($nocref ? 1 : 2)} {
-            error "balance: wrong number of netlists\n$usage"
+        if {[llength $files] != ($mode eq "bridge" ? 2 : 1)} {
+            error "balance: wrong number of files\n$usage"
         }
-        set result [balance::measure [lindex $files 0] [lindex $files 1] $ref $sense]
+        set verdict PASS
+        switch $mode {
+            bridge {
+                set result [balance::measure [lindex $files 0] [lindex $files 1] $ref $sense]
+                set text [balance::report $result]
+                set verdict [dict get $result verdict]
+                if {[catch {balance::judge_arms [balance::arm_table \
+                        [balance::read_netlist [lindex $files 0]] $ref $sense]} arms]} {
+                    append text "\nFAIL arms: [regsub {^balance: } $arms {}]"
+                    set verdict FAIL
+                } else {
+                    append text \n[balance::report_arms $arms]
+                    if {[dict get $arms verdict] ne "PASS"} {
+                        set verdict FAIL
+                    }
+                }
+            }
+            nocref {
+                set result [balance::measure [lindex $files 0] "" $ref $sense]
+                set text [balance::report $result]
+                set verdict [dict get $result verdict]
+            }
+            table {
+                set rows [balance::arm_table [balance::read_netlist [lindex $files 0]] $ref $sense]
+                set text [join [lmap row $rows {format "%s %.4f" {*}$row}] \n]
+            }
+            arms {
+                set arms [balance::judge_arms [balance::read_table [lindex $files 0]]]
+                set text [balance::report_arms $arms]
+                set verdict [dict get $arms verdict]
+            }
+        }
     } message]
     if {$status} {
         if {![string match "balance: *" $message]} {
@@ -240,6 +438,9 @@ if {[info exists argv0] && [file tail $argv0] eq "balance.tcl"} {
         puts "FAIL $message"
         exit 1
     }
-    puts [balance::report $result]
-    exit [expr {[dict get $result verdict] ne "PASS"}]
+    puts $text
+    if {$mode eq "bridge"} {
+        puts $verdict
+    }
+    exit [expr {$verdict ne "PASS"}]
 }

@@ -202,14 +202,21 @@ namespace eval fe_amp {
                     dogwood::wire metal3 [expr {max($tap_width, $width + 0.05)}] [list [list $x $middle] [list $x $level]]
                 }
                 dogwood::wire metal3 $tap_width [list [list $x $level] [list $target $level]]
-                dogwood::via metal3 $target $level 0.8 0.8
+                # the landing is no taller than the tap, so that a tap from the
+                # next track of a resistor array passes it at the metal3 spacing
+                dogwood::via metal3 $target $level 0.8 [expr {$tap_width - 0.06}]
             }
         }
 
-        # spines and rails
+        # spines and rails; a spine spans the heights of its mirror image too,
+        # so the two inputs (and each pair of mirror nets) carry equal metal4
         dict for {key heights} $reach {
             lassign $key side net
             set x [dict get $places $side $net]
+            set image "[expr {$side eq "left" ? "right" : "left"}] [mirror_net $net]"
+            if {[dict exists $reach $image]} {
+                lappend heights {*}[dict get $reach $image]
+            }
             set width [expr {$net in {VDD VSS} ? $rail : $spine}]
             set low [expr {[tcl::mathfunc::min {*}$heights] - 0.5}]
             set high [expr {[tcl::mathfunc::max {*}$heights] + 0.5}]

@@ -21,6 +21,7 @@ namespace eval dogwood {
     dict set rules label          0.3    ;# length of a port label along its strap
     dict set rules track          0.5    ;# metal2 link track over or under a resistor row
     dict set rules track_pitch    0.9    ;# track plus met2.2 spacing, rounded up
+    dict set rules track_gap      0.14   ;# metal2 between pieces on one track (met2.2)
     dict set rules stub           0.6    ;# metal1 from a resistor head to its track
     dict set rules stub_via       0.4    ;# via1 across a stub, met1 directional surround
     dict set rules stub_via_high  0.6    ;# via1 along a stub, two cuts (via.1a, via.2, via.4a)

@@ -253,11 +253,16 @@ namespace eval dogwood {
         set order {}
         foreach piece [dict get $layout pieces] {
             lassign $piece name x0 x1 net role columns
-            lassign $name side trackname
-            set middle [res_track_y $side [lsearch [dict get $tracks $side] $trackname]]
+            lassign $name side index
+            set middle [res_track_y $side $index]
             set y0 [snap [expr {$middle - $track}]]
             set y1 [snap [expr {$middle + $track}]]
             paint_box metal2 $x0 $y0 $x1 $y1
+            # a link keeps its schematic name, so the extraction names the arm's nodes
+            if {$role eq "link"} {
+                box ${x0}um ${y0}um [snap [expr {$x0 + [rule label]}]]um ${y1}um
+                label $net c metal2
+            }
             foreach column $columns {
                 set x [expr {$column * $width + [leaf $leaf head_x]}]
                 lassign [leaf $leaf head_$side] pad_low pad_high

@@ -261,14 +261,16 @@ namespace eval dogwood {
         return $places
     }
 
+    # The straps are mirror images about the row's middle line, as the gate pads
+    # are (gate_b below, gate_a above), so each input sees the same nets at the
+    # same distances. Each gate strap has the other side's drain beside it, which
+    # moves with it in difference mode and adds no Miller capacitance.
     proc diffpair_straps {p} {
-        set roles [list drain_a drain_b]
         if {[dict get $p sources] eq "split"} {
-            lappend roles source_a source_b
+            set roles {drain_a source_a body source_b drain_b}
         } else {
-            lappend roles source
+            set roles {drain_a body source body drain_b}
         }
-        lappend roles body
         return [finger_straps [dict get $p leaf] $roles {gate_a pad_top gate_b pad_bottom}]
     }
 
@@ -509,41 +511,71 @@ namespace eval dogwood {
                 [dict get $ports start_$arm_lower] start_$arm_lower $starts]
         }
 
-        # Each arm has a track of its own on each side, and a piece that would
-        # overlap another of its arm there moves out to the arm's next track.
+        # The arms share the tracks. Each arm runs from its own end of the row, and
+        # a piece in the half nearer its arm's start takes the track next to the
+        # row, one in the far half the track beyond, so a join of one arm and the
+        # same join of the other lie at one distance from the ring. A piece that
+        # would come within the metal2 spacing of another there takes the lowest
+        # track that is clear.
+        # The two arms' drafts are taken in turn, a piece of one and the piece at
+        # its place in the other, so a pair that cannot share a distance is split
+        # over neighbouring tracks.
+        set middle [expr {[llength $row] * $width / 2.0}]
+        set gap [rule track_gap]
         set taken [dict create]
-        set pieces {}
+        set turns [dict create A {} B {}]
+        set index 0
         foreach draft $drafts {
-            lassign $draft side arm x0 x1 net role columns
-            set index 0
-            while {[dict exists $taken "$side $arm $index"]} {
+            dict lappend turns [lindex $draft 1] $index
+            incr index
+        }
+        set order {}
+        foreach a [dict get $turns A] b [dict get $turns B] {
+            lappend order {*}[concat $a $b]
+        }
+        set placed [dict create]
+        foreach draft_index $order {
+            lassign [lindex $drafts $draft_index] side arm x0 x1 net role columns
+            set centre [expr {($x0 + $x1) / 2.0}]
+            set near [expr {$arm eq "A" ? $centre <= $middle : $centre >= $middle}]
+            set index [expr {$near ? 0 : 1}]
+            set tried {}
+            while {1} {
                 set clear 1
-                foreach span [dict get $taken "$side $arm $index"] {
-                    if {$x0 < [lindex $span 1] && [lindex $span 0] < $x1} {
-                        set clear 0
+                if {[dict exists $taken "$side $index"]} {
+                    foreach span [dict get $taken "$side $index"] {
+                        if {$x0 < [lindex $span 1] + $gap && [lindex $span 0] < $x1 + $gap} {
+                            set clear 0
+                        }
                     }
                 }
                 if {$clear} break
-                incr index
-            }
-            dict lappend taken "$side $arm $index" [list $x0 $x1]
-            set trackname [expr {$index ? "$arm[expr {$index + 1}]" : $arm}]
-            lappend pieces [list "$side $trackname" $x0 $x1 $net $role $columns]
-        }
-
-        # tracks out from the row: the first of each arm, then any further ones
-        set tracks [dict create top {A B} bottom {A B}]
-        foreach side {top bottom} {
-            for {set index 1} {1} {incr index} {
-                set added 0
-                foreach arm {A B} {
-                    if {[dict exists $taken "$side $arm $index"]} {
-                        dict lappend tracks $side "$arm[expr {$index + 1}]"
-                        incr added
-                    }
+                lappend tried $index
+                set index 0
+                while {$index in $tried} {
+                    incr index
                 }
-                if {!$added} break
             }
+            dict lappend taken "$side $index" [list $x0 $x1]
+            dict set placed $draft_index [list [list $side $index] $x0 $x1 $net $role $columns]
+        }
+        set pieces [lmap draft_index [lsort -integer [dict keys $placed]] {dict get $placed $draft_index}]
+
+        # tracks out from the row
+        set tracks [dict create]
+        foreach side {top bottom} {
+            set count 1
+            dict for {key spans} $taken {
+                lassign $key used index
+                if {$used eq $side} {
+                    set count [expr {max($count, $index + 1)}]
+                }
+            }
+            set list {}
+            for {set index 0} {$index < $count} {incr index} {
+                lappend list $index
+            }
+            dict set tracks $side $list
         }
         return [dict create row $row chains $chains parallel $parallel pieces $pieces tracks $tracks]
     }

@@ -87,18 +87,28 @@ test balance-fixture {INN and INP of an excerpt of fe_amp's extraction agree wit
 } -result {1 1 -0.0625}
 
 # COMMAND LINE
-test balance-cli-pass {the command prints each figure and PASS, and exits 0} -body {
-    run [case known] [case cref]
-} -match glob -result {0 {ref_ff = 11.5000 (REF in *known.spice)
+test balance-cli-pass {the command prints each figure of the ends and of the arms, then PASS, and exits 0} -body {
+    run [case arms] [case cref]
+} -match glob -result {0 {ref_ff = 6.0000 (REF in *arms.spice)
 cref_own_ff = 3.0000 (REF in *cref.spice)
-sense_ff = 7.7500 (SENSE in *known.spice)
-difference_ff = 0.7500 (REF less Cref's own, less SENSE)
-PASS balance: |difference| 0.750 fF is within 2 fF}}
+sense_ff = 3.0000 (SENSE in *arms.spice)
+difference_ff = 0.0000 (REF less Cref's own, less SENSE)
+PASS balance: |difference| 0.000 fF is within 2 fF
+arm_node 1: A_1 = 4.0000 B_1 = 4.5000 difference_ff = 0.5000
+arm_node 2: A_2 = 3.0000 B_2 = 2.0000 difference_ff = -1.0000
+arms_ff = 7.0000 6.5000 (A, B: every node inside)
+PASS arms: B less A is -0.500 fF in all and -1.000 fF at node 2, the worst, each within 2 fF
+PASS}}
 
-test balance-cli-fail {a difference past the limit exits 1 on FAIL} -body {
+test balance-cli-fail {a difference of the ends past the limit exits 1 on FAIL} -body {
     lassign [run [case sense_past] [case cref]] status output
-    list $status [lindex [split $output \n] end]
-} -result {1 {FAIL balance: |difference| 2.010 fF is over 2 fF}}
+    list $status [lsearch -inline [split $output \n] "FAIL balance:*"] [lindex [split $output \n] end]
+} -result {1 {FAIL balance: |difference| 2.010 fF is over 2 fF} FAIL}
+
+test balance-cli-one-segment {arms of one segment each leave nothing inside to compare, which fails} -body {
+    lassign [run [case known] [case cref]] status output
+    list $status [lsearch -inline [split $output \n] "* arms:*"] [lindex [split $output \n] end]
+} -match glob -result {1 {FAIL arms: *known.spice: neither arm has a node inside, each is one segment} FAIL}
 
 test balance-cli-nocref {-nocref with named nets measures the two as they are} -body {
     run -ref INN -sense INP -nocref [file join $fixtures fe_amp_inputs.spice]
@@ -109,7 +119,7 @@ PASS*}}
 
 test balance-cli-count {one netlist without -nocref fails with the usage} -body {
     run [case known]
-} -match glob -result {1 {FAIL balance: wrong number of netlists*usage:*}}
+} -match glob -result {1 {FAIL balance: wrong number of files*usage:*}}
 
 test balance-cli-option {an unknown option fails} -body {
     lindex [run -cref [case known] [case cref]] 0
@@ -159,5 +169,104 @@ test balance-cref-no-subckt {a Cref netlist with no subcircuit line fails} -body
 test balance-same-net {the same net on both sides fails} -body {
     lindex [run -sense ref [case known] [case cref]] 0
 } -result 1
+
+# ARM NODES
+proc table {name} {
+    global cases
+    file join $cases $name.txt
+}
+
+proc arm_figures {arms} {
+    list [format %.4f [dict get $arms total]] [lindex [dict get $arms worst] 0] \
+        [format %.4f [lindex [dict get $arms worst] 1]] [dict get $arms verdict]
+}
+
+test balance-arms-walk {the arms are walked from REF and SENSE to EXC through kit resistors, dummies passed over} -body {
+    set netlist [balance::read_netlist [case arms]]
+    list [balance::arm_nets $netlist EXC REF] [balance::arm_nets $netlist EXC SENSE]
+} -result {{net_1_2 net_3_4} {net_5_6 net_7_8}}
+
+test balance-arms-known {hand sums of arms.spice: A_1 4.0, A_2 3.0, B_1 4.5 and B_2 2.0 fF} -body {
+    lmap row [balance::arm_table [balance::read_netlist [case arms]]] {
+        list [lindex $row 0] [format %.4f [lindex $row 1]]
+    }
+} -result {{A_1 4.0000} {A_2 3.0000} {B_1 4.5000} {B_2 2.0000}}
+
+test balance-arms-total-past-b {B heavier by 2.01 fF over the arm fails, each node within} -body {
+    arm_figures [balance::judge_arms [balance::read_table [table arms_total_past_b]]]
+} -result {2.0100 2 1.0100 FAIL}
+
+test balance-arms-total-past-a {A heavier by 2.01 fF over the arm fails; the worst node is the first here} -body {
+    arm_figures [balance::judge_arms [balance::read_table [table arms_total_past_a]]]
+} -result {-2.0100 1 -1.0100 FAIL}
+
+test balance-arms-total-at {exactly 2 fF over the arm passes} -body {
+    arm_figures [balance::judge_arms [balance::read_table [table arms_total_at]]]
+} -result {2.0000 1 1.0000 PASS}
+
+test balance-arms-node-past-b {one node B heavier by 2.01 fF fails though the sums agree} -body {
+    arm_figures [balance::judge_arms [balance::read_table [table arms_node_past_b]]]
+} -result {0.0000 1 2.0100 FAIL}
+
+test balance-arms-node-past-a {one node A heavier by 2.01 fF fails though the sums agree} -body {
+    arm_figures [balance::judge_arms [balance::read_table [table arms_node_past_a]]]
+} -result {0.0000 1 -2.0100 FAIL}
+
+test balance-arms-node-inside {nodes 1.99 fF apart pass, whatever the order of the lines} -body {
+    arm_figures [balance::judge_arms [balance::read_table [table arms_node_inside]]]
+} -result {0.0000 1 1.9900 PASS}
+
+test balance-arms-6bb343e {the arms of 6bb343e, every SENSE join on the outer track, fail} -body {
+    set arms [balance::judge_arms [balance::read_table [table arms_6bb343e]]]
+    list [llength [dict get $arms pairs]] {*}[arm_figures $arms]
+} -result {19 7.3298 11 0.4701 FAIL}
+
+test balance-arms-cli-table {-arms judges a table and exits 1 on FAIL} -body {
+    lassign [run -arms [table arms_6bb343e]] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {FAIL arms: B less A is 7.330 fF in all and 0.470 fF at node 11, the worst, against 2 fF each}}
+
+test balance-arms-cli-write {-table writes a table that -arms reads back} -body {
+    lassign [run -table [case arms]] status output
+    list $status $output
+} -result {0 {A_1 4.0000
+A_2 3.0000
+B_1 4.5000
+B_2 2.0000}}
+
+test balance-arms-missing {a node with no mirror node fails} -body {
+    run -arms [table arms_missing]
+} -result {1 {FAIL balance: arm node A_2 has no mirror node B_2}}
+
+test balance-arms-garbled {a table line without a number fails} -body {
+    run -arms [table arms_garbled]
+} -match glob -result {1 {FAIL balance: *arms_garbled.txt line 3: a node and its capacitance in fF are needed: 'A_2 one'}}
+
+test balance-arms-twice {a node given twice fails} -body {
+    run -arms [table arms_twice]
+} -result {1 {FAIL balance: arm node A_1 is given twice}}
+
+test balance-arms-no-table {a missing table fails} -body {
+    run -arms [table absent]
+} -match glob -result {1 {FAIL balance: no arm table at *absent.txt}}
+
+test balance-arms-open {an arm cut in the extraction fails} -body {
+    lassign [run [case arms_open] [case cref]] status output
+    list $status [lsearch -inline [split $output \n] "* arms:*"]
+} -match glob -result {1 {FAIL arms: *arms_open.spice: the arm from SENSE stops at net net_9_9 before it reaches EXC}}
+
+test balance-arms-branch {an arm that branches fails} -body {
+    lassign [run [case arms_branch] [case cref]] status output
+    list $status [lsearch -inline [split $output \n] "* arms:*"]
+} -match glob -result {1 {FAIL arms: *arms_branch.spice: the arm from SENSE branches at net net_5_6 into 2 segments}}
+
+test balance-arms-short {a node of one arm missing from the other in the extraction fails} -body {
+    lassign [run [case arms_short] [case cref]] status output
+    list $status [lsearch -inline [split $output \n] "* arms:*"]
+} -result {1 {FAIL arms: arm node A_2 has no mirror node B_2}}
+
+test balance-arms-garbled-extraction {a resistor line without its body node fails the whole measure} -body {
+    run [case arms_garbled] [case cref]
+} -match glob -result {1 {FAIL balance: *arms_garbled.spice line 4: a resistor needs two ends and a body:*}}
 
 cleanupTests

@@ -11,7 +11,7 @@ proc walk_arm {layout arm start end} {
     set finish {}
     foreach piece [dict get $layout pieces] {
         lassign $piece name - - net role columns
-        if {$role eq "link" && [lindex $name 1] eq $arm} {
+        if {$role eq "link" && [string match ${arm}_* $net]} {
             lappend edges $columns
         } elseif {$net eq $start && [lindex $chain 0] in $columns} {
             set begin [lindex $chain 0]
@@ -56,19 +56,63 @@ foreach {ratio units} {{1 1} 2 {2 1} 1 {3 2} 1 {1 1} 20} {
     } -result {{1 1 1} {1 1 1}}
 }
 
-test res-pieces-apart {pieces on one track never touch} -body {
-    set layout [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 20}]]
-    set touching 0
+# Pieces of one track that come closer than the metal2 spacing.
+proc crowded {layout} {
+    set gap [dogwood::rule track_gap]
+    set count 0
     foreach a [dict get $layout pieces] {
         foreach b [dict get $layout pieces] {
             if {$a ne $b && [lindex $a 0] eq [lindex $b 0]
-                    && [lindex $a 1] < [lindex $b 2] && [lindex $b 1] < [lindex $a 2]} {
-                incr touching
+                    && [lindex $a 1] < [lindex $b 2] + $gap && [lindex $b 1] < [lindex $a 2] + $gap} {
+                incr count
             }
         }
     }
-    set touching
+    return $count
+}
+
+# Links of the two arms at one place in their chains whose tracks differ, as
+# {net net}, and whether the two ends and the two starts share their tracks.
+proc unmatched {layout} {
+    set tracks [dict create]
+    foreach piece [dict get $layout pieces] {
+        lassign $piece track - - net role
+        dict set tracks [expr {$role eq "link" ? $net : $role}] $track
+    }
+    set pairs {}
+    dict for {name track} $tracks {
+        if {[regexp {^A(.*)$} $name -> rest] && [dict exists $tracks B$rest]
+                && [dict get $tracks B$rest] ne $track} {
+            lappend pairs [list $name B$rest]
+        }
+    }
+    list $pairs [expr {[dict get $tracks end_a] eq [dict get $tracks end_b]}] \
+        [expr {[dict get $tracks start_a] eq [dict get $tracks start_b]}]
+}
+
+test res-pieces-apart {pieces on one track keep the metal2 spacing, whichever arm they belong to} -body {
+    crowded [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 20}]]
 } -result 0
+
+test res-arms-one-distance {front-end arms: each join of A on the track of B's join at its place, but the one across the centre} -body {
+    unmatched [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 20}]]
+} -result {{{A_10 B_10}} 1 1}
+
+test res-arms-halves {front-end arms: each arm has half its joins next to the row and half a track out} -body {
+    set layout [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 20}]]
+    set counts [dict create]
+    foreach piece [dict get $layout pieces] {
+        lassign $piece track - - net role
+        if {$role ne "link"} continue
+        dict incr counts "[string index $net 0] [lindex $track 1]"
+    }
+    lsort -stride 2 $counts
+} -result {{A 0} 10 {A 1} 9 {B 0} 9 {B 1} 10}
+
+test res-loads-one-distance {preamplifier loads: ports and joins of the two arms on matching tracks} -body {
+    unmatched [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 10
+        ports {start_a PRE_N start_b PRE_P end_a VSS end_b VSS body VSS}}]]
+} -result {{{A_5 B_5}} 1 1}
 
 test res-netlist {front-end size: 20 segments an arm and two dummies} -body {
     set text [dogwood::res_netlist {name res_ratio ratio {1 1} units 20}]
@@ -109,7 +153,7 @@ proc walk_chains {layout arm start end} {
     set ends {}
     foreach piece [dict get $layout pieces] {
         lassign $piece name - - net role columns
-        if {$role eq "link" && [regexp "^$arm\[0-9\]*\$" [lindex $name 1]]} {
+        if {$role eq "link" && [regexp "^$arm\[0-9\]*_" $net]} {
             lappend edges $columns
         } elseif {$net eq $start} {
             foreach column $columns {
@@ -169,17 +213,8 @@ foreach {ratio units parallel ports} {
             [walk_chains $layout B [dict get $nets start_b] [dict get $nets end_b]]
     } -result [list [list [lrepeat $parallel 1] 1 1] [list [lrepeat $parallel 1] 1 1]]
 
-    test res-apart-$tag "pieces on one track never overlap at $tag" -body {
-        set touching 0
-        foreach a [dict get $layout pieces] {
-            foreach b [dict get $layout pieces] {
-                if {$a ne $b && [lindex $a 0] eq [lindex $b 0]
-                        && [lindex $a 1] < [lindex $b 2] && [lindex $b 1] < [lindex $a 2]} {
-                    incr touching
-                }
-            }
-        }
-        set touching
+    test res-apart-$tag "pieces on one track keep the metal2 spacing at $tag" -body {
+        crowded $layout
     } -result 0
 
     test res-tracks-$tag "every piece is on a listed track at $tag" -body {
@@ -198,7 +233,7 @@ test res-parallel-row {1:1, two units, two chains an arm: the row and its tracks
     set layout [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 2 parallel 2
         ports {start_a OUTP start_b OUTN end_a VSS end_b VSS body VSS}}]]
     list [dict get $layout row] [dict get $layout chains] [dict get $layout tracks]
-} -result {{D A B A B B A B A D} {A {1 3 6 8} B {7 5 4 2}} {top {A B} bottom {A B A2 B2}}}
+} -result {{D A B A B B A B A D} {A {1 3 6 8} B {7 5 4 2}} {top {0 1} bottom {0 1 2 3}}}
 
 test res-parallel-pieces {two chains an arm share a start piece and an end piece below the row} -body {
     set layout [dogwood::res_layout [dogwood::res_check {name r ratio {1 1} units 2 parallel 2
@@ -208,7 +243,7 @@ test res-parallel-pieces {two chains an arm share a start piece and an end piece
         if {$role eq "link"} continue
         list $track $x0 $x1 $net $columns
     }
-} -result {{{bottom A} 8.450 21.550 VSS {3 8}} {{bottom A2} 3.450 16.550 OUTP {1 6}} {{bottom B} 5.950 14.050 VSS {5 2}} {{bottom B2} 10.950 19.050 OUTN {7 4}}}
+} -result {{{bottom 1} 8.450 21.550 VSS {3 8}} {{bottom 2} 3.450 16.550 OUTP {1 6}} {{bottom 0} 5.950 14.050 VSS {5 2}} {{bottom 3} 10.950 19.050 OUTN {7 4}}}
 
 test res-parallel-netlist {two chains an arm ending on the body: segments in series, chains in parallel} -body {
     dogwood::res_netlist {name r ratio {1 1} units 2 parallel 2
@@ -255,6 +290,9 @@ test res-parallel-garbled {a chain count that is not a whole number} -body {
 # again once the B chain ran from the right end, so that the arms' ports are near
 # mirror images, and a shared start became one piece an arm joined over the top.
 # B's chain, its netlist order, the pieces and the tracks changed; the rows did not.
+# The two arms have shared their tracks since, so the file's track names are
+# those of the arm tracks before, and only each piece's span, net, role and
+# columns are compared with it.
 set handle [open [file join [file dirname [file normalize [info script]]] cases res parallel_one.txt]]
 set text [read $handle]
 close $handle
@@ -269,10 +307,11 @@ foreach {parameters netlist row chains pieces tracks} $text {
         set call [expr {$given eq "default" ? $parameters : [concat $parameters parallel 1]}]
         test res-parallel-one-$name-$given "one chain an arm ($given) places and writes $name as before" -body {
             set layout [dogwood::res_layout [dogwood::res_check $call]]
+            set spans [lmap piece [dict get $layout pieces] {lrange $piece 1 end}]
             list [expr {[dogwood::res_netlist $call] eq $netlist}] [expr {[dict get $layout row] eq $row}] \
-                [expr {[dict get $layout chains] eq $chains}] [expr {[dict get $layout pieces] eq $pieces}] \
-                [expr {[dict get $layout tracks] eq $tracks}]
-        } -result {1 1 1 1 1}
+                [expr {[dict get $layout chains] eq $chains}] \
+                [expr {$spans eq [lmap piece $pieces {lrange $piece 1 end}]}]
+        } -result {1 1 1 1}
     }
 }
 
