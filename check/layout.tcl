@@ -830,9 +830,11 @@ namespace eval layout_check {
         return $result
     }
 
-    # Rows are units of one kind on one centre line within one ring region. A row
-    # holds a matched group when its live units carry more than one signature, as
-    # in a pair or a mirror.
+    # Rows are units of one kind on one centre line within one ring region. Every
+    # row that holds a live unit, lone or matched, must end in a dummy at each side.
+    # A row holds a matched group when its live units carry more than one
+    # signature, as in a pair or a mirror, and is then also mirror-symmetric about
+    # their centroid.
     proc rule_rows {units rings} {
         set rows [dict create]
         foreach unit $units ring $rings {
@@ -842,19 +844,26 @@ namespace eval layout_check {
         }
         set names {n nfet p pfet r resistor}
         set faults {}
+        set judged 0
         set matched 0
         dict for {key members} $rows {
             lassign $key kind y
             set what "[dict get $names $kind] row at y [expr {$y / 200.0}]"
             set live [lsearch -all -inline -index 4 $members 0]
-            if {[llength [lsort -unique [lmap unit $live {lindex $unit 3}]]] < 2} continue
-            incr matched
+            if {[llength $live] == 0} continue
+            incr judged
             set ordered [lsort -real -index 1 $members]
-            foreach end [list [lindex $ordered 0] [lindex $ordered end]] {
+            set ends [list [lindex $ordered 0]]
+            if {[llength $ordered] > 1} {
+                lappend ends [lindex $ordered end]
+            }
+            foreach end $ends {
                 if {![lindex $end 4]} {
                     lappend faults "$what ends in a live device at x [expr {[lindex $end 1] / 200.0}]"
                 }
             }
+            if {[llength [lsort -unique [lmap unit $live {lindex $unit 3}]]] < 2} continue
+            incr matched
             set centre [lindex [centroid [lmap unit $live {list [lindex $unit 1] 0}]] 0]
             foreach x [unmirrored [lmap unit $ordered {lindex $unit 1}] $centre] {
                 lappend faults "$what has no mirror image of the device at x [expr {$x / 200.0}] about [expr {$centre / 200.0}]"
@@ -866,7 +875,7 @@ namespace eval layout_check {
         if {[llength $faults]} {
             return [list FAIL [join [lrange $faults 0 2] {; }]]
         }
-        return [list PASS "$matched matched rows mirror-symmetric with a dummy at each end"]
+        return [list PASS "$judged rows with a dummy at each end, $matched of them matched and mirror-symmetric"]
     }
 
     # Live units of one kind in one ring, grouped by signature, must share a

@@ -26,7 +26,8 @@ proc verdicts {dir cell} {
 # DRAWN CASES
 set drawn {ring_closed ring_none ring_outside ring_wrong_kind ring_gap mim_shielded mim_bare
     mim_wrong_net row_symmetric row_inward row_outward row_no_dummy tap_closed tap_gap tap_apart
-    tap_nwell_gap mim_tap_gap mirror_no_dummies res_small res_no_dummy two_rings two_rings_moved}
+    tap_nwell_gap mim_tap_gap mirror_no_dummies res_small res_no_dummy two_rings two_rings_moved
+    string_lone string_no_left string_no_right device_lone device_no_left device_no_right}
 set work [file join $root build cases]
 set flat [file join $root build cases_flat]
 file delete -force $work $flat
@@ -39,12 +40,13 @@ test cases-built {the drawn cases build, flatten and extract} -body {
     set built
 } -result {0 0 0}
 
+# The ring cases hold a lone finger with no dummy beside it, so their rows fail.
 foreach {cell expected} {
-    ring_closed {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
-    ring_none {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
-    ring_outside {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
-    ring_wrong_kind {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
-    ring_gap {{rings FAIL} {shields PASS} {rows PASS} {centroids PASS}}
+    ring_closed {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    ring_none {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
+    ring_outside {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
+    ring_wrong_kind {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
+    ring_gap {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
     mim_shielded {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
     mim_bare {{rings FAIL} {shields FAIL} {rows PASS} {centroids PASS}}
     mim_wrong_net {{rings FAIL} {shields FAIL} {rows PASS} {centroids PASS}}
@@ -59,6 +61,12 @@ foreach {cell expected} {
     res_small {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
     res_no_dummy {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
     two_rings {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
+    string_lone {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
+    string_no_left {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    string_no_right {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    device_lone {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
+    device_no_left {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    device_no_right {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
 } {
     test case-$cell "verdicts on $cell" -body {
         verdicts $flat $cell
@@ -86,6 +94,20 @@ test case-two_rings_moved-says {only the moved pair's row is named, left of the 
     set places [regexp -all -inline {at x ([0-9.]+)} $message]
     list [expr {[llength $places] > 0}] [lsort -unique [lmap {- x} $places {expr {$x < 30}}]]
 } -result {1 1}
+
+# The first row's segments sit at 3.75 and 6.25 um, the fingers' gates at 5.25 and 8.75 um.
+foreach {cell pattern} {
+    string_lone {2 rows with a dummy at each end, 0 of them matched*}
+    string_no_left {resistor row at y 19.25 ends in a live device at x 3.75}
+    string_no_right {resistor row at y 19.25 ends in a live device at x 6.25}
+    device_lone {1 rows with a dummy at each end, 0 of them matched*}
+    device_no_left {nfet row at y 3.25 ends in a live device at x 5.25}
+    device_no_right {nfet row at y 3.25 ends in a live device at x 8.75}
+} {
+    test case-$cell-says "the rows rule on $cell judges the lone rows and names the live end" -body {
+        lindex [layout_check::check_cell $flat $cell] 2 2
+    } -match glob -result $pattern
+}
 
 test case-mim_bare-says {a MiM unit with no ring round it is named} -body {
     lindex [layout_check::check_cell $flat mim_bare] 0 2
@@ -242,9 +264,45 @@ test rows-other-ring {two rows at one height in separate rings are judged apart}
 } -result {PASS FAIL}
 
 test rows-no-row {matched devices with no row to judge fail the rows rule} -body {
-    set units {{n 0 0 {A X VSS} 0} {n 0 2000 {B Y VSS} 0}}
+    set units [concat [unit_row {D A D}] [lmap unit [unit_row {D B D}] {lset unit 2 2000}]]
     layout_check::rule_rows $units [same_ring $units]
 } -result {FAIL {the cell holds matched devices but no row of them to judge}}
+
+test lone-row-ends {a lone row passes with a dummy at each end and fails without either, in either order} -body {
+    set results {}
+    foreach tokens {{D A A D} {A A D} {D A A}} {
+        set units [unit_row $tokens]
+        lappend results [lindex [layout_check::rule_rows $units [same_ring $units]] 0] \
+            [lindex [layout_check::rule_rows [lreverse $units] [same_ring $units]] 0]
+    }
+    set results
+} -result {PASS PASS FAIL FAIL FAIL FAIL}
+
+test lone-row-single {a row of one live device is named once} -body {
+    set units [unit_row {A}]
+    layout_check::rule_rows $units [same_ring $units]
+} -result {FAIL {nfet row at y 0.0 ends in a live device at x 0.0}}
+
+test lone-row-dummies {a row of dummies alone is not judged} -body {
+    set units [unit_row {D D D}]
+    layout_check::rule_rows $units [same_ring $units]
+} -result {PASS {0 rows with a dummy at each end, 0 of them matched and mirror-symmetric}}
+
+test mirror-row-end {a mirror row, every gate on one net, that ends in a live device fails} -body {
+    set units {}
+    foreach x {0 500 1000 1500} drain {OUT IREF IREF OUT} {
+        lappend units [list p $x 0 "IREF [lsort [list $drain VDD]]" 0]
+    }
+    lappend units {p 2000 0 {VDD VDD VDD} 1}
+    layout_check::rule_rows $units [same_ring $units]
+} -result {FAIL {pfet row at y 0.0 ends in a live device at x 0.0; pfet row at y 0.0 has no mirror image of the device at x 10.0 about 3.75}}
+
+test rows-counted {the pass names every row judged and the matched ones among them} -body {
+    set pair [unit_row {D A B B A D}]
+    set lone [lmap unit [unit_row {D C C D}] {lset unit 2 5000}]
+    set units [concat $pair $lone]
+    layout_check::rule_rows $units [same_ring $units]
+} -result {PASS {2 rows with a dummy at each end, 1 of them matched and mirror-symmetric}}
 
 # Resistor segments are {x y a b}; two arms of two segments share EXC.
 set segments {
@@ -274,6 +332,16 @@ test arms-no-dummy {an arm segment at the end of the row fails the rows rule} -b
     set units [layout_check::resistor_arms [lrange $segments 1 end] {} {EXC REF SENSE VSS}]
     lindex [layout_check::rule_rows $units [same_ring $units]] 0
 } -result FAIL
+
+test arms-lone-string {a lone series string is one arm, and fails the rows rule without either end dummy} -body {
+    set string {{0 0 VSS VSS} {500 0 A inner_1} {1000 0 inner_1 inner_2} {1500 0 inner_2 B} {2000 0 VSS VSS}}
+    set results {}
+    foreach list [list $string [lrange $string 1 end] [lrange $string 0 end-1]] {
+        set units [layout_check::resistor_arms $list {} {A B VSS}]
+        lappend results [lindex [layout_check::rule_rows $units [same_ring $units]] 0]
+    }
+    list [lsort -unique [lmap unit [layout_check::resistor_arms $string {} {A B VSS}] {lindex $unit 3}]] $results
+} -result {{VSS {arm A B}} {PASS FAIL FAIL}}
 
 # SHIELD NET BY THE VSS PORT
 # A unit plate at 0..100 with a metal2 shield probed inside it.

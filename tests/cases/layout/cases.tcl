@@ -98,6 +98,26 @@ if {[catch {
     select top cell
     save res_no_dummy
 
+    # LONE ROWS
+    # A series string of two rows of two segments and a device row of two
+    # fingers, whole and with the left or the right dummy of the first row taken out.
+    foreach name {string_lone string_no_left string_no_right} {
+        dogwood::res_string [list name $name segments 4 mode series rows 2]
+    }
+    foreach name {device_lone device_no_left device_no_right} {
+        dogwood::device_row [list name $name kind n fingers 2]
+    }
+    foreach {name use} {
+        string_no_left rhpo_segment_0 string_no_right rhpo_segment_3
+        device_no_left nfet5_finger_0 device_no_right nfet5_finger_3
+    } {
+        load $name
+        select cell $use
+        delete
+        select top cell
+        save $name
+    }
+
     # TWO RINGS SIDE BY SIDE
     # Rows of 2 and 4 fingers a side at one height, each pair in its own ring.
     dogwood::diffpair_abba {name pair_two kind n fingers 2}

@@ -78,7 +78,7 @@ Every proc also takes `ports`, a dict from role to net name, and `outdir`. A sch
 
 | Command | Checks | Stands in for |
 |---|---|---|
-| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the VSS port's net that covers its plate and 0.14 um round it; every row of matched transistors or resistor arms mirror-symmetric about its centroid with a dummy at each end, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
+| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the VSS port's net that covers its plate and 0.14 um round it; every row that holds a live transistor or resistor segment, of a lone device or string as of a matched group, ending in a dummy at each side (a dummy being a device with every terminal on one net); every row of matched transistors or resistor arms also mirror-symmetric about its centroid, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
 | `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF | nothing in signoff |
 | `tclsh check/balance.tcl BRIDGE.spice CREF.spice` | the wiring capacitance of REF in bridge_fe's RC extraction less that of Cref's top plate in fe_cref's own, against that of SENSE, within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
 
