@@ -52,6 +52,8 @@ The area is set by the resistors. RS alone (80 segments, 163 um tall) takes a th
 
 gain_resistor_halved (RL1 10 to 5 segments in the design file, built as two chains of ten in parallel) and tail_mirror_quarter (the tail mirror's reference 2 to 8 fingers) patch the design file, and startup_removed takes MS1, MS2 and RS out of the primitive list that both the netlist writer and layout/fe_amp.tcl read. All three build with `make layouts netlists benches`, and fe_amp passes LVS on each fault's build (run on copies of the tree), so signoff's faults check sees them through the rows: preamp_gain and noise on fe_amp's extraction, and, in that run, startup on bridge_fe's schematic. Once bridge_fe was laid out, startup_removed was no longer caught (doc/bridge_fe.md).
 
+rb_end_dummy_removed deletes the left end dummy of RB's first row from the built fe_rb before fe_amp places it, in the layout only. `make check-layout CELLS=fe_amp` then prints `FAIL rows fe_amp: resistor row at y -357.25 ends in a live device at x 19.5`, and passes without the patch (run by hand at ee8a52b, the fault on a copy of the tree). The layout checker as it was before the rows rule judged lone rows passed the same build.
+
 ## CI time
 
 The same `.ci/run` on a fresh clone took 21 min 25 s of wall time on 8 cores while two other sign-off runs shared the machine, and 56 min 39 s of user CPU time. User CPU over 2 is 28.3 min, against the budget of 40 minutes on 2 cores. A machine of 2 cores has not been timed.
