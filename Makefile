@@ -13,9 +13,13 @@ layouts: build/mag/.built
 netlists: build/spice/.built
 benches: build/bench/.built
 
+# A proc refuses a name whose .mag is already there, so each cell built here is
+# removed first. Other files in build/mag are left alone.
 build/mag/.built: $(LIBRARY) $(wildcard leaf/*.mag) design/primitives.tcl layout/primitives.tcl \
-		design/bridge_fe.tcl design/front_end.tcl layout/fe_amp.tcl layout/bridge_fe.tcl
-	rm -rf build/mag
+		design/bridge_fe.tcl design/front_end.tcl design/cells.tcl layout/fe_amp.tcl layout/bridge_fe.tcl
+	mkdir -p build/mag
+	rm -f $@
+	names=$$(tclsh design/cells.tcl built) && cd build/mag && for name in $$names; do rm -f $$name.mag; done
 	$(MAGIC) layout/primitives.tcl </dev/null
 	$(MAGIC) layout/fe_amp.tcl </dev/null
 	$(MAGIC) layout/bridge_fe.tcl </dev/null
@@ -40,12 +44,11 @@ signoff: layouts netlists benches
 test: layouts netlists benches
 	tclsh tests/all.tcl
 
-# Layout checker on every built primitive.
+# Layout checker on every built primitive, fe_amp and bridge_fe, with the
+# flattened copies kept in build/check.
 check-layout: layouts
 	rm -rf build/check
-	cd build/mag && CELLS="$(CELLS)" $(MAGIC) ../../check/flatten.tcl </dev/null >/dev/null
-	cd build/check && CELLS="$(CELLS)" $(MAGIC) ../../check/probe.tcl </dev/null >/dev/null
-	tclsh check/layout.tcl build/check $(CELLS)
+	PDK_ROOT=$(PDK_ROOT) CHECK_DIR=build/check check/mag.sh $(addprefix build/mag/,$(addsuffix .mag,$(CELLS)))
 
 # Outside CI: sweeps of the passive primitives from 10 kHz to 1 GHz on signoff's
 # extracted netlists, plotted into doc/ with gnuplot.

@@ -21,13 +21,17 @@ namespace eval dogwood {
         port make
     }
 
-    proc start_cell {name} {
+    # A refusal names procname, or else the caller.
+    proc start_cell {name {procname ""}} {
+        if {$procname eq ""} {
+            set procname [expr {[info level] > 1 ? [namespace tail [lindex [info level -1] 0]] : "start_cell"}]
+        }
         if {[file exists $name.mag]} {
-            error "[namespace tail [lindex [info level -1] 0]]: name $name is taken, $name.mag in [pwd] would be read in place of a new cell"
+            error "$procname: name $name is taken, $name.mag in [pwd] would be read in place of a new cell"
         }
         load $name -silent
         if {[llength [cellname list children $name]] > 0} {
-            error "[namespace tail [lindex [info level -1] 0]]: name $name is taken by a cell Magic already holds"
+            error "$procname: name $name is taken by a cell Magic already holds"
         }
     }
 
@@ -203,7 +207,7 @@ namespace eval dogwood {
     # A cell of fingers from checked parameters: pads, label order and risers as
     # draw_fingers takes them.
     proc finger_cell {p devices straps pads order risers} {
-        start_cell [dict get $p name]
+        start_cell [dict get $p name] [namespace tail [lindex [info level -1] 0]]
         draw_fingers [dict get $p leaf] $devices $straps $pads [dict get $p ports] $order $risers
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }

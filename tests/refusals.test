@@ -42,4 +42,17 @@ test refusal-ring {a name that is already a .mag names the proc called and its n
     cd $back
 } -returnCodes error -match glob -result {guard_ring: name taken is taken, taken.mag in */build/tests/refusals would be read in place of a new cell}
 
+test refusal-row-taken {a finger cell's taken name names the proc called, not its helper} -setup {
+    set folder [file join $root build tests refusals]
+    file delete -force $folder
+    file mkdir $folder
+    close [open [file join $folder taken.mag] w]
+    set back [pwd]
+    cd $folder
+} -body {
+    dogwood::device_row {name taken kind n fingers 2}
+} -cleanup {
+    cd $back
+} -returnCodes error -match glob -result {device_row: name taken is taken, taken.mag in */build/tests/refusals would be read in place of a new cell}
+
 cleanupTests
