@@ -70,9 +70,9 @@ Each proc of the package takes a dict of parameters, checks it, places leaves an
 | device_row | fingers of one transistor split evenly over rows, a dummy at each row end | name, kind (p), fingers in all (1), rows (1) | gate drain source body: G D S and VDD or VSS |
 | res_string | rhpo_segment string in series or in parallel, a dummy at each row end; a series string snakes from row to row | name, segments in all (1), mode (series), rows (1) | start end body: A B VSS |
 
-In res_ratio each chain of the A arm (Rb) holds q*units segments in series and each chain of the B arm (nr*Rb) p*units, and an arm is `parallel` such chains joined at both ends. An arm's resistance is therefore q*units/parallel (A) or p*units/parallel (B) segments, and the row holds parallel*(p+q)*units segments and two dummies. The chains of an arm share one metal2 start piece and one end piece on the tracks under or over the row. Where a piece would overlap another of its arm on a track, the arm takes a further track on that side, so a row of parallel chains can be taller than one of single chains. An arm may end on the body net (a load to ground), and its end stubs then run on to the ring. Counts that leave both arms with an odd number of segments are refused, because the two cannot share the centre of the row.
+In res_ratio each chain of the A arm (Rb) holds q*units segments in series and each chain of the B arm (nr*Rb) p*units, and an arm is `parallel` such chains joined at both ends. An arm's resistance is therefore q*units/parallel (A) or p*units/parallel (B) segments, and the row holds parallel*(p+q)*units segments and two dummies. The chains of an arm share one metal2 start piece and one end piece on the tracks under or over the row. The two arms share the tracks: A runs from the left end of the row and B from the right, and a piece in the half of the row nearer its arm's start lies on the track next to the row, one in the far half on the track beyond. A join of one arm and the join at the same place in the other arm therefore lie at one distance from the ring, and each arm has as many joins on the outer track as the other. Where a piece would come within the metal2 spacing of another, it takes the lowest track that is clear, so a row of parallel chains can be taller than one of single chains. Each join is labelled with its schematic net (A_1, B_1 and so on). An arm may end on the body net (a load to ground), and its end stubs then run on to the ring. Counts that leave both arms with an odd number of segments are refused, because the two cannot share the centre of the row.
 
-Every proc but guard_ring also takes `ports`, a dict from role to net name, and each takes `outdir`. A schematic's ports are the role nets in the order given in the table, each net once. A device_row may put its gate and drain on one net (a diode) and its source on the body net, and then those roles share a strap; a pfet row whose body is its source sits in its own n-well on that net. The rows of a pair, mirror, device_row or parallel res_string are joined by metal3 risers with two via2 cuts or more at each landing. A series res_string leaves a row by a top head when the row holds an odd count, and is then joined to the next row by metal2, and otherwise by a metal3 riser. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), res_ratio_par is a 1:1 load pair of two chains of two segments an arm ending on VSS (one segment, 7.95 kOhm, an arm at tt), and mim_array is 40 units, 10 pF at tt.
+Every proc but guard_ring also takes `ports`, a dict from role to net name, and each takes `outdir`. A schematic's ports are the role nets in the order given in the table, each net once. A device_row may put its gate and drain on one net (a diode) and its source on the body net, and then those roles share a strap; a pfet row whose body is its source sits in its own n-well on that net. The rows of a pair, mirror, device_row or parallel res_string are joined by metal3 risers with two via2 cuts or more at each landing. A series res_string leaves a row by a top head when the row holds an odd count, and is then joined to the next row by metal2, and otherwise by a metal3 riser. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), res_ratio_par is a 1:1 load pair of two chains of two segments an arm ending on VSS (one segment, 7.95 kOhm, an arm at tt), mim_array is 40 units, 10 pF at tt, and mim_single is one unit in its ring of dummies.
 
 ## Using the library
 
@@ -91,7 +91,7 @@ snap internal
 
 `addpath` lets Magic find the six leaf cells, and a saved cell names the leaf folder in its use lines. `snap internal` is set as in the project's own layout scripts, so that the box snaps to the 5 nm internal grid rather than to lambda.
 
-Each proc takes one argument, a dict of parameters such as `dogwood::device_row {name my_row kind n fingers 4 rows 2}`. It checks every parameter before it draws anything, saves the cell as NAME.mag in `outdir` (the current folder by default) and returns the file's path. A name whose .mag is already in the current folder, or that Magic has already drawn in the session, is refused, so Magic is best started in the folder that is to hold the cells, with `outdir` left at its default. A user's own cells belong in a folder of their own, outside build/: `make layouts` deletes and redraws the project's cells in build/mag by name, and `make clean` removes build/ whole.
+Each proc takes one argument, a dict of parameters such as `dogwood::device_row {name my_row kind n fingers 4 rows 2}`. It checks every parameter before it draws anything, saves the cell as NAME.mag in `outdir` (the current folder by default) and returns the file's path. A name whose .mag is already in the current folder or in `outdir`, or that Magic has already drawn in the session, is refused, so Magic is best started in the folder that is to hold the cells, with `outdir` left at its default. A user's own cells belong in a folder of their own, outside build/: `make layouts` deletes and redraws the project's cells in build/mag by name, and `make clean` removes build/ whole.
 
 `dogwood::netlist_of PROC PARAMETERS` returns the schematic of the cell that `dogwood::PROC PARAMETERS` draws, a .subckt named after the cell with its ports in the order of the roles below, each net once. It reads no layout, so it runs in tclsh as well. A third argument may name the kit, and sky130A, the default, is the only one the leaves are drawn for.
 
@@ -101,7 +101,7 @@ Cell and net names begin with a letter, followed by letters, digits or underscor
 
 | Proc | Parameters (default) | Ranges | Roles in port order (default net) |
 |---|---|---|---|
-| diffpair_abba | name, kind (p), fingers (4), rows (1), sources (common), ports, outdir | kind p or n, sources common or split. fingers is the count a side in a row, and an odd count needs an even count of rows, because odd rows swap A and B | gate_a (INP), gate_b (INN), drain_a (OUTN), drain_b (OUTP), then source (TAIL) with common sources or source_a (TAILA) and source_b (TAILB) with split sources, body (VDD for p, VSS for n) |
+| diffpair_abba | name, kind (p), fingers (4), rows (1), sources (common), ports, outdir | kind p or n, sources common or split. fingers is the count a side in a row, and an odd count needs an even count of rows, because odd rows swap A and B. Every role is on a net of its own, and the source roles of the other kind of sources may not be given | gate_a (INP), gate_b (INN), drain_a (OUTN), drain_b (OUTP), then source (TAIL) with common sources or source_a (TAILA) and source_b (TAILB) with split sources, body (VDD for p, VSS for n) |
 | mirror_interdigitated | name, kind (p), ratios ({1 4}), fingers (1), rows (1), ports, outdir | ratios lists the units of the reference and then of each output, two entries or more. Each entry times fingers must split evenly over rows. Where more than one entry has an odd count a row, rows must be even | reference (IREF), out1, out2 ... (OUT1, OUT2 ...), one for each output, body (VDD for p, VSS for n) |
 | res_ratio | name, ratio ({1 1}), units (1), parallel (1), ports, outdir | ratio is two counts p q. q\*units\*parallel (arm A) and p\*units\*parallel (arm B) may not both be odd. Neither start may be on body. Each end must be apart from both starts and from the other end, except that both ends may be on body | start_a (EXC), start_b (EXC), end_a (REF), end_b (SENSE), body (VSS) |
 | mim_array | name, rows (5), columns (8), ports, outdir | top may not be on body | top (TOP), body (VSS) |
@@ -109,7 +109,7 @@ Cell and net names begin with a letter, followed by letters, digits or underscor
 | device_row | name, kind (p), fingers (1), rows (1), ports, outdir | fingers must split evenly over rows. Drain and source, gate and source, gate and body, and drain and body must be apart. Gate and drain may share a net (a diode), and so may source and body | gate (G), drain (D), source (S), body (VDD for p, VSS for n) |
 | res_string | name, segments (1), mode (series), rows (1), ports, outdir | mode series or parallel. segments must split evenly over rows. start, end and body must be three nets | start (A), end (B), body (VSS) |
 
-A pair takes source_a and source_b in `ports` with common sources, and source with split sources, but leaves them out of the cell. Two kinds of parameter set are drawn but do not pass signoff: a mim_array of one unit (rows 1, columns 1) fails DRC on the metal5 area rule (met5.4), and a pair that puts a gate and a drain on one net fails LVS, because the two straps are not joined.
+A pair's straps are mirror images about the row's middle line, as its gate pads are, so each input sees the same nets at the same distances. A mim_array of one unit runs its metal5 strap on to the least area of met5.4.
 
 ### Example
 
@@ -204,18 +204,20 @@ signoff run my_pair.toml
 |---|---|---|
 | `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the VSS port's net that covers its plate and 0.14 um round it; every row that holds a live transistor or resistor segment, of a lone device or string as of a matched group, ending in a dummy at each side (a dummy being a device with every terminal on one net); every row of matched transistors or resistor arms also mirror-symmetric about its centroid, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
 | `check/mag.sh CELL.mag ...` | the same rules on a user's own cells, read in place from their folders | as above |
-| `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF | nothing in signoff |
-| `tclsh check/balance.tcl BRIDGE.spice CREF.spice` | the wiring capacitance of REF in bridge_fe's RC extraction less that of Cref's top plate in fe_cref's own, against that of SENSE, within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
+| `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF; and every node inside the REF arm against the node at its place in the SENSE arm, each pair and the two arms' sums within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
+| `tclsh check/balance.tcl -arms TABLE` | the arm rule alone on a table of node and capacitance, as `-table BRIDGE.spice` writes it | as above |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
 
 `check/mag.sh` reads each cell in its own folder, writes a flattened copy into a scratch folder, extracts and probes the copies there and runs `check/layout.tcl` on them. Nothing is written beside the cells and nothing of the user's is removed. The scratch folder is `$CHECK_DIR` if that is set, and is kept, or else a temporary folder that is removed at the end. A file that is missing or not a .mag, a cell that Magic cannot read whole (a format error, or a subcell that is not found) and a Magic step that stops are each a FAIL, and a failed step's messages are shown. `make check-layout` runs it on the built cells with `CHECK_DIR=build/check`.
 
-The balance measure reads the netlists that `signoff extract` writes. A net's wiring capacitance is the sum of every Cw element with one end on a subnode of the net (the node name up to its first `__`, in either case, or the bare net) and the other end off it, so a REF-SENSE capacitor counts on both sides and one within a net on neither. Cref's top plate is the first port of its subcircuit. The measure prints ref_ff, cref_own_ff, sense_ff and difference_ff in fF, then PASS or FAIL, and exits 1 on a FAIL. A netlist that is missing, holds no Cw, has a Cw that does not parse, or has no node of either net (or no capacitor off it) is a FAIL with no figures. `-ref NET -sense NET -nocref NETLIST` compares two nets of one netlist, as for INN and INP of fe_amp:
+The balance measure reads the netlists that `signoff extract` writes. A net's wiring capacitance is the sum of every Cw element with one end on a subnode of the net (the node name up to its first `__`, in either case, or the bare net) and the other end off it, so a REF-SENSE capacitor counts on both sides and one within a net on neither. Cref's top plate is the first port of its subcircuit. The measure prints ref_ff, cref_own_ff, sense_ff and difference_ff in fF and its verdict on them. It then walks each arm from REF and from SENSE to EXC through the kit resistors (a segment with both ends on one net is a dummy and is passed over), names the nets inside as in the schematic (A_1 next to EXC on the REF arm, B_1 on the SENSE arm), and prints each node's wiring capacitance beside that of its mirror node, the two arms' sums and the arm verdict. The last line is PASS or FAIL, and a FAIL exits 1. A netlist that is missing, holds no Cw, has a Cw or a kit resistor that does not parse, or has no node of either net (or no capacitor off it) is a FAIL with no figures. An arm that stops or branches before EXC, arms of one segment, and a node with no mirror node each fail the arm rule. `-ref NET -sense NET -nocref NETLIST` compares two nets of one netlist, as for INN and INP of fe_amp:
 
 | Netlist | INN (fF) | INP (fF) | INN less INP (fF) |
 |---|---|---|---|
 | fe_amp, RC extraction at 1e8d69d | 121.745 | 121.995 | -0.250 |
+| fe_amp, RC extraction at 6bb343e | 126.911 | 125.533 | 1.377 |
+| fe_amp, RC extraction at RUNCOMMIT | INN_FF | INP_FF | DIFF_FF |
 
 Cref's own top-plate wiring in the extraction of the 40-unit mim_array is 108.810 fF.
 
