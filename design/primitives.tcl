@@ -41,6 +41,10 @@ dict set primitives mim_array {
     proc mim_array
     parameters {name mim_array rows 5 columns 8}
 }
+dict set primitives mim_single {
+    proc mim_array
+    parameters {name mim_single rows 1 columns 1}
+}
 dict set primitives row_p_diode {
     proc device_row
     parameters {name row_p_diode kind p fingers 4 ports {gate PG drain PG source VDD body VDD}}

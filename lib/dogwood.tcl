@@ -27,6 +27,7 @@ namespace eval dogwood {
     dict set rules stub_via_high  0.6    ;# via1 along a stub, two cuts (via.1a, via.2, via.4a)
     dict set rules via4           1.18   ;# drawn via4 (via4.1)
     dict set rules top_strap      1.6    ;# metal5 joining MiM top plates (met5.1)
+    dict set rules met5_area      4.0    ;# least metal5 area (met5.4)
     dict set rules via3           0.32   ;# drawn via3 (via3.1)
     dict set rules via3_m4        0.03   ;# metal4 beyond a drawn via3 (met4.3)
     dict set rules rim_via        0.05   ;# inset of rim via2 and dummy via3 from a unit's edge

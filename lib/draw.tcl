@@ -22,12 +22,15 @@ namespace eval dogwood {
     }
 
     # A refusal names procname, or else the caller.
-    proc start_cell {name {procname ""}} {
+    proc start_cell {name {procname ""} {outdir .}} {
         if {$procname eq ""} {
             set procname [expr {[info level] > 1 ? [namespace tail [lindex [info level -1] 0]] : "start_cell"}]
         }
         if {[file exists $name.mag]} {
             error "$procname: name $name is taken, $name.mag in [pwd] would be read in place of a new cell"
+        }
+        if {[file exists [file join $outdir $name.mag]]} {
+            error "$procname: name $name is taken, [file join $outdir $name.mag] would be written over"
         }
         load $name -silent
         if {[llength [cellname list children $name]] > 0} {
@@ -67,7 +70,7 @@ namespace eval dogwood {
 
     proc guard_ring {parameters} {
         set p [ring_check $parameters]
-        start_cell [dict get $p name]
+        start_cell [dict get $p name] "" [dict get $p outdir]
         ring_label [dict get $p net] [draw_ring [dict get $p kind] [dict get $p box]]
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
@@ -207,7 +210,7 @@ namespace eval dogwood {
     # A cell of fingers from checked parameters: pads, label order and risers as
     # draw_fingers takes them.
     proc finger_cell {p devices straps pads order risers} {
-        start_cell [dict get $p name] [namespace tail [lindex [info level -1] 0]]
+        start_cell [dict get $p name] [namespace tail [lindex [info level -1] 0]] [dict get $p outdir]
         draw_fingers [dict get $p leaf] $devices $straps $pads [dict get $p ports] $order $risers
         return [finish_cell [dict get $p name] [dict get $p outdir]]
     }
@@ -243,7 +246,7 @@ namespace eval dogwood {
         set stub_via_high [expr {[rule stub_via_high] / 2}]
         set track [expr {[rule track] / 2}]
 
-        start_cell [dict get $p name]
+        start_cell [dict get $p name] "" [dict get $p outdir]
         set column 0
         foreach token $row {
             place $leaf [snap [expr {$column * $width}]] 0 0
@@ -368,7 +371,7 @@ namespace eval dogwood {
         set width [snap [expr {($columns + 2) * $pitch}]]
         set height [snap [expr {($rows + 2) * $pitch}]]
 
-        start_cell [dict get $p name]
+        start_cell [dict get $p name] "" [dict get $p outdir]
         set vias {}
         foreach unit [mim_units $p] {
             lassign $unit column row dummy outer
@@ -414,10 +417,12 @@ namespace eval dogwood {
         set first_y [expr {$pitch + $via_y}]
         set last_x [expr {$columns * $pitch + $via_x}]
         set last_y [expr {$rows * $pitch + $via_y}]
+        # a lone unit's strap is run on until it holds metal5's least area
+        set reach [expr {max($last_x + $strap, $first_x - $strap + [rule met5_area] / (2 * $strap))}]
         for {set row 1} {$row <= $rows} {incr row} {
             set y [expr {$row * $pitch + $via_y}]
             paint_box metal5 [snap [expr {$first_x - $strap}]] [snap [expr {$y - $strap}]] \
-                [snap [expr {$last_x + $strap}]] [snap [expr {$y + $strap}]]
+                [snap $reach] [snap [expr {$y + $strap}]]
         }
         paint_box metal5 [snap [expr {$first_x - $strap}]] [snap [expr {$first_y - $strap}]] \
             [snap [expr {$first_x + $strap}]] [snap [expr {$last_y + $strap}]]
@@ -484,7 +489,7 @@ namespace eval dogwood {
         set track [expr {[rule track] / 2}]
         set inset [rule via2_m3]
 
-        start_cell [dict get $p name]
+        start_cell [dict get $p name] "" [dict get $p outdir]
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
                 place $leaf [snap [expr {$column * $width}]] [snap [expr {$row * $pitch}]] 0

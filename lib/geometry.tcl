@@ -49,9 +49,27 @@ namespace eval dogwood {
         require_count diffpair_abba rows [dict get $p rows]
         require_choice diffpair_abba sources [dict get $p sources] {common split}
         set body [expr {[dict get $p kind] eq "p" ? "VDD" : "VSS"}]
+        set given [dict get $p ports]
         dict set p ports [port_names diffpair_abba [dict create gate_a INP gate_b INN \
             drain_a OUTN drain_b OUTP source TAIL source_a TAILA source_b TAILB body $body] \
             [dict get $p ports]]
+
+        # every role of the chosen sources on a net of its own; the other
+        # sources' roles are not drawn, so naming them is a mistake
+        set unused [expr {[dict get $p sources] eq "split" ? "source" : "source_a source_b"}]
+        foreach role $unused {
+            if {[dict exists $given $role]} {
+                error "diffpair_abba: ports gives $role, which a pair with [dict get $p sources] sources does not have"
+            }
+        }
+        set seen [dict create]
+        foreach role [diffpair_roles $p] {
+            set net [dict get $p ports $role]
+            if {[dict exists $seen $net]} {
+                error "diffpair_abba: ports puts [dict get $seen $net] and $role on one net, $net, and every role of a pair needs a net of its own"
+            }
+            dict set seen $net $role
+        }
         if {[dict get $p fingers] % 2 && [dict get $p rows] % 2} {
             set gates "gate_a ([dict get $p ports gate_a]) and gate_b ([dict get $p ports gate_b])"
             error "diffpair_abba: fingers [dict get $p fingers] is odd, so $gates share a centroid only over an even number of rows, got rows [dict get $p rows]"

@@ -55,4 +55,38 @@ test refusal-row-taken {a finger cell's taken name names the proc called, not it
     cd $back
 } -returnCodes error -match glob -result {device_row: name taken is taken, taken.mag in */build/tests/refusals would be read in place of a new cell}
 
+test refusal-outdir-taken {a name saved in outdir but not here is refused before it is written over} -setup {
+    set folder [file join $root build tests refusals]
+    file delete -force $folder
+    file mkdir [file join $folder out]
+    close [open [file join $folder out taken.mag] w]
+    set back [pwd]
+    cd $folder
+} -body {
+    dogwood::guard_ring {name taken kind ptap box {0 0 5 5} outdir out}
+} -cleanup {
+    cd $back
+} -returnCodes error -result {guard_ring: name taken is taken, out/taken.mag would be written over}
+
+test refusal-pair-gate-drain {a gate and a drain of a pair on one net are refused, since their straps are never joined} -body {
+    dogwood::diffpair_check {name p kind p fingers 2 ports {gate_a X drain_a X}}
+} -returnCodes error -result {diffpair_abba: ports puts gate_a and drain_a on one net, X, and every role of a pair needs a net of its own}
+
+test refusal-pair-source-body {a common source on the body net is refused} -body {
+    dogwood::diffpair_check {name p kind n fingers 2 ports {source VSS}}
+} -returnCodes error -result {diffpair_abba: ports puts source and body on one net, VSS, and every role of a pair needs a net of its own}
+
+test refusal-pair-split-role {split sources named for a pair with a common source are refused} -body {
+    dogwood::diffpair_check {name p kind p fingers 2 ports {source_a TA}}
+} -returnCodes error -result {diffpair_abba: ports gives source_a, which a pair with common sources does not have}
+
+test refusal-pair-common-role {a common source named for a pair with split sources is refused} -body {
+    dogwood::diffpair_check {name p kind p fingers 2 sources split ports {source T}}
+} -returnCodes error -result {diffpair_abba: ports gives source, which a pair with split sources does not have}
+
+test refusal-pair-inside {a pair with every role on its own net is taken} -body {
+    dict get [dogwood::diffpair_check {name p kind p fingers 2 sources split
+        ports {gate_a VIP gate_b VIN source_a TA source_b TB}}] ports
+} -result {gate_a VIP gate_b VIN drain_a OUTN drain_b OUTP source TAIL source_a TA source_b TB body VDD}
+
 cleanupTests
