@@ -53,6 +53,7 @@ if {[catch {
     if {$mode eq ""} {
         set null_pf [measures::null_point [dict get $values cref_pf] $plus $minus [dict get $hand d]]
         puts "null_pf = [format %.6g $null_pf]"
+        puts "null_residual = [format %.4g [measures::null_residual $plus $minus]]"
     }
     set vexc [dict get $hand bridge exc]
     set pairs [expr {$offset ? {{plus_high minus_high} {plus_low minus_low}} : {{plus minus}}}]

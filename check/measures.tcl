@@ -48,6 +48,24 @@ namespace eval measures {
         return [expr {$cref * (1 + $shift)}]
     }
 
+    # What is left at that null, the part of the middle output at right angles
+    # to the slope, in % of the output at +d.
+    proc null_residual {plus minus} {
+        foreach {name phasor} [list plus $plus minus $minus] {
+            foreach part $phasor {
+                numbers::require measures $name $part
+            }
+        }
+        lassign [numbers::scale [numbers::add $plus $minus] 0.5] middle_re middle_im
+        lassign [numbers::subtract $plus $minus] slope_re slope_im
+        set slope [expr {hypot($slope_re, $slope_im)}]
+        if {$slope == 0} {
+            error "measures: the outputs at +d and -d are equal, so there is no null"
+        }
+        set left [expr {abs($middle_re * $slope_im - $middle_im * $slope_re) / $slope}]
+        return [expr {100.0 * $left / [numbers::magnitude $plus]}]
+    }
+
     proc ratio {after before} {
         if {[numbers::require measures before $before] <= 0} {
             error "measures: the operating-point value is not positive: $before"

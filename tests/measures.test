@@ -101,6 +101,38 @@ test null-garbled {an output part that is not a number fails} -body {
     measures::null_point 10.0 {-0.018 nan} {0.018 -0.003} 0.01
 } -returnCodes error -result {measures: plus is not a number: 'nan'}
 
+# RESIDUAL AT THE NULL
+# By hand: plus 1 + 0.02j and minus -1 + 0.02j leave 0.02j at the null, at right
+# angles to the slope, and |plus| is 1.0002, so 1.9996 % of it.
+test residual-quadrature {a quadrature part of 0.02 against outputs of 1 reads 1.9996 %} -body {
+    format %.4f [measures::null_residual {1 0.02} {-1 0.02}]
+} -result 1.9996
+
+test residual-orders {the outputs the other way round leave the same residual} -body {
+    list [format %.4f [measures::null_residual {1 0.02} {-1 0.02}]] \
+        [format %.4f [measures::null_residual {-1 0.02} {1 0.02}]]
+} -result {1.9996 1.9996}
+
+test residual-in-phase {a null moved in phase along the slope leaves nothing} -body {
+    format %.6f [measures::null_residual {1.1 0} {-0.9 0}]
+} -result 0.000000
+
+test residual-bridge {on a rotated bridge output the residual is what was added at right angles} -body {
+    lassign [bridge_outputs {-0.9 0.3} 0.002 0.01] plus minus
+    set residual [numbers::multiply {0 0.001} {-0.9 0.3}]
+    set plus [numbers::add $plus $residual]
+    set minus [numbers::add $minus $residual]
+    expr {abs([measures::null_residual $plus $minus] - 100 * 0.001 * hypot(-0.9, 0.3) / [numbers::magnitude $plus]) < 1e-9}
+} -result 1
+
+test residual-flat {equal outputs at +d and -d fail} -body {
+    measures::null_residual {0.01 0.002} {0.01 0.002}
+} -returnCodes error -result {measures: the outputs at +d and -d are equal, so there is no null}
+
+test residual-garbled {an output part that is not a number fails} -body {
+    measures::null_residual {1 nan} {-1 0}
+} -returnCodes error -result {measures: plus is not a number: 'nan'}
+
 # RATIO
 test ratio-past-limits {ratios just outside 0.9 and 1.1 are reported as they are} -body {
     list [measures::ratio 0.899 1.0] [measures::ratio 1.101 1.0]
