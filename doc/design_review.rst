@@ -251,12 +251,15 @@ of the present design are in doc/sizing.md and in row 15.
        sensor to that value times 1 + d and 1 - d by alter before the second
        run. It prints the null point as null_pf. With bridge_fe and fe_cref
        laid out and extracted with resistance and capacitance, cref_pf is
-       10.108 pF at tt (the kit units and 108.8 fF of Cref's own wiring), the
-       null lies within 0.03 % of it at every corner, and the imbalance and
-       phase rows are met at the five corners (worst 11.86 % at ss_cold, step
-       181.95 degrees at ss_hot). make check-balance (check/balance.tcl,
-       tests/balance.test) finds REF less Cref's own wiring 0.70 fF over
-       SENSE, within 2 fF (doc/bridge_fe.md).
+       10.108 pF at tt (the kit units and 108.8 fF of Cref's own wiring). On
+       commit 84d6fb9 the null lay -0.0171 % (ss_hot) to -0.0286 % (ff_cold)
+       of Cref from it, and the imbalance and phase rows were met at the five
+       corners (worst 11.86 % at ss_cold, step 181.95 degrees at ss_hot).
+       After case 17.1 below, make signoff on commit 4463ca9 puts the null
+       +0.0049 to +0.0077 % of Cref from it, with a worst error of 9.23 % at
+       ss_cold and steps of 179.98 to 180.14 degrees. make check-balance
+       (check/balance.tcl, tests/balance.test) finds REF less Cref's own
+       wiring 0.72 fF under SENSE, within 2 fF (doc/bridge_fe.md).
    * - 15
      - The constant-gm bias makes every current follow T/R, and no corner was
        hot with low resistors. The schematic drew 380 uA at ff, 125 C, res
@@ -314,6 +317,89 @@ of the present design are in doc/sizing.md and in row 15.
        two_rings_moved (the same with a dummy of one pair moved in) fails
        the rows rule and names only that pair. rows-other-ring does the
        same on plain numbers.
+
+
+Cases found on the signed-off front end
+---------------------------------------
+
+Once bridge_fe was signed off on its extraction (commit 6bb343e), its
+extracted netlist was simulated again with decks of its own, faults were drawn
+at random, and the library was used with random parameter sets, as issue 17
+records. The cases below were repaired under that issue; each keeps its item
+number there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17.1
+     - In res_ratio the SENSE arm's joins ran on the metal2 track beside the
+       ring and the REF arm's on the track next to the row, about 0.4 fF more
+       a join and 7.3 fF more over the arm. The extracted bridge left 1.1 to
+       1.7 % of the output at Cref + 1 % at the null, the phase step was 181.3
+       to 182.0 degrees, and the errors at +1 % and -1 % differed by 5.0 to
+       6.3 points. doc/bridge_fe.md gave strap resistance as the cause. INN
+       also carried 2.0 fF more common-mode and 78 fF less difference-mode
+       input capacitance than INP.
+     - high
+     - The arms share the tracks, each join of one arm at the distance from
+       the ring of the join at its place in the other. The pair's straps are
+       mirror images about the row's middle line, and each spine of a mirror
+       pair of nets in fe_amp spans the heights of both.
+     - make signoff on commit 4463ca9: steps of 179.98 to 180.14 degrees,
+       null_residual 0.011 to 0.120 %, the two errors within 0.22 points at
+       every corner; the cin bench gives INN 0.6 fF over INP in common mode
+       and within 0.6 fF in difference mode. tests/primitives.test
+       res-arms-one-distance, res-arms-halves and res-loads-one-distance hold
+       the track plan (doc/bridge_fe.md).
+   * - 17.2
+     - check-balance compared the arm ends only, so the 7.3 fF inside the
+       SENSE arm passed it.
+     - medium
+     - The measure walks each arm in the extraction from REF and SENSE to
+       EXC through the kit resistors and holds every node against the node
+       at its place in the other arm, each pair and the two sums within
+       2 fF.
+     - tests/balance.test: a sum and a node just past 2 fF in both orders,
+       exactly 2 fF, a node missing from the table and from the extraction,
+       an arm cut or branching, garbled tables and extractions, and
+       tests/cases/balance/arms_6bb343e.txt (the arm nodes of 6bb343e's
+       extraction), which fails at 7.33 fF. make check-balance passes on
+       4463ca9 at -0.556 fF, worst node -0.419 fF.
+   * - 17.3
+     - The rows rule judged only rows of matched devices, so deleting an end
+       dummy of fe_rb, a lone series string, passed every check.
+     - medium
+     - Every row that holds a live transistor or resistor segment, lone or
+       matched, must end in a dummy at each side; matched rows are still
+       held to the mirror test. No built cell is flagged by design.
+     - Drawn checker cases of a series string and a device row with either
+       end dummy deleted, which fail, and the same intact, which pass
+       (tests/layout_check.test); the fault rb_end_dummy_removed in
+       signoff/bridge_fe.toml, caught by make check-layout in make signoff
+       on commit 4463ca9.
+   * - 17.5
+     - The README did not say how to load the package in Magic, the call
+       forms, the ranges or the roles, make check-layout deleted a user's
+       cells in build/mag and hid the Magic steps' output, and four
+       parameter sets built cells that failed later: a one-unit mim_array
+       (met5.4), a pair with a gate and a drain on one net (LVS), source
+       roles a pair does not draw (dropped without a word), and a name
+       already saved in another outdir (written over).
+     - medium
+     - A README section on using the library with one whole example and a
+       table of every proc; check/mag.sh checks a user's cells in place; the
+       layouts target removes only the cells it builds. A lone MiM unit's
+       metal5 strap reaches the least area, and the other three are refused
+       with a message that names the roles or the file.
+     - tests/readme_example.test runs the README's example to SIGNOFF PASS,
+       tests/mag_check.test holds check/mag.sh, tests/refusals.test the
+       refusals, and mim_single is signed off in signoff/primitives.toml.
 
 
 Cases of the second review

@@ -217,7 +217,7 @@ The balance measure reads the netlists that `signoff extract` writes. A net's wi
 |---|---|---|---|
 | fe_amp, RC extraction at 1e8d69d | 121.745 | 121.995 | -0.250 |
 | fe_amp, RC extraction at 6bb343e | 126.911 | 125.533 | 1.377 |
-| fe_amp, RC extraction at RUNCOMMIT | INN_FF | INP_FF | DIFF_FF |
+| fe_amp, RC extraction at 4463ca9 | 129.673 | 129.766 | -0.093 |
 
 Cref's own top-plate wiring in the extraction of the 40-unit mim_array is 108.810 fF.
 
@@ -269,9 +269,10 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 |---|---|---|---|
 | ac | fe_amp | preamp_gain (PRE_P - PRE_N over the input at 100 kHz), f3db (MHz, where the gain falls to 0.707 of its 1 kHz value) | inputs driven differentially, 10 pF on each output |
 | noise | fe_amp | vn_100k (nV/rtHz, input-referred) | inputs driven from 0 Ohm |
+| cin | fe_amp | cm_inp, cm_inn, dm_inp, dm_inn (fF) | each input's current over its own voltage at 100 kHz, both inputs driven together and then in opposite phase, 10 pF on each output; no row uses it, so it runs only with `signoff sim signoff/bridge_fe.toml cin` |
 | op | bridge_fe | idd (uA) | EXC at its DC level |
 | offset | fe_amp | vos (mV, input-referred) | both inputs at 0 V, 40 samples |
-| imbalance | bridge_fe | error (%, both d), flip (deg), cref_pf (probed Cref), null_pf (sensor at the null) | ac run at 100 kHz with EXC at 100 mV, sensor an ideal capacitor at the probed Cref(1 - 1 %) and Cref(1 + 1 %), both in one run; `bench/imbalance_post.tcl` |
+| imbalance | bridge_fe | error (%, both d), flip (deg), cref_pf (probed Cref), null_pf (sensor at the null), null_residual (% of the output at +1 %, left at the null at right angles to the slope) | ac run at 100 kHz with EXC at 100 mV, sensor an ideal capacitor at the probed Cref(1 - 1 %) and Cref(1 + 1 %), both in one run; `bench/imbalance_post.tcl` |
 | imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices, sensors of 40 kit units with d on the unit length |
 | imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices, sensors as in imbalance_pad |
 | psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |

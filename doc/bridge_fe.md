@@ -8,7 +8,7 @@ The arms' chains start at the two ends of the row, and the two start pieces are 
 
 ## Sign-off on the extraction
 
-signoff/bridge_fe.toml gives fe_amp, bridge_fe and fe_cref their layouts with parasitics = "rc". All three are clean in both DRC decks and pass LVS. The extracted column is from `signoff run signoff/bridge_fe.toml` on commit 84d6fb9, and the schematic column from `signoff run --only spec` on a copy of the same tree with the three layouts taken out of the configuration.
+signoff/bridge_fe.toml gives fe_amp, bridge_fe and fe_cref their layouts with parasitics = "rc". All three are clean in both DRC decks and pass LVS. The extracted column is from `make signoff` (signoff run signoff/bridge_fe.toml) on commit 4463ca9, after the arms' joins and the amplifier's inputs were balanced (next section). The schematic column is from `signoff run --only spec` on a copy of commit 84d6fb9 with the three layouts taken out of the configuration; the schematics have not changed since.
 
 | Row | Limit | Schematic, worst | Extracted, worst |
 |---|---|---|---|
@@ -17,41 +17,64 @@ signoff/bridge_fe.toml gives fe_amp, bridge_fe and fe_cref their layouts with pa
 | supply_current | at most 300 uA | 243.3 at ff_hot | 239.3 at ff_hot |
 | offset | within 5 mV, 3 sigma of 40 | 2.33 at tt | 2.82 at tt |
 | bandwidth | at least 1 MHz | 1.27 at ss_hot | 1.04 at ss_hot |
-| imbalance | at most 20 % | 3.75 at ss_cold | 11.86 at ss_cold |
-| phase_flip | 170 to 190 deg | 179.47 at tt | 181.95 at ss_hot |
+| imbalance | at most 20 % | 3.75 at ss_cold | 9.23 at ss_cold |
+| phase_flip | 170 to 190 deg | 179.47 at tt | 180.14 at ss_hot (179.98 to 180.14) |
 | startup | 0.9 to 1.1 | 1.00 | 1.00 |
-| imbalance_offset | at most 20 % | 11.15 at ss_cold | 17.89 at ss_cold |
+| imbalance_offset | at most 20 % | 11.15 at ss_cold | 16.85 at ss_cold |
 | resolution_excess (own, binding) | at most 1.10 | 1.078 at ss_hot | 1.085 at ss_hot |
-| psrr (stretch) | at least 50 dB, 40 samples | 63.0 | 57.8 |
+| psrr (stretch) | at least 50 dB, 40 samples | 63.0 | 62.1 |
 | area (stretch) | at most 100,000 um2 | not laid out | 90,323 um2 |
-| imbalance_mismatch (stretch) | at most 20 %, 40 samples | 33.2 (missed) | 42.4 (missed) |
-| phase_flip_pad (stretch) | 170 to 190 deg | 359.56 at ss_hot (missed) | 359.38 at ff_cold (missed) |
+| imbalance_mismatch (stretch) | at most 20 %, 40 samples | 33.2 (missed) | 39.8 (missed) |
+| phase_flip_pad (stretch) | 170 to 190 deg | 359.56 at ss_hot (missed) | 359.62 at ss_hot (missed) |
 
-Every binding row is met at the five corners on the extraction, and the run ends SIGNOFF OPEN on the one open fault below. The whole run took 30.4 min of user CPU time on 8 cores.
+Every binding row is met at the five corners on the extraction, and the run ends SIGNOFF OPEN on the one open fault below. The preamp_gain, noise, supply_current, offset and resolution_excess figures are those of commit 84d6fb9 to the printed digit, and the bandwidth at ss_hot went from 1.04 to 1.05 MHz.
 
-The imbalance error on the extraction is no longer the same at +1 % and -1 %: at tt it is 2.2 % and 7.9 %, at ss_cold 6.9 % and 11.9 %. The outputs at the two values of d differ by 0.6 to 0.9 mV, and the phase step is 181.3 to 182.0 degrees, so a small output remains at the null. The null itself has moved by 0.01 to 0.03 % of Cref (next section), within the plan's 0.04 % budget for the null shift. The extracted arms' strap and contact resistance is the likeliest cause; it has not been traced further.
+## Arms and inputs in balance
+
+On commit 84d6fb9 (and 6bb343e) the imbalance error on the extraction was not the same at +1 % and -1 %: at tt 2.18 % and 7.87 %, at ss_cold 6.87 % and 11.86 %. The phase step was 181.3 to 182.0 degrees, and an output of 1.1 to 1.7 % of the output at Cref + 1 % was left at the null, at right angles to the slope. We gave the arms' strap and contact resistance as the likeliest cause, which was wrong. The cause was the capacitance of the joins between the segments. In res_ratio each arm had a metal2 track of its own on each side of the row, A next to the row and B beyond it, next to the ring, so every join of the SENSE arm carried about 0.4 fF more than the join at the same place in the REF arm: 7.3 fF more over the 19 nodes of the arm (tests/cases/balance/arms_6bb343e.txt). The REF and SENSE check compared the arm ends only, so it passed.
+
+The two arms now share the tracks. A piece in the half of the row nearer its arm's start lies on the track next to the row, one in the far half on the track beyond, so the join at each place of the two arms lies at one distance from the ring. Only the join across the centre differs, since the REF arm's is 8.1 um long and over two SENSE segments, against 3.1 um for the SENSE arm's; it takes the inner track and the short one the outer. The balance measure now walks both arms in the extraction and holds each node against its mirror node. On the same build, `make check-balance` gives:
+
+| Figure | 6bb343e | 4463ca9 |
+|---|---|---|
+| REF less Cref's own, less SENSE | 0.699 fF | -0.724 fF |
+| SENSE arm less REF arm, 19 nodes inside | 7.330 fF (FAIL) | -0.556 fF |
+| Worst node pair | 0.470 fF at node 11 | -0.419 fF at node 10, the centre |
+
+The amplifier's inputs were out of balance as well. In the ABBA pair the straps ran drain_a, drain_b, source, body from the bottom, with gate_b's pad line below and gate_a's above, so INN sat beside PRE_N and INP beside the body strap. In fe_amp's extraction INN coupled 12.5 fF to PRE_N and INP 3.7 fF to PRE_P. The straps are now mirror images about the row's middle line (drain_a, body, source, body, drain_b), so each gate strap has the other side's drain beside it. INN's metal4 spine also ran about 11 um further down than INP's, to a tap on the lower pad line, and now each spine of a mirror pair spans the heights of both. The cin bench (`signoff sim signoff/bridge_fe.toml cin`, each input's current over its own voltage at 100 kHz, on the extracted fe_amp) gives at tt:
+
+| Input capacitance at tt | 6bb343e | 4463ca9 |
+|---|---|---|
+| Common mode, INP and INN | 331.1 and 333.1 fF | 336.0 and 336.6 fF |
+| Difference mode, INP and INN | 1746.1 and 1668.1 fF | 1649.9 and 1649.6 fF |
+
+At the other four corners INN stays 0.6 fF over INP in common mode and the two agree within 0.6 fF in difference mode. The 6bb343e column is from the same deck run on a copy of that commit.
+
+The imbalance bench on commit 4463ca9 (make signoff) then gives:
+
+| Corner | cref_pf | null_pf | Null shift (% of Cref) | Error at +1 % and -1 % | Step (deg) | null_residual (%) |
+|---|---|---|---|---|---|---|
+| tt | 10.10823 | 10.10887 | +0.0063 | 4.91, 4.78 | 180.04 | 0.035 |
+| ss_hot | 11.44845 | 11.44933 | +0.0077 | 2.34, 2.23 | 180.14 | 0.120 |
+| ff_cold | 8.85770 | 8.85813 | +0.0049 | 8.15, 7.99 | 179.99 | 0.011 |
+| ff_hot | 8.85770 | 8.85820 | +0.0056 | 3.15, 2.93 | 179.98 | 0.018 |
+| ss_cold | 11.44845 | 11.44926 | +0.0071 | 9.23, 9.16 | 180.13 | 0.116 |
+
+null_residual is what is left at the null point, the part of the output at right angles to the slope, in % of the output at Cref + 1 % (bench/imbalance_post.tcl). The two errors now agree within 0.22 points, against 5.0 to 6.3 points before, and the step is within 0.14 degrees of 180. The output at the nominal sensor, where it also carries the null shift, is 0.49 to 0.79 % of the output at Cref + 1 %, against 2.4 to 3.0 % on 6bb343e. The null shift and residual columns are from the run's printed phasors and null_pf, through measures::null_point and measures::null_residual.
 
 ## Cref and the null
 
 The imbalance bench sizes the off-chip sensor from a probe of fe_cref, extracted with its own top-plate wiring, at the run's corner (cref_pf), and prints the sensor capacitance at the null (null_pf).
 
-| Corner | cref_pf | null_pf |
-|---|---|---|
-| tt | 10.108 | 10.106 |
-| ss_hot | 11.448 | 11.447 |
-| ff_cold | 8.858 | 8.855 |
-| ff_hot | 8.858 | 8.855 |
-| ss_cold | 11.448 | 11.446 |
-
-Cref's own wiring is 108.8 fF, 1.09 % of the kit units at tt. The null lies within 0.03 % of the probed Cref at every corner.
+Cref's own wiring is 108.8 fF, 1.09 % of the kit units at tt. On commit 4463ca9 the null lies +0.0049 to +0.0077 % of Cref above the probed Cref (table above). On 6bb343e it lay -0.0171 % (ss_hot) to -0.0286 % (ff_cold) below it, and the -0.034 % that a reading of the rounded pF figures gives at ff_cold overstates it.
 
 ## REF and SENSE balance
 
-`make check-balance` extracts bridge_fe and fe_cref with signoff and runs `check/balance.tcl`: every wiring capacitance off REF, less Cref's own wiring, against every one off SENSE. On commit 84d6fb9 REF carries 257.4 fF, of which 108.8 fF is Cref's own, and SENSE 147.9 fF, so REF less Cref's own is 0.70 fF over SENSE, within the 2 fF limit. A first floorplan whose SENSE stub stopped outside Cref while REF's ran into it measured 4.3 fF, which is why the stubs are now mirror images.
+`make check-balance` extracts bridge_fe and fe_cref with signoff and runs `check/balance.tcl`: every wiring capacitance off REF, less Cref's own wiring, against every one off SENSE, and each node inside the REF arm against the node at its place in the SENSE arm. On commit 4463ca9 REF carries 260.2 fF, of which 108.8 fF is Cref's own, and SENSE 152.1 fF, so REF less Cref's own is 0.72 fF under SENSE, within the 2 fF limit, and the arms agree as in the table above. A first floorplan whose SENSE stub stopped outside Cref while REF's ran into it measured 4.3 fF, which is why the stubs are now mirror images.
 
 ## Resolution
 
-The resolution bench gives, on the extraction:
+The resolution bench gives, on the extraction (make signoff on commit 4463ca9; the figures are those of 84d6fb9 to the printed digit):
 
 | Corner | Resolution (aF/rtHz) | Thermal limit (aF/rtHz) | resolution_excess | Amplifier share of output noise (%) |
 |---|---|---|---|---|

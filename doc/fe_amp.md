@@ -17,6 +17,8 @@ fe_amp is laid out whole from the library's primitives and the routing procs of 
 
 The primitives are stacked in tiers on one vertical axis, from the supply end down: the tail mirror, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference and start-up. Each port is tapped on metal3 and taken to a metal4 spine beside the stack. INP, PRE_N, T2A and OUTP have spines on the left, INN, PRE_P, T2B and OUTN the mirror images on the right, and every other net has one on each side. Nets whose spines do not overlap in height share a track. VDD and VSS are the outermost rails and run the whole height. INP and INN reach the top edge, towards the bridge, and OUTP and OUTN the bottom edge. PRE_P and PRE_N are labelled in the top cell, because the ac bench probes them.
 
+The pair's straps are mirror images about the row's middle line, as its gate pads are: drain_a, body, source, body, drain_b from the bottom with a common source, and drain_a, source_a, body, source_b, drain_b with split sources. Each gate strap thus has the other side's drain beside it, and each spine of a mirror pair (INP and INN, PRE_N and PRE_P, T2A and T2B, OUTP and OUTN) spans the heights of both, so the two inputs carry the same metal (doc/bridge_fe.md, Arms and inputs in balance). Where a tap reaches its spine, the via's metal3 landing is no taller than the tap, so a tap from the next track of a resistor array passes it at the metal3 spacing.
+
 A resistor array's ports are short pieces on its tracks, so its taps leave the array straight down or up into lanes of their own. A tap that passed along the array would come within the metal3 spacing of another net's via, and `tap_crossings` refuses any such plan before anything is drawn. Two lower-level changes came out of the floorplan: a ratio array's arm may now end on the body net (a load to ground, tied to the ring), and the B arm's chain runs from the other end of the row, so the two arms' ports sit near mirror positions.
 
 ![fe_amp as KLayout draws the GDS that Magic writes (make pictures)](fe_amp.png)
@@ -52,7 +54,7 @@ The area is set by the resistors. RS alone (80 segments, 163 um tall) takes a th
 
 gain_resistor_halved (RL1 10 to 5 segments in the design file, built as two chains of ten in parallel) and tail_mirror_quarter (the tail mirror's reference 2 to 8 fingers) patch the design file, and startup_removed takes MS1, MS2 and RS out of the primitive list that both the netlist writer and layout/fe_amp.tcl read. All three build with `make layouts netlists benches`, and fe_amp passes LVS on each fault's build (run on copies of the tree), so signoff's faults check sees them through the rows: preamp_gain and noise on fe_amp's extraction, and, in that run, startup on bridge_fe's schematic. Once bridge_fe was laid out, startup_removed was no longer caught (doc/bridge_fe.md).
 
-rb_end_dummy_removed deletes the left end dummy of RB's first row from the built fe_rb before fe_amp places it, in the layout only. `make check-layout CELLS=fe_amp` then prints `FAIL rows fe_amp: resistor row at y -357.25 ends in a live device at x 19.5`, and passes without the patch (run by hand at ee8a52b, the fault on a copy of the tree). The layout checker as it was before the rows rule judged lone rows passed the same build.
+rb_end_dummy_removed deletes the left end dummy of RB's first row from the built fe_rb before fe_amp places it, in the layout only. `make check-layout CELLS=fe_amp` then prints `FAIL rows fe_amp: resistor row at y -357.25 ends in a live device at x 19.5` (the fault's entry looks for the words up to the row's place), and passes without the patch (run by hand at ee8a52b, the fault on a copy of the tree). The layout checker as it was before the rows rule judged lone rows passed the same build.
 
 ## CI time
 
