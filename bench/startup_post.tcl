@@ -2,14 +2,31 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. check y11.tcl]
 source [file join $here .. check measures.tcl]
 
+# The ramps are the end_NAME measures that the deck printed, in their order.
 if {[catch {
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    set values [y11::read_log [file join $env(SIGNOFF_DIR) run.log] {fast_op slow_op fast_end slow_end}]
-    foreach ramp {fast slow} {
-        puts "tail_ratio = [format %.5g [measures::ratio [dict get $values ${ramp}_end] [dict get $values ${ramp}_op]]]"
+    set log [file join $env(SIGNOFF_DIR) run.log]
+    if {![file readable $log]} {
+        error "no simulation log at $log"
     }
+    set handle [open $log]
+    set ramps [lmap {- name} [regexp -all -inline -line {^\s*end_(\S+)\s*=} [read $handle]] {set name}]
+    close $handle
+    if {![llength $ramps]} {
+        error "$log has no ramp's end value (end_NAME)"
+    }
+    set values [y11::read_log $log [concat op_on op_off [lmap ramp $ramps {list end_$ramp}]]]
+    set on [dict get $values op_on]
+    set lines {}
+    foreach ramp $ramps {
+        set ratio [format %.5g [measures::ratio [dict get $values end_$ramp] $on]]
+        lappend lines "ramp_$ramp = $ratio" "tail_ratio = $ratio"
+    }
+    set ratio [format %.5g [measures::ratio [dict get $values op_off] $on]]
+    lappend lines "from_off = $ratio" "tail_ratio = $ratio"
+    puts [join $lines \n]
 } message]} {
     puts stderr "bench/startup_post.tcl: $message"
     exit 1

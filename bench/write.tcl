@@ -188,21 +188,31 @@ proc front_end_decks {} {
             "alter cstep = 0" "noise v(outp, outn) vexc lin 1 $frequency $frequency" \
             "let vn_nv = onoise_spectrum * 1e9" "print vn_nv" .endc]]
 
-    # both ramps in one run, each instance on its own supply; the tail current is
-    # the sum of the preamplifier's load currents, so its ratio needs no load value
-    write_deck startup "startup: preamplifier tail after VDD ramps from 0 V in 1 us and 1 ms, over its operating point" [concat \
-        [list "vfast vfast 0 dc {vdd} pwl(0 0 1u {vdd})" "vslow vslow 0 dc {vdd} pwl(0 0 1m {vdd})" \
-            "vexc exc 0 dc 0" \
-            "xfast exc sfast ofp ofn vfast 0 bridge_fe" "xslow exc sslow osp osn vslow 0 bridge_fe"] \
-        [sensor f sfast $w $l $units] [sensor s sslow $w $l $units] \
-        [list .control "op" \
-            "let fast_op = v(xfast.xamp.pre_p) + v(xfast.xamp.pre_n)" \
-            "let slow_op = v(xslow.xamp.pre_p) + v(xslow.xamp.pre_n)" \
-            "print fast_op slow_op" \
-            "tran 1u 1.2m uic" \
-            "let fast = v(xfast.xamp.pre_p) + v(xfast.xamp.pre_n)" \
-            "let slow = v(xslow.xamp.pre_p) + v(xslow.xamp.pre_n)" \
-            "meas tran fast_end find fast at=1.2m" "meas tran slow_end find slow at=1.2m" .endc]]
+    # Every ramp in one run, each instance on its own supply. The operating
+    # point of the last instance starts from the off state (PG at VDD, NG at
+    # 0 V), and the first one's is the reference for every ratio. The tail
+    # current is the sum of the preamplifier's load currents, so its ratio
+    # needs no load value. The print step of 20 us is also the largest time
+    # step that ngspice takes; at 1 us the run took twelve times as long, to the
+    # same end values.
+    set ramps {1u 1e-6 10u 1e-5 100u 1e-4 1m 1e-3 10m 1e-2}
+    set names [dict keys $ramps]
+    set first [lindex $names 0]
+    set last [lindex $names end]
+    set stop [format %gm [expr {1e3 * [lindex $ramps end] + 2}]]
+    set lines [list "vexc exc 0 dc 0" ".nodeset v(x$last.xamp.pg)={vdd} v(x$last.xamp.ng)=0"]
+    set ends {}
+    foreach name $names {
+        lappend lines "v$name v$name 0 dc {vdd} pwl(0 0 $name {vdd})" \
+            "x$name exc s$name o${name}p o${name}n v$name 0 bridge_fe" {*}[sensor s$name s$name $w $l $units]
+        lappend ends "let tail_$name = v(x$name.xamp.pre_p) + v(x$name.xamp.pre_n)" \
+            "meas tran end_$name find tail_$name at=$stop"
+    }
+    set span [lmap name [list $first $last] {string map {u " us" m " ms"} $name}]
+    write_deck startup "startup: preamplifier tail after VDD ramps from 0 V in [join $span { to }], and from the off state, over its operating point" \
+        [concat $lines [list .control "op" "let op_on = v(x$first.xamp.pre_p) + v(x$first.xamp.pre_n)" \
+            "let op_off = v(x$last.xamp.pre_p) + v(x$last.xamp.pre_n)" "print op_on op_off" "tran 20u $stop uic"] \
+            $ends [list .endc]]
 }
 
 # Prints the admittance into each named source as NAME_re and NAME_im, or at a

@@ -28,7 +28,7 @@ namespace eval fe_amp {
     # The inputs reach the top edge, towards the bridge, and the outputs the
     # bottom edge, so the level above meets them there.
     variable edges {INP top INN top OUTP bottom OUTN bottom}
-    variable probes {PRE_P PRE_N}
+    variable probes {PRE_P PRE_N PG NG}   ;# inner nets that benches reach, labelled in the top cell
 
     proc mirror_net {net} {
         variable left

@@ -200,14 +200,40 @@ test imbalance-post-mode {a mode that the post does not know fails} -body {
     post imbalance_post.tcl imbalance_tt_log.txt tt pads
 } -match glob -result {1 *no mode 'pads'*}
 
-test startup-post {both ramps' ratios, the second 10 % low} -body {
+# By hand: 0.829/0.92198 = 0.89915 and 1.0143/0.92198 = 1.10013.
+test startup-post {every ramp's ratio in the log's order, then the start from the off state} -body {
     post startup_post.tcl startup_log.txt
-} -result {0 {tail_ratio = 1
-tail_ratio = 0.89915}}
+} -result {0 {ramp_10u = 1
+tail_ratio = 1
+ramp_100u = 1
+tail_ratio = 1
+ramp_1m = 0.89915
+tail_ratio = 0.89915
+ramp_10m = 1.1001
+tail_ratio = 1.1001
+from_off = 1
+tail_ratio = 1}}
 
-test startup-post-missing {a log without a value fails} -body {
+test startup-post-off {an operating point that stays off reads as a ratio near zero} -body {
+    post startup_post.tcl startup_off_log.txt
+} -result {0 {ramp_10u = 1
+tail_ratio = 1
+ramp_10m = 0.0002
+tail_ratio = 0.0002
+from_off = 0.0002
+tail_ratio = 0.0002}}
+
+test startup-post-missing {a log without the operating points fails} -body {
     lindex [post startup_post.tcl imbalance_tt_log.txt] 0
 } -result 1
+
+test startup-post-no-ramp {a log with no ramp's end value fails} -body {
+    post startup_post.tcl startup_noramp_log.txt
+} -match glob -result {1 {*has no ramp's end value*}}
+
+test startup-post-garbled {a ramp's end value that is not a number fails} -body {
+    post startup_post.tcl startup_garbled_log.txt
+} -match glob -result {1 {bench/startup_post.tcl: measures: after is not a number: 'nan'*}}
 
 # DECKS ON STAND-INS
 # The benches' own control blocks run on stand-ins for fe_amp with values known by

@@ -15,7 +15,7 @@ fe_amp is laid out whole from the library's primitives and the routing procs of 
 | fe_ms1, fe_ms2 | device_row | the start-up's pull-down and sense |
 | fe_rb, fe_rs | res_string | RB (18 in series) and RS (80 in series, four rows) |
 
-The primitives are stacked in tiers on one vertical axis, from the supply end down: the tail mirror, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference and start-up. Each port is tapped on metal3 and taken to a metal4 spine beside the stack. INP, PRE_N, T2A and OUTP have spines on the left, INN, PRE_P, T2B and OUTN the mirror images on the right, and every other net has one on each side. Nets whose spines do not overlap in height share a track. VDD and VSS are the outermost rails and run the whole height. INP and INN reach the top edge, towards the bridge, and OUTP and OUTN the bottom edge. PRE_P and PRE_N are labelled in the top cell, because the ac bench probes them.
+The primitives are stacked in tiers on one vertical axis, from the supply end down: the tail mirror, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference and start-up. Each port is tapped on metal3 and taken to a metal4 spine beside the stack. INP, PRE_N, T2A and OUTP have spines on the left, INN, PRE_P, T2B and OUTN the mirror images on the right, and every other net has one on each side. Nets whose spines do not overlap in height share a track. VDD and VSS are the outermost rails and run the whole height. INP and INN reach the top edge, towards the bridge, and OUTP and OUTN the bottom edge. PRE_P and PRE_N are labelled in the top cell, because the ac bench probes them, and PG and NG, because the startup bench sets them for its start from the off state.
 
 The pair's straps are mirror images about the row's middle line, as its gate pads are: drain_a, body, source, body, drain_b from the bottom with a common source, and drain_a, source_a, body, source_b, drain_b with split sources. Each gate strap thus has the other side's drain beside it, and each spine of a mirror pair (INP and INN, PRE_N and PRE_P, T2A and T2B, OUTP and OUTN) spans the heights of both, so the two inputs carry the same metal (doc/bridge_fe.md, Arms and inputs in balance). Where a tap reaches its spine, the via's metal3 landing is no taller than the tap, so a tap from the next track of a resistor array passes it at the metal3 spacing.
 
