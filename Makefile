@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report pictures clean
+.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report pictures clean
 
 all: layouts netlists benches
 
@@ -66,6 +66,29 @@ passives-report: layouts netlists
 check-balance: layouts netlists
 	signoff extract signoff/bridge_fe.toml bridge_fe fe_cref
 	tclsh check/balance.tcl build/extracted/bridge_fe.spice build/extracted/fe_cref.spice
+
+# Outside CI: loop gain of the constant-gm reference, the loop broken at MN1,
+# from 1 pA to 2 uA at the five corners on the schematic and the RC extraction,
+# of fe_amp with its start-up removed (fault startup_removed on a copy) and
+# intact, plotted into doc/startup_loop.png with gnuplot. The removed block is
+# swept once more with gmin at 1e-15 S, because ngspice's default 1e-12 S
+# across every junction sets T below 100 pA.
+LOOP = build/loop
+startup-report: layouts netlists
+	rm -rf $(LOOP)
+	signoff extract signoff/bridge_fe.toml fe_amp
+	tclsh bench/loop.tcl copy tests/faults/startup_removed.patch $(LOOP)/removed
+	$(MAKE) -C $(LOOP)/removed layouts netlists
+	cd $(LOOP)/removed && signoff extract signoff/bridge_fe.toml fe_amp
+	tclsh bench/loop.tcl sweep $(LOOP)/removed/build/spice/fe_amp.spice removed_schematic
+	tclsh bench/loop.tcl sweep $(LOOP)/removed/build/extracted/fe_amp.spice removed_extracted
+	tclsh bench/loop.tcl sweep build/spice/fe_amp.spice intact_schematic
+	tclsh bench/loop.tcl sweep build/extracted/fe_amp.spice intact_extracted
+	tclsh bench/loop.tcl sweep --options gmin=1e-15 $(LOOP)/removed/build/spice/fe_amp.spice gmin_schematic
+	tclsh bench/loop.tcl sweep --options gmin=1e-15 $(LOOP)/removed/build/extracted/fe_amp.spice gmin_extracted
+	tclsh check/loop_gain.tcl --summary $(LOOP)/*.dat >$(LOOP)/summary.md
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	gnuplot doc/startup_loop.gp
 
 # Outside CI: the layouts of fe_amp and bridge_fe drawn by KLayout into doc/.
 pictures: layouts

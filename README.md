@@ -205,6 +205,7 @@ signoff run my_pair.toml
 | `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the VSS port's net that covers its plate and 0.14 um round it; every row that holds a live transistor or resistor segment, of a lone device or string as of a matched group, ending in a dummy at each side (a dummy being a device with every terminal on one net); every row of matched transistors or resistor arms also mirror-symmetric about its centroid, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
 | `check/mag.sh CELL.mag ...` | the same rules on a user's own cells, read in place from their folders | as above |
 | `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF; and every node inside the REF arm against the node at its place in the SENSE arm, each pair and the two arms' sums within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
+| `make startup-report` (outside CI) | `check/loop_gain.tcl` on sweeps of the constant-gm reference's loop broken at MN1 (`bench/loop.tcl`), with the start-up removed and intact, at the five corners on the schematic and the RC extraction: the loop gain T at each current, the least current, T there and at 10 nA, where T crosses one, and whether the off state is stable (T under one at the least current). It draws doc/startup_loop.png (doc/startup.md). A sweep file that is missing, has a line that does not parse, a missing column, a current that is not positive, or fewer than two points fails | nothing in signoff: the startup row sees a transient, not the loop's gain |
 | `tclsh check/balance.tcl -arms TABLE` | the arm rule alone on a table of node and capacitance, as `-table BRIDGE.spice` writes it | as above |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
