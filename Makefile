@@ -70,7 +70,8 @@ check-balance: layouts netlists
 # Outside CI: loop gain of the constant-gm reference, the loop broken at MN1,
 # from 1 pA to 2 uA at the five corners on the schematic and the RC extraction,
 # of fe_amp with its start-up removed (fault startup_removed on a copy) and
-# intact, plotted into doc/startup_loop.png with gnuplot. The removed block is
+# intact, plotted into doc/startup_loop.png with gnuplot, and T by hand at 10 and
+# 100 nA against the schematic's sweeps (build/loop/hand.md). The removed block is
 # swept once more with gmin at 1e-15 S, because ngspice's default 1e-12 S
 # across every junction sets T below 100 pA.
 LOOP = build/loop
@@ -87,6 +88,7 @@ startup-report: layouts netlists
 	tclsh bench/loop.tcl sweep --options gmin=1e-15 $(LOOP)/removed/build/spice/fe_amp.spice gmin_schematic
 	tclsh bench/loop.tcl sweep --options gmin=1e-15 $(LOOP)/removed/build/extracted/fe_amp.spice gmin_extracted
 	tclsh check/loop_gain.tcl --summary $(LOOP)/*.dat >$(LOOP)/summary.md
+	tclsh design/loop_hand.tcl $(LOOP) removed_schematic >$(LOOP)/hand.md
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	gnuplot doc/startup_loop.gp
 

@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] sizing.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] check loop_gain.tcl]
 
 namespace eval loop_hand {
 
@@ -40,5 +41,58 @@ namespace eval loop_hand {
         set dibl [dict get $kit dibl]
         return [dict create slope $slope dibl $dibl resistance $resistance ratio $ratio thermal $thermal \
             gain [gain $ratio $dibl $current $resistance $slope $thermal]]
+    }
+
+    # MP2's drain level at a current of the sweep, from its node file.
+    proc drain_level {path current} {
+        if {![file readable $path]} {
+            error "loop_hand: no node file at $path"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        foreach line [split [string trim $text] \n] {
+            if {[llength $line] != 4} {
+                error "loop_hand: $path: cannot read '$line'"
+            }
+            lassign $line injected pg ng s2
+            numbers::require loop_hand "$path, NG" $ng
+            if {abs($injected / $current - 1) < 1e-4} {
+                return $ng
+            }
+        }
+        error "loop_hand: $path has no point at $current A"
+    }
+
+    # Hand against sweep at each corner and current, as a table.
+    proc table {folder tag currents} {
+        set lines [list "| corner | current (nA) | NG (V) | n | g | RB (kOhm) | T, hand | T, ngspice | ngspice over hand |" \
+            "|---|---|---|---|---|---|---|---|---|"]
+        foreach corner [corners::names] {
+            set points [loop_gain::read_sweep [file join $folder ${tag}_$corner.dat]]
+            foreach current $currents {
+                set drain [drain_level [file join $folder ${tag}_$corner.nodes] $current]
+                set hand [at $corner $current $drain]
+                set simulated [loop_gain::gain_at $points $current]
+                lappend lines [format "| %s | %g | %.3f | %.3f | %.3f | %.1f | %.3f | %.3f | %.3f |" $corner \
+                    [expr {$current * 1e9}] $drain [dict get $hand slope] [dict get $hand dibl] \
+                    [expr {[dict get $hand resistance] / 1e3}] [dict get $hand gain] $simulated \
+                    [expr {$simulated / [dict get $hand gain]}]]
+            }
+        }
+        return [join $lines \n]
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "loop_hand.tcl"} {
+    if {[catch {
+        lassign $argv folder tag
+        if {$tag eq ""} {
+            error "usage: tclsh design/loop_hand.tcl FOLDER TAG"
+        }
+        puts [loop_hand::table $folder $tag {10e-9 100e-9}]
+    } message]} {
+        puts stderr "design/loop_hand.tcl: $message"
+        exit 1
     }
 }

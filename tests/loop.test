@@ -104,6 +104,18 @@ namespace eval loop_test {
         loop_hand::gain 4 1.2 0 1.4e5 1.8 0.026
     } -returnCodes error -result {loop_hand: I must be positive, got 0}
 
+    test drain-missing {a node file that is not there fails} -body {
+        loop_hand::drain_level [file join $work nokit.nodes] 10e-9
+    } -returnCodes error -match glob -result {loop_hand: no node file at */nokit.nodes}
+
+    test drain-no-point {a current that the sweep did not run fails rather than taking a neighbour} -body {
+        loop_hand::drain_level [file join $cases sweep.nodes] 20e-9
+    } -returnCodes error -match glob -result {loop_hand: */sweep.nodes has no point at 20e-9 A}
+
+    test drain-level {the drain level is NG at the current asked} -body {
+        loop_hand::drain_level [file join $cases sweep.nodes] 10e-9
+    } -result 0.637
+
     # HAND AGAINST NGSPICE AT TT
     # The schematic without its start-up, from the fault patch on a copy.
     set loop::folder $work
@@ -115,14 +127,7 @@ namespace eval loop_test {
     set points [loop_gain::read_sweep [file join $work removed_tt.dat]]
     set probe 10e-9
     set simulated [loop_gain::gain_at $points $probe]
-    set handle [open [file join $work removed_tt.nodes]]
-    foreach line [split [string trim [read $handle]] \n] {
-        lassign $line current pg ng s2
-        if {abs($current / $probe - 1) < 1e-6} {
-            set drain $ng
-        }
-    }
-    close $handle
+    set drain [loop_hand::drain_level [file join $work removed_tt.nodes] $probe]
 
     test removed-netlist {the copy's schematic has no start-up devices} -body {
         set handle [open [file join $copy build spice fe_amp.spice]]
