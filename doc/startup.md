@@ -1,0 +1,83 @@
+# Start-up of the constant-gm reference
+
+The reference of fe_amp is a loop of two mirrors. MP1 (4 fingers, diode on PG) and MP2 (16 fingers, K = 4, with RB in its source) share a gate, and the nfet mirror MN2 and MN1 (2 fingers each) returns MP2's current into PG. The loop has its operating point where I*RB = n*UT*ln(K*g) (doc/sizing.md), and in the ideal view a second state with no current at all. The start-up pulls PG down through MS1 while RS holds MS1's gate X high, and MS2 (40 fingers, gate on NG) pulls X low once the reference runs.
+
+The off state can only hold the reference if a small current in the loop dies away, that is if the loop gain T at a small current is under one. We measured T from 1 pA to 2 uA at the five corners, on the schematic and on the RC extraction.
+
+## The off state, measured
+
+### Breaking the loop
+
+The loop is broken at MN1. `bench/loop.tcl` flattens the netlist (the schematic's subcircuits are expanded, an inner net n of instance x1 becoming x1_n as in the extraction) and finds MN1 by its nets: the nfet fingers with the gate on NG and a diffusion on PG. MS1 also drains into PG but has its gate on X, and the dummies have every terminal on VSS, so neither is taken. The count must equal MN1's two fingers in design/bridge_fe.tcl, or the bench stops. In the extraction one finger has its drain on PG and the other its source, and the PG terminal of each is moved to a new node RET. The PG wiring and its resistors stay on PG.
+
+The deck then holds RET at PG's voltage with a unity-gain VCVS and reads the current into RET through a 0 V source. A current source draws the test current I out of PG in MN1's place, so MP1 carries I and MP2, MN2 and MN1 see their own operating conditions. T is the current returned into RET over I. Because MN1's whole drain terminal is moved, its junction leakage counts as returned current, as it would pull PG down in the closed loop.
+
+| Item | Value |
+|---|---|
+| Test current | 1 pA to 2 uA, 10 points a decade (64 points), one DC sweep |
+| Models | the kit's corner files, as design/corners.tcl writes them (the same lines as signoff's run decks), `.options klu`, one thread |
+| Inputs | INP and INN at 0 V, 10 pF on each output |
+| Start-up removed | fault tests/faults/startup_removed.patch on a copy of the sources, `make layouts netlists` and `signoff extract` in the copy |
+| Start-up intact | build/spice/fe_amp.spice and `signoff extract signoff/bridge_fe.toml fe_amp` |
+
+`check/loop_gain.tcl` reads each sweep and reports T at each current, the least current, T there and at 10 nA, where T crosses one (interpolated in log current) and whether the off state is stable, which it is when T at the least current is under one.
+
+ngspice puts gmin (1e-12 S by default, as in every signoff bench) across every junction. In the block without its start-up that alone returns about 50 pA into RET when I is 1 pA, so below 100 pA the sweep follows 50 pA/I. We therefore swept the block without its start-up once more with `.options gmin=1e-15`.
+
+### Loop gain without the start-up
+
+![T against the current drawn from PG, fe_amp without its start-up, at five corners (make startup-report at a0ab84b)](startup_loop.png)
+
+| Corner | View | T at 1 pA | T at 1 pA, gmin 1e-15 S | T at 10 nA | T crosses one (uA) | Off state |
+|---|---|---|---|---|---|---|
+| tt | schematic | 58.1 | 6.14 | 4.46 | 0.553, falling | not stable |
+| tt | extraction | 58.0 | 6.21 | 4.46 | 0.557, falling | not stable |
+| ss_hot | schematic | 107 | 60.2 | 4.50 | 0.604, falling | not stable |
+| ss_hot | extraction | 164 | 128 | 4.51 | 0.607, falling | not stable |
+| ff_cold | schematic | 53.8 | 5.95 | 4.52 | 0.531, falling | not stable |
+| ff_cold | extraction | 53.6 | 6.02 | 4.52 | 0.536, falling | not stable |
+| ff_hot | schematic | 208 | 165 | 4.96 | 0.824, falling | not stable |
+| ff_hot | extraction | 271 | 233 | 4.96 | 0.831, falling | not stable |
+| ss_cold | schematic | 52.7 | 5.37 | 4.07 | 0.386, falling | not stable |
+| ss_cold | extraction | 52.5 | 5.42 | 4.08 | 0.388, falling | not stable |
+
+T is above one at every current below the operating point, at every corner, on the schematic and on the extraction, with either gmin. The only crossing of one is where T falls through it, at the operating point. On the schematic the crossing currents agree within 0.3 % with the reference branch of the closed loop in doc/sizing.md (0.552, 0.603, 0.530, 0.823 and 0.385 uA), and on the extraction they lie 0.7 to 1.1 % above them. The block without its start-up therefore has no stable off state at any of our corners.
+
+From 100 pA to 10 nA T lies between 4.1 and 7.2 at every corner, near the weak-inversion limit K*g of the hand model below, and it falls above 10 nA as I*RB grows against n*UT. With gmin at 1e-15 S, T stays between 4.1 and 6.2 from 1 pA to 10 nA at tt and at the cold corners. At ss_hot and ff_hot T at 1 pA is still 60 to 233, from the kit's own leakage at 125 C, and higher on the extraction than on the schematic. The extracted devices carry drain and source areas that the schematic's do not, and we did not split that leakage by device. Above 1 nA the schematic and the extraction agree within 0.7 %.
+
+The intact block (start-up in place) has T of 1.8e5 to 2.5e5 at 1 pA, because MS1 draws current from PG whatever the test current, and the loop returns about 0.2 uA when 1 pA is drawn. On the schematic its crossing currents equal those without the start-up, and on the extraction they lie 1.8 to 2.8 % below them, which we did not look into. Its sweeps are in build/loop after the run and are not plotted.
+
+### Hand value
+
+In weak inversion MP2 carries I2 = K*g*I*exp(-I2*RB/(n*UT)), and with the nfet mirror taken as 1:1, T = I2/I. `design/loop_hand.tcl` solves this for I2 by bisection. n comes from one pfet finger at 10 nA with its bulk at its source, and g from two fingers at one gate voltage, one as a diode at I/4 and one with its drain at NG's level from the same sweep, both with the decks of design/sizing.tcl. RB is 18 segments at the corner's resistor model.
+
+| Corner | Current (nA) | NG (V) | n | g | RB (kOhm) | T, hand | T, ngspice | ngspice over hand |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 0.637 | 1.833 | 1.238 | 143.0 | 4.345 | 4.460 | 1.027 |
+| tt | 100 | 0.730 | 1.833 | 1.204 | 143.0 | 2.361 | 2.426 | 1.027 |
+| ss_hot | 10 | 0.483 | 1.827 | 1.231 | 171.2 | 4.369 | 4.503 | 1.031 |
+| ss_hot | 100 | 0.609 | 1.827 | 1.192 | 171.2 | 2.445 | 2.514 | 1.028 |
+| ff_cold | 10 | 0.734 | 1.848 | 1.270 | 119.6 | 4.407 | 4.517 | 1.025 |
+| ff_cold | 100 | 0.805 | 1.848 | 1.235 | 119.6 | 2.331 | 2.397 | 1.028 |
+| ff_hot | 10 | 0.435 | 1.854 | 1.326 | 130.3 | 4.806 | 4.959 | 1.032 |
+| ff_hot | 100 | 0.564 | 1.854 | 1.271 | 130.3 | 2.841 | 2.908 | 1.024 |
+| ss_cold | 10 | 0.783 | 1.849 | 1.179 | 157.1 | 3.984 | 4.074 | 1.023 |
+| ss_cold | 100 | 0.853 | 1.849 | 1.155 | 157.1 | 1.990 | 2.044 | 1.027 |
+
+ngspice's T is 2.3 to 3.2 % above the hand value at both currents and every corner. The hand value leaves out the nfet mirror's departure from 1:1, which we did not measure apart. tests/loop.test applies the fault patch to a copy, sweeps its schematic at tt and holds T at 10 nA within 25 % of the hand value, which fails a factor of 2 either way.
+
+### Runs
+
+| Figure | Command | Commit |
+|---|---|---|
+| plot, loop gain table | `make startup-report` (build/loop/summary.md) | a0ab84b |
+| hand value table | the same run (build/loop/hand.md) | a0ab84b |
+
+The whole target took 2 min 38 s of wall time with the project's layouts and netlists already built, the two extractions about 22 s each. One sweep of 64 points took 1.5 to 3.7 s on a schematic, 2.7 to 5.6 s on the extraction without the start-up and 5.9 to 11.1 s on the extraction of the intact block, whose netlist is about 60 % longer.
+
+### Not measured
+
+- The loop is measured at DC only. How fast a current grows from the leakage floor after the supply ramps, which decides whether a transient of a given length sees the block start, was not measured here.
+- Currents under 1 pA, supplies other than 3.3 V and mismatch (no Monte Carlo) were not swept.
+- The intact block with MS1 held off, rather than the start-up removed, was not run.
+- The leakage at the hot corners was not split by device.
