@@ -325,8 +325,8 @@ Cases found on the signed-off front end
 Once bridge_fe was signed off on its extraction (commit 6bb343e), its
 extracted netlist was simulated again with decks of its own, faults were drawn
 at random, and the library was used with random parameter sets, as issue 17
-records. The cases below were repaired under that issue; each keeps its item
-number there.
+records. The cases below were repaired under that issue, each with its item
+number there, and under issue 18 (case 18).
 
 .. list-table::
    :header-rows: 1
@@ -400,6 +400,27 @@ number there.
      - tests/readme_example.test runs the README's example to SIGNOFF PASS,
        tests/mag_check.test holds check/mag.sh, tests/refusals.test the
        refusals, and mim_single is signed off in signoff/primitives.toml.
+   * - 18
+     - startup_removed was not caught on bridge_fe's extraction: the
+       reference without MS1, MS2 and RS started after both ramps at all five
+       corners, while on the schematic it stayed off at ff_cold and ss_cold.
+       Whether the block has a stable off state, or the bench was too easy on
+       it, was not known.
+     - medium
+     - None to the design: the loop gain of the reference without its
+       start-up is above one from 1 pA to the operating point at every
+       corner, on the schematic and the extraction, so it has no stable off
+       state, and the schematic's stay at the cold corners was a slow start
+       within the 1.2 ms window. The start-up stays, the bench now ramps VDD
+       in 1 us to 10 ms and starts an operating point from the off state,
+       startup_removed stays open as out of reach, and startup_left_on (MS2
+       left out) is planted in its place.
+     - make startup-report at a0ab84b (loop gain at five corners on schematic
+       and extraction, tests/loop_gain.test, tests/loop.test with the hand
+       value within 25 %); the three bench attempts in the fault's runs of
+       the fresh-clone .ci/run at b78f283 and of make signoff at 11767c0;
+       startup_left_on caught by supply_current at every corner (536 to
+       912 uA) in that run (doc/startup.md).
 
 
 Cases of the second review

@@ -92,7 +92,7 @@ The stretch row imbalance_mismatch is missed, 42 % worst over 40 samples on the 
 
 ## Planted faults
 
-gain_resistor_halved and tail_mirror_quarter are caught on the extraction (preamp_gain and noise). startup_removed is not: with MS1, MS2 and RS removed from both the netlist and the layout, the extracted reference still starts after both ramps at all five corners, and at ff_cold an operating point started from the off state also ends on. The extraction adds each finger's junctions and overlaps, which the schematic left out, and they leave the off state unstable. The fault stays open in signoff/pending; the start-up circuit is kept, since a slower ramp or less leakage than the benches model could still leave the reference off.
+gain_resistor_halved and tail_mirror_quarter are caught on the extraction (preamp_gain and noise), rb_end_dummy_removed by the layout checker, and startup_left_on (MS2 left out, so the start-up stays on) by the supply current at every corner. startup_removed is not caught and stays open in signoff/pending as out of reach: without its start-up the reference has no stable off state at any of our corners, on the schematic or on the extraction, and it starts after every ramp from 1 us to 10 ms and from the off state (doc/startup.md). The start-up circuit is kept.
 
 ## Area
 

@@ -56,4 +56,4 @@ The hand noise of the preamplifier takes each side's shot noise 2*q*I and the tw
 
 ## Start-up
 
-The reference needs its start-up at the cold corners. In signoff's startup bench with the start-up left out (fault startup_removed), the tail stays off at ff_cold and ss_cold (tail ratio 0.0002) and starts by itself at tt, ss_hot and ff_hot.
+In signoff's startup bench as it then was (ramps of 1 us and 1 ms, run to 1.2 ms) with the start-up left out (fault startup_removed), the tail stayed off at ff_cold and ss_cold (tail ratio 0.0002) and started by itself at tt, ss_hot and ff_hot. The reference has no stable off state at any corner, though, and at the cold corners it only starts slowly (doc/startup.md).

@@ -81,3 +81,42 @@ The whole target took 2 min 38 s of wall time with the project's layouts and net
 - Currents under 1 pA, supplies other than 3.3 V and mismatch (no Monte Carlo) were not swept.
 - The intact block with MS1 held off, rather than the start-up removed, was not run.
 - The leakage at the hot corners was not split by device.
+
+## The start-up bench
+
+signoff's startup bench ramps VDD from 0 V with uic and holds the preamplifier's tail, v(PRE_P) + v(PRE_N), at the end of the run against its operating point (bench/write.tcl, bench/startup_post.tcl). It was widened in two steps, and each of the three forms below was run on the extraction with the start-up removed (fault startup_removed, build `make layouts netlists benches` on a copy).
+
+| Attempt | Bench | Run |
+|---|---|---|
+| 1 | ramps of 1 us and 1 ms, run to 1.2 ms | the fault's run in make signoff of the fresh-clone .ci/run on commit b78f283 |
+| 2 | ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms in one deck, each instance on its own supply, run to 12 ms | the fault's run in make signoff on commit 11767c0 |
+| 3 | an operating point started from the off state, .nodeset of PG at VDD and NG at 0 V on one instance, against the plain operating point of another | the same run |
+
+| Corner | Attempt 1: 1 us, 1 ms | Attempt 2: 1 us, 10 us, 100 us, 1 ms, 10 ms | Attempt 3: from the off state |
+|---|---|---|---|
+| tt | 1.00, 1.00 | 1.00 at each ramp | 1.00 |
+| ss_hot | 1.00, 1.00 | 1.00 at each ramp | 1.00 |
+| ff_cold | 1.00, 1.00 | 1.00 at each ramp (10 ms: 1.0001) | 1.00 |
+| ff_hot | 1.00, 1.00 | 1.00 at each ramp | 1.00 |
+| ss_cold | 1.00, 1.00 | 1.00 at each ramp (10 ms: 0.99996) | 1.00 |
+
+Without its start-up the extracted reference reaches its operating point after every ramp at every corner, and an operating point started from the off state finds only the operating point, as the loop gain above says it must. The intact block does the same in the same run (every ratio 1.00 at the five corners), so the widened bench holds the start-up row as before.
+
+On the schematic the same fault was caught by attempt 1 at ff_cold and ss_cold (ratio 0.0002), and it is not by attempt 2 (`signoff sim signoff/bridge_fe.toml startup --schematic` on a copy of the tree of commit e3b0d93 with the patch applied): the tail has started by 12 ms after every ramp at ff_cold, and at ss_cold it reaches 0.874 after the 10 ms ramp and 1.00 after the others. The loop gain is above one there too, so the schematic's off state was a slow start that the 1.2 ms window did not see out, not a state the reference can hold.
+
+The print step of the transient is 20 us, which ngspice also takes as its largest time step. At 1 us a deck of the four ramps from 10 us took about 11 minutes a corner to the same end values, against about 100 s for the five ramps now.
+
+## The start-up faults
+
+startup_removed cannot be caught on this block: its loop gain is above one at every current below the operating point, at every corner, on the schematic and on the extraction, and the three attempts above see it start every time. Its row stays in signoff/pending as out of reach. The start-up stays in the design, because it is what starts the reference on a slower ramp than we simulate, from a lower leakage floor, or outside our corners, and the design is not weakened to make the fault visible.
+
+The start-up fault that does reach this block is the start-up left on after the reference has started. startup_left_on (tests/faults/startup_left_on.patch) leaves MS2 out of the primitive list that both the netlist writer and layout/fe_amp.tcl read, and places MS1 in a tier of its own so that it joins the two spines of X. X then stays at VDD through RS, and MS1 keeps pulling PG down. The supply current row catches it at every corner in the fault's run of make signoff on commit 11767c0:
+
+| Corner | Supply current, fault (uA) | Limit (uA) |
+|---|---|---|
+| tt | 711.4 | 300 |
+| ss_hot | 536.3 | 300 |
+| ff_cold | 912.3 | 300 |
+| ff_hot | 618.8 | 300 |
+| ss_cold | 805.3 | 300 |
+
