@@ -2,7 +2,8 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. check y11.tcl]
 source [file join $here .. check measures.tcl]
 
-# The ramps are the end_NAME measures that the deck printed, in their order.
+# The ramps are the end_NAME measures that the deck printed, in their order;
+# end_off is the instance let go from the off state.
 if {[catch {
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
@@ -12,19 +13,20 @@ if {[catch {
         error "no simulation log at $log"
     }
     set handle [open $log]
-    set ramps [lmap {- name} [regexp -all -inline -line {^\s*end_(\S+)\s*=} [read $handle]] {set name}]
+    set names [lmap {- name} [regexp -all -inline -line {^\s*end_(\S+)\s*=} [read $handle]] {set name}]
     close $handle
+    set ramps [lsearch -all -inline -not -exact $names off]
     if {![llength $ramps]} {
         error "$log has no ramp's end value (end_NAME)"
     }
-    set values [y11::read_log $log [concat op_on op_off [lmap ramp $ramps {list end_$ramp}]]]
+    set values [y11::read_log $log [concat op_on end_off [lmap ramp $ramps {list end_$ramp}]]]
     set on [dict get $values op_on]
     set lines {}
     foreach ramp $ramps {
         set ratio [format %.5g [measures::ratio [dict get $values end_$ramp] $on]]
         lappend lines "ramp_$ramp = $ratio" "tail_ratio = $ratio"
     }
-    set ratio [format %.5g [measures::ratio [dict get $values op_off] $on]]
+    set ratio [format %.5g [measures::ratio [dict get $values end_off] $on]]
     lappend lines "from_off = $ratio" "tail_ratio = $ratio"
     puts [join $lines \n]
 } message]} {

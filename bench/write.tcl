@@ -188,31 +188,33 @@ proc front_end_decks {} {
             "alter cstep = 0" "noise v(outp, outn) vexc lin 1 $frequency $frequency" \
             "let vn_nv = onoise_spectrum * 1e9" "print vn_nv" .endc]]
 
-    # Every ramp in one run, each instance on its own supply. The operating
-    # point of the last instance starts from the off state (PG at VDD, NG at
-    # 0 V), and the first one's is the reference for every ratio. The tail
-    # current is the sum of the preamplifier's load currents, so its ratio
-    # needs no load value. The print step of 20 us is also the largest time
-    # step that ngspice takes; at 1 us the run took twelve times as long, to the
-    # same end values.
+    # Every ramp in one run, each instance on its own supply, and one instance
+    # at full supply held in the off state (PG at VDD, NG at 0 V) by .ic and let
+    # go at 0 s. Without uic a ramp instance starts from its supply's 0 V. Each
+    # tail is read 2 ms after its supply is up, against the plain operating
+    # point. The tail current is the sum of the preamplifier's load currents,
+    # so its ratio needs no load value. The print step of 20 us is also the
+    # largest time step that ngspice takes; at 1 us the run took twelve times as
+    # long, to the same end values.
     set ramps {1u 1e-6 10u 1e-5 100u 1e-4 1m 1e-3 10m 1e-2}
+    set settle 2e-3
     set names [dict keys $ramps]
-    set first [lindex $names 0]
-    set last [lindex $names end]
-    set stop [format %gm [expr {1e3 * [lindex $ramps end] + 2}]]
-    set lines [list "vexc exc 0 dc 0" ".nodeset v(x$last.xamp.pg)={vdd} v(x$last.xamp.ng)=0"]
-    set ends {}
+    set stop [format %g [expr {[lindex $ramps end] + $settle}]]
+    set lines [list "vexc exc 0 dc 0" "voff voff 0 dc {vdd}" \
+        "xoff exc soff ooffp ooffn voff 0 bridge_fe" {*}[sensor soff soff $w $l $units] \
+        ".ic v(xoff.xamp.pg)={vdd} v(xoff.xamp.ng)=0"]
+    set ends [list "let tail_off = v(xoff.xamp.pre_p) + v(xoff.xamp.pre_n)" \
+        "meas tran end_off find tail_off at=[format %g $settle]"]
     foreach name $names {
         lappend lines "v$name v$name 0 dc {vdd} pwl(0 0 $name {vdd})" \
             "x$name exc s$name o${name}p o${name}n v$name 0 bridge_fe" {*}[sensor s$name s$name $w $l $units]
         lappend ends "let tail_$name = v(x$name.xamp.pre_p) + v(x$name.xamp.pre_n)" \
-            "meas tran end_$name find tail_$name at=$stop"
+            "meas tran end_$name find tail_$name at=[format %g [expr {[dict get $ramps $name] + $settle}]]"
     }
-    set span [lmap name [list $first $last] {string map {u " us" m " ms"} $name}]
-    write_deck startup "startup: preamplifier tail after VDD ramps from 0 V in [join $span { to }], and from the off state, over its operating point" \
-        [concat $lines [list .control "op" "let op_on = v(x$first.xamp.pre_p) + v(x$first.xamp.pre_n)" \
-            "let op_off = v(x$last.xamp.pre_p) + v(x$last.xamp.pre_n)" "print op_on op_off" "tran 20u $stop uic"] \
-            $ends [list .endc]]
+    set span [lmap name [list [lindex $names 0] [lindex $names end]] {string map {u " us" m " ms"} $name}]
+    write_deck startup "startup: preamplifier tail 2 ms after VDD ramps from 0 V in [join $span { to }], and after the off state is let go, over its operating point" \
+        [concat $lines [list .control "op" "let op_on = v(x[lindex $names 0].xamp.pre_p) + v(x[lindex $names 0].xamp.pre_n)" \
+            "print op_on" "tran 20u $stop"] $ends [list .endc]]
 }
 
 # Prints the admittance into each named source as NAME_re and NAME_im, or at a

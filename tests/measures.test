@@ -227,6 +227,10 @@ test startup-post-missing {a log without the operating points fails} -body {
     lindex [post startup_post.tcl imbalance_tt_log.txt] 0
 } -result 1
 
+test startup-post-no-off {a log without the start from the off state fails} -body {
+    post startup_post.tcl startup_nooff_log.txt
+} -match glob -result {1 {*has no value of end_off*}}
+
 test startup-post-no-ramp {a log with no ramp's end value fails} -body {
     post startup_post.tcl startup_noramp_log.txt
 } -match glob -result {1 {*has no ramp's end value*}}
