@@ -407,20 +407,21 @@ number there, and under issue 18 (case 18).
        Whether the block has a stable off state, or the bench was too easy on
        it, was not known.
      - medium
-     - None to the design: the loop gain of the reference without its
-       start-up is above one from 1 pA to the operating point at every
-       corner, on the schematic and the extraction, so it has no stable off
-       state, and the schematic's stay at the cold corners was a slow start
-       within the 1.2 ms window. The start-up stays, the bench now ramps VDD
-       in 1 us to 10 ms and starts an operating point from the off state,
-       startup_removed stays open as out of reach, and startup_left_on (MS2
-       left out) is planted in its place.
+     - None to the design. The reference without its start-up has no stable
+       off state (loop gain above one from 1 pA to the operating point), but
+       every ramp from 0 V with uic began it below its operating point, and
+       the operating point with a .nodeset of the off state ended on by gmin
+       stepping. The bench now also holds one instance in the off state by
+       .ic at full supply and lets it go, and reads every tail 2 ms after its
+       supply is up. startup_left_on (MS2 left out) is planted as well.
      - make startup-report at a0ab84b (loop gain at five corners on schematic
        and extraction, tests/loop_gain.test, tests/loop.test with the hand
-       value within 25 %); the three bench attempts in the fault's runs of
-       the fresh-clone .ci/run at b78f283 and of make signoff at 11767c0;
-       startup_left_on caught by supply_current at every corner (536 to
-       912 uA) in that run (doc/startup.md).
+       value within 25 %); doc/startup/mechanism.tcl on c6a8a98 with the
+       fault (the Cw pair of runs); the three bench attempts in the fault's
+       runs at b78f283, 11767c0 and 891bc89. In the last, startup_removed is
+       caught at tt, ff_cold and ss_cold (tail ratio 5e-5 to 7e-5 from the
+       off state), startup_left_on by supply_current at every corner (536 to
+       912 uA), and bridge_fe signs off (doc/startup.md).
 
 
 Cases of the second review

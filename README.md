@@ -277,7 +277,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices, sensors of 40 kit units with d on the unit length |
 | imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices, sensors as in imbalance_pad |
 | psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |
-| startup | bridge_fe | tail_ratio (each ramp and the start from the off state), ramp_NAME, from_off | VDD ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms from 0 V with uic, run to 12 ms, and an operating point started from the off state (PG at VDD and NG at 0 V by .nodeset); `bench/startup_post.tcl` (doc/startup.md) |
+| startup | bridge_fe | tail_ratio (each ramp and the start from the off state), ramp_NAME, from_off | VDD ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms from 0 V, and one instance at full supply held in the off state by .ic (PG at VDD, NG at 0 V) and let go at 0 s; each tail read 2 ms after its supply is up; `bench/startup_post.tcl` (doc/startup.md) |
 | resolution | bridge_fe | resolution (aF/rtHz), limit (aF/rtHz), resolution_excess, amplifier_share_pct | output noise density at 100 kHz at the null and output per aF from a 1 fF step, EXC 0.1 V peak as rms, sensor of 40 kit units (noiseless in the kit's model); `bench/resolution_post.tcl` |
 
 The resolution is the output noise density over the output per aF, both rms. Its limit is the bridge's own thermal noise, 2*sqrt(2)*sqrt(4kT*Cref/w)/Vexc with Vexc the 0.1 V peak amplitude (2*sqrt(4kT*Cref/w) over the rms amplitude), taken with the corner's temperature and the deck's own Cref. The row resolution_excess holds the ratio at 1.10 or less. The amplifier share, 1 - (limit/resolution)^2, also carries what the bridge loses away from x = 1 and to the amplifier's input capacitance. On the schematic, from signoff run signoff/bridge_fe.toml on commit a13ceae, before anything but fe_amp was laid out (the figures on the extraction are in doc/bridge_fe.md):

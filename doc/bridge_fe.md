@@ -27,7 +27,7 @@ signoff/bridge_fe.toml gives fe_amp, bridge_fe and fe_cref their layouts with pa
 | imbalance_mismatch (stretch) | at most 20 %, 40 samples | 33.2 (missed) | 39.8 (missed) |
 | phase_flip_pad (stretch) | 170 to 190 deg | 359.56 at ss_hot (missed) | 359.62 at ss_hot (missed) |
 
-Every binding row is met at the five corners on the extraction, and the run ends SIGNOFF OPEN on the one open fault below. The preamp_gain, noise, supply_current, offset and resolution_excess figures are those of commit 84d6fb9 to the printed digit, and the bandwidth at ss_hot went from 1.04 to 1.05 MHz.
+Every binding row is met at the five corners on the extraction, and the run ends SIGNOFF OPEN on the one fault then open, startup_removed. With the start-up bench of doc/startup.md, make signoff on commit 891bc89 catches it and ends SIGNOFF PASS, with the same figures in this table. The preamp_gain, noise, supply_current, offset and resolution_excess figures are those of commit 84d6fb9 to the printed digit, and the bandwidth at ss_hot went from 1.04 to 1.05 MHz.
 
 ## Arms and inputs in balance
 
@@ -92,7 +92,7 @@ The stretch row imbalance_mismatch is missed, 42 % worst over 40 samples on the 
 
 ## Planted faults
 
-gain_resistor_halved and tail_mirror_quarter are caught on the extraction (preamp_gain and noise), rb_end_dummy_removed by the layout checker, and startup_left_on (MS2 left out, so the start-up stays on) by the supply current at every corner. startup_removed is not caught and stays open in signoff/pending as out of reach: without its start-up the reference has no stable off state at any of our corners, on the schematic or on the extraction, and it starts after every ramp from 1 us to 10 ms and from the off state (doc/startup.md). The start-up circuit is kept.
+gain_resistor_halved and tail_mirror_quarter are caught on the extraction (preamp_gain and noise), rb_end_dummy_removed by the layout checker, startup_left_on (MS2 left out, so the start-up stays on) by the supply current at every corner, and startup_removed by the startup row at tt, ff_cold and ss_cold. Without its start-up the reference has no stable off state, and every ramp from 0 V starts it, but held in the off state at full supply and let go it is still off 2 ms later at those corners (doc/startup.md). make signoff on commit 891bc89 signs bridge_fe off (SIGNOFF PASS).
 
 ## Area
 

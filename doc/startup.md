@@ -160,40 +160,44 @@ The whole target took 2 min 38 s of wall time with the project's layouts and net
 
 ### Not measured
 
-- The loop is measured at DC only. How fast a current grows from the leakage floor after the supply ramps, which decides whether a transient of a given length sees the block start, was not measured here.
+- The loop is measured at DC only. How fast the current grows from the leakage floor is in the Mechanism section, from transient runs.
 - Currents under 1 pA, supplies other than 3.3 V and mismatch (no Monte Carlo) were not swept.
 - The intact block with MS1 held off, rather than the start-up removed, was not run.
 - The leakage at the hot corners was not split by device.
 
 ## The start-up bench
 
-signoff's startup bench ramps VDD from 0 V with uic and holds the preamplifier's tail, v(PRE_P) + v(PRE_N), at the end of the run against its operating point (bench/write.tcl, bench/startup_post.tcl). It was widened in two steps, and each of the three forms below was run on the extraction with the start-up removed (fault startup_removed, build `make layouts netlists benches` on a copy).
+signoff's startup bench holds the preamplifier's tail, v(PRE_P) + v(PRE_N), after the supply comes up, against its operating point (bench/write.tcl, bench/startup_post.tcl). It was widened in three attempts, each run on the extraction with the start-up removed (fault startup_removed, built with `make layouts netlists benches` on a copy) and on the intact block.
 
 | Attempt | Bench | Run |
 |---|---|---|
-| 1 | ramps of 1 us and 1 ms, run to 1.2 ms | the fault's run in make signoff of the fresh-clone .ci/run on commit b78f283 |
-| 2 | ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms in one deck, each instance on its own supply, run to 12 ms | the fault's run in make signoff on commit 11767c0 |
-| 3 | an operating point started from the off state, .nodeset of PG at VDD and NG at 0 V on one instance, against the plain operating point of another | the same run |
+| 1 | ramps of 1 us and 1 ms with uic, the tail read at 1.2 ms | the fault's run in make signoff of the fresh-clone .ci/run on commit b78f283 |
+| 2 | ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms with uic, each instance on its own supply, read at 12 ms; and an operating point of one instance from the off state by .nodeset of PG at VDD and NG at 0 V | the fault's run in make signoff on commit 11767c0 |
+| 3 | the same ramps without uic, each tail read 2 ms after its supply is up; and one instance at full supply held in the off state by .ic of PG at VDD and NG at 0 V, let go at 0 s and read at 2 ms | the fault's run in make signoff on commit 891bc89 |
 
-| Corner | Attempt 1: 1 us, 1 ms | Attempt 2: 1 us, 10 us, 100 us, 1 ms, 10 ms | Attempt 3: from the off state |
-|---|---|---|---|
-| tt | 1.00, 1.00 | 1.00 at each ramp | 1.00 |
-| ss_hot | 1.00, 1.00 | 1.00 at each ramp | 1.00 |
-| ff_cold | 1.00, 1.00 | 1.00 at each ramp (10 ms: 1.0001) | 1.00 |
-| ff_hot | 1.00, 1.00 | 1.00 at each ramp | 1.00 |
-| ss_cold | 1.00, 1.00 | 1.00 at each ramp (10 ms: 0.99996) | 1.00 |
+Tail over its operating point, with the start-up removed:
 
-Without its start-up the extracted reference reaches its operating point after every ramp at every corner, and an operating point started from the off state finds only the operating point, as the loop gain above says it must. The intact block does the same in the same run (every ratio 1.00 at the five corners), so the widened bench holds the start-up row as before.
+| Corner | Attempt 1: 1 us, 1 ms | Attempt 2: every ramp | Attempt 2: from the off state | Attempt 3: every ramp | Attempt 3: from the off state |
+|---|---|---|---|---|---|
+| tt | 1.00, 1.00 | 1.00 | 1.00 | 1.00 | 5.5e-5 |
+| ss_hot | 1.00, 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| ff_cold | 1.00, 1.00 | 1.00 | 1.00 | 1.00 | 5.0e-5 |
+| ff_hot | 1.00, 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| ss_cold | 1.00, 1.00 | 1.00 | 1.00 | 1.00 | 6.6e-5 |
 
-On the schematic the same fault was caught by attempt 1 at ff_cold and ss_cold (ratio 0.0002), and it is not by attempt 2 (`signoff sim signoff/bridge_fe.toml startup --schematic` on a copy of the tree of commit e3b0d93 with the patch applied): the tail has started by 12 ms after every ramp at ff_cold, and at ss_cold it reaches 0.874 after the 10 ms ramp and 1.00 after the others. The loop gain is above one there too, so the schematic's off state was a slow start that the 1.2 ms window did not see out, not a state the reference can hold.
+Every ramp starts the reference without its start-up, at every corner, in all three attempts: a ramp from 0 V begins with PG below its operating point, not in the off state (Mechanism). Attempt 2's operating point from the off state tests nothing, because ngspice reaches it by gmin stepping, which ends on the operating point whatever the .nodeset. Held in the off state at full supply and let go, the reference without its start-up is still off 2 ms later at tt, ff_cold and ss_cold, and starts at the hot corners, where the junctions leak 60 to 140 pA into NG. The intact block reads 1.00 after every ramp and from the off state at all five corners in the same run, because MS1 pulls PG down as soon as the supply is up.
 
-The print step of the transient is 20 us, which ngspice also takes as its largest time step. At 1 us a deck of the four ramps from 10 us took about 11 minutes a corner to the same end values, against about 100 s for the five ramps now.
+The loop gain above one says the off state is not a state the reference can hold. It leaves it on leakage alone, in 6 to 17 ms at ngspice's default gmin and in 0.2 to 8 s at gmin of 1e-15 S at tt and the cold corners (Mechanism). A reference that takes that long to start is what the start-up is there to prevent, so the bench reads each tail 2 ms after its supply is up, and the released off state is its hardest case.
+
+On the schematic, attempt 1 caught the fault at ff_cold and ss_cold (ratio 0.0002), and with attempt 2 (`signoff sim signoff/bridge_fe.toml startup --schematic` on a copy of the tree of commit e3b0d93 with the patch applied) the tail had started by 12 ms after every ramp at ff_cold, and at ss_cold it reached 0.874 after the 10 ms ramp. Those were slow starts that the reading cut short.
+
+The print step of the transient is 20 us, which ngspice also takes as its largest time step. At 1 us a deck of the four ramps from 10 us took about 11 minutes a corner to the same end values, against about 100 s for the five ramps and the released off state now.
 
 ## The start-up faults
 
-startup_removed cannot be caught on this block: its loop gain is above one at every current below the operating point, at every corner, on the schematic and on the extraction, and the three attempts above see it start every time. Its row stays in signoff/pending as out of reach. The start-up stays in the design, because it is what starts the reference on a slower ramp than we simulate, from a lower leakage floor, or outside our corners, and the design is not weakened to make the fault visible.
+startup_removed is caught by the startup row at tt, ff_cold and ss_cold in attempt 3 (make signoff on commit 891bc89), and its row is gone from signoff/pending. bridge_fe signs off in that run (SIGNOFF PASS).
 
-The start-up fault that does reach this block is the start-up left on after the reference has started. startup_left_on (tests/faults/startup_left_on.patch) leaves MS2 out of the primitive list that both the netlist writer and layout/fe_amp.tcl read, and places MS1 in a tier of its own so that it joins the two spines of X. X then stays at VDD through RS, and MS1 keeps pulling PG down. The supply current row catches it at every corner in the fault's run of make signoff on commit 11767c0:
+The start-up left on after the reference has started is planted as well. startup_left_on (tests/faults/startup_left_on.patch) leaves MS2 out of the primitive list that both the netlist writer and layout/fe_amp.tcl read, and places MS1 in a tier of its own so that it joins the two spines of X. X then stays at VDD through RS, and MS1 keeps pulling PG down. The supply current row catches it at every corner in the same run:
 
 | Corner | Supply current, fault (uA) | Limit (uA) |
 |---|---|---|
@@ -202,4 +206,3 @@ The start-up fault that does reach this block is the start-up left on after the 
 | ff_cold | 912.3 | 300 |
 | ff_hot | 618.8 | 300 |
 | ss_cold | 805.3 | 300 |
-
