@@ -106,4 +106,4 @@ bridge_fe meets the stretch row of 100,000 um2 and is 50 % over the plan's budge
 
 ## CI time
 
-`.ci/run` on a fresh clone of commit b78f283, with a copy of ../shared beside it and an empty HOME, took 19 min 52 s of wall time on 8 cores with nothing else running, and 60 min 38 s of user CPU time. User CPU over 2 is 30.3 min, against the budget of 40 minutes on 2 cores. Sign-off of both configurations took 736 s of it, the tests (640) 242 s, make check-layout 191 s and make check-balance 23 s. A machine of 2 cores has not been timed.
+`.ci/run` on a fresh clone of commit d6dbf2e, with a copy of ../shared beside it and an empty HOME, took 20 min 24 s of wall time on 8 cores with nothing else running, and 53 min 55 s of user CPU time. User CPU over 2 is 27.0 min, against the budget of 40 minutes on 2 cores. Sign-off of both configurations took 885 s of it (bridge_fe ends SIGNOFF PASS), the tests (682) 169 s, make check-layout 145 s and make check-balance 25 s. The fresh clone of b78f283, before the start-up bench was widened, took 19 min 52 s and 60 min 38 s of user CPU. A machine of 2 cores has not been timed.
