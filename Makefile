@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report pictures clean
+.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report crossings pictures clean
 
 all: layouts netlists benches
 
@@ -91,6 +91,34 @@ startup-report: layouts netlists
 	tclsh design/loop_hand.tcl $(LOOP) removed_schematic >$(LOOP)/hand.md
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
 	gnuplot doc/startup_loop.gp
+
+# Outside CI: every binding row's bench on the extractions at the five corners
+# with VDD at 3.0 and 3.6 V, and at 3.3 V with ff transistors against high
+# resistors and MiM and ss against low (study corners in build/crossings/passives.toml,
+# written from the locked corners), tabulated with each row's margin into
+# build/crossings/crossings.md. A missed row makes signoff sim exit 1, so each run
+# goes on to the next and the table judges that every row has a figure everywhere.
+# Three cores at a time.
+CROSSINGS = build/crossings
+CROSSING_SIM = signoff sim -j 3
+crossings: layouts netlists benches
+	rm -rf $(CROSSINGS)
+	tclsh bench/crossings.tcl config $(CROSSINGS)/passives.toml
+	tclsh bench/crossings.tcl expected >$(CROSSINGS)/expected.txt
+	-$(CROSSING_SIM) signoff/bridge_fe.toml $$(tclsh bench/crossings.tcl benches) --samples 0 \
+	    --at $$(tclsh bench/crossings.tcl at) --out $(CROSSINGS)/supply >$(CROSSINGS)/supply.txt
+	-$(CROSSING_SIM) signoff/bridge_fe.toml $$(tclsh bench/crossings.tcl sampled) \
+	    --corner $$(tclsh bench/crossings.tcl corners) --at $$(tclsh bench/crossings.tcl at) \
+	    --out $(CROSSINGS)/supply_sampled >$(CROSSINGS)/supply_sampled.txt
+	-$(CROSSING_SIM) $(CROSSINGS)/passives.toml $$(tclsh bench/crossings.tcl benches) --samples 0 \
+	    --corner $$(tclsh bench/crossings.tcl study) --out $(CROSSINGS)/passives >$(CROSSINGS)/passives.txt
+	-$(CROSSING_SIM) $(CROSSINGS)/passives.toml $$(tclsh bench/crossings.tcl sampled) \
+	    --corner $$(tclsh bench/crossings.tcl study) --out $(CROSSINGS)/passives_sampled >$(CROSSINGS)/passives_sampled.txt
+	tclsh check/crossings.tcl -limits signoff/bridge_fe.limits.toml -limits signoff/bridge_fe.toml \
+	    -expect $(CROSSINGS)/expected.txt $(CROSSINGS)/supply/spec/values.csv \
+	    $(CROSSINGS)/supply_sampled/spec/values.csv $(CROSSINGS)/passives/spec/values.csv \
+	    $(CROSSINGS)/passives_sampled/spec/values.csv >$(CROSSINGS)/crossings.md
+	cat $(CROSSINGS)/crossings.md
 
 # Outside CI: the layouts of fe_amp and bridge_fe drawn by KLayout into doc/.
 pictures: layouts

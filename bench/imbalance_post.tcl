@@ -29,6 +29,19 @@ if {[catch {
     foreach label $labels {
         set $label [measures::phasor [dict get $values ${label}_re] [dict get $values ${label}_im]]
     }
+    # A study corner that the limits file does not hold is taken from
+    # signoff's description of the run, which names the kit's res and cap corner.
+    if {$env(SIGNOFF_CORNER) ni [corners::names]} {
+        set entry {}
+        foreach key {process vdd temp res cap} {
+            set name SIGNOFF_[string toupper $key]
+            if {![info exists env($name)]} {
+                error "corner '$env(SIGNOFF_CORNER)' is not in the limits file and $name is not set"
+            }
+            dict set entry $key [string map {typical nom} $env($name)]
+        }
+        corners::add $env(SIGNOFF_CORNER) $entry "signoff's environment"
+    }
     set design [hand::design]
     set hand [hand::imbalance $design $env(SIGNOFF_CORNER)]
     if {$pad} {

@@ -92,6 +92,22 @@ namespace eval corners {
         return $table
     }
 
+    # A study corner outside the limits file, checked as a limits entry is.
+    proc add {name entry {source study}} {
+        variable table
+        load
+        if {[dict exists $table $name]} {
+            error "corners: $source: corner '$name' given twice"
+        }
+        foreach key {vdd temp} {
+            if {[dict exists $entry $key] && ![string is double -strict [dict get $entry $key]]} {
+                error "corners: $source: corner '$name' has $key '[dict get $entry $key]', not a number"
+            }
+        }
+        set table [close_entry $table [dict merge $entry [list name $name]] $source]
+        return $name
+    }
+
     proc names {} {
         return [dict keys [load]]
     }

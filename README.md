@@ -28,6 +28,8 @@ On a fresh machine two commands do everything:
 
 `.ci/run` installs what is missing, runs both and prints the open list.
 
+`make crossings` (outside CI, on 3 cores) runs every binding row's bench on the extractions at the five corners with VDD at 3.0 V and 3.6 V, and at 3.3 V with ff transistors against high resistors and MiM and ss against low, and tabulates each row's margin with `check/crossings.tcl` (doc/crossings.md).
+
 ## Layout
 
 | Folder | Contents |
