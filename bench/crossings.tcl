@@ -35,16 +35,47 @@ namespace eval study {
         return [join $lines \n]\n
     }
 
-    # Benches of the binding rows, those with samples apart.
-    proc benches {sampled} {
+    # Bench names of a configuration's [[bench]] entries.
+    proc bench_names {path} {
+        if {![file readable $path]} {
+            error "no configuration at $path"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set result {}
+        set inside 0
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {[string index $line 0] eq "\["} {
+                set inside [expr {$line eq {[[bench]]}}]
+            } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
+                lappend result $name
+            }
+        }
+        return $result
+    }
+
+    # Benches of the binding rows, those with samples apart. A figure that no
+    # bench prints (a cell's area) is refused, because the supply cannot move it
+    # and the table would have no value for it.
+    proc benches {sampled {paths ""}} {
         variable root
         variable limits
-        set specs [crossings::binding [crossings::read_specs [lmap path $limits {file join $root $path}]]]
+        if {$paths eq ""} {
+            set paths [lmap path $limits {file join $root $path}]
+        }
+        set known {}
+        foreach path $paths {
+            lappend known {*}[bench_names $path]
+        }
+        set specs [crossings::binding [crossings::read_specs $paths]]
         set result {}
         dict for {name spec} $specs {
-            set bench [lindex [split [dict get $spec figure] .] 0]
-            if {$bench in [corners::names] || [dict get $spec figure] eq ""} {
-                error "row '$name' has no bench figure"
+            set figure [dict get $spec figure]
+            set bench [lindex [split $figure .] 0]
+            if {$bench ni $known} {
+                error "row '$name' has figure '$figure', which no bench of [join $paths {, }] prints"
             }
             if {([dict get $spec samples] > 0) == $sampled && $bench ni $result} {
                 lappend result $bench
@@ -65,26 +96,28 @@ namespace eval study {
     }
 }
 
-if {[catch {
-    switch -- [lindex $argv 0] {
-        config {
-            set path [lindex $argv 1]
-            file mkdir [file dirname $path]
-            set handle [open $path w]
-            puts -nonewline $handle [study::config]
-            close $handle
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            config {
+                set path [lindex $argv 1]
+                file mkdir [file dirname $path]
+                set handle [open $path w]
+                puts -nonewline $handle [study::config]
+                close $handle
+            }
+            benches {puts [study::benches 0]}
+            sampled {puts [study::benches 1]}
+            corners {puts [join [corners::names] ,]}
+            study {puts [join [dict keys [study::corners]] ,]}
+            at {puts vdd=[join $study::supplies ,]}
+            expected {puts [join [study::expected] \n]}
+            default {
+                error "usage: tclsh bench/crossings.tcl config PATH | benches | sampled | corners | study | at | expected"
+            }
         }
-        benches {puts [study::benches 0]}
-        sampled {puts [study::benches 1]}
-        corners {puts [join [corners::names] ,]}
-        study {puts [join [dict keys [study::corners]] ,]}
-        at {puts vdd=[join $study::supplies ,]}
-        expected {puts [join [study::expected] \n]}
-        default {
-            error "usage: tclsh bench/crossings.tcl config PATH | benches | sampled | corners | study | at | expected"
-        }
+    } message]} {
+        puts stderr "bench/crossings.tcl: $message"
+        exit 1
     }
-} message]} {
-    puts stderr "bench/crossings.tcl: $message"
-    exit 1
 }

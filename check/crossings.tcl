@@ -204,8 +204,9 @@ namespace eval crossings {
     }
 
     # MARGIN
-    # Distance to the nearer limit in the row's unit and in % of that limit,
-    # negative past it.
+    # Distance to a limit in the row's unit and in % of that limit, negative
+    # past it. Of two limits the one of least margin in % counts, so a figure
+    # midway in a window is judged against the larger limit.
     proc margin {spec value} {
         set best {}
         foreach key {min max} sign {1 -1} {
@@ -214,8 +215,9 @@ namespace eval crossings {
             }
             set limit [dict get $spec $key]
             set distance [expr {$sign * ($value - $limit)}]
-            if {$best eq "" || $distance < [lindex $best 0]} {
-                set best [list $distance [expr {100.0 * $distance / abs($limit)}] $key]
+            set percent [expr {100.0 * $distance / abs($limit)}]
+            if {$best eq "" || $percent < [lindex $best 1]} {
+                set best [list $distance $percent $key]
             }
         }
         return $best

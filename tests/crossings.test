@@ -53,6 +53,11 @@ test crossings-nearer-limit {with both limits the nearer one counts} -body {
     list [crossings::margin [dict get [specs] gain] 10.5] [lindex [crossings::margin [dict get [specs] gain] 9.2] 2]
 } -result {{0.5 4.545454545454546 max} min}
 
+test crossings-window-centre {a figure midway in a window is held to the limit of least margin in %} -body {
+    set margin [crossings::margin [dict get [specs] gain] 10.0]
+    list [lindex $margin 0] [format %.2f [lindex $margin 1]] [lindex $margin 2]
+} -result {1.0 9.09 max}
+
 test crossings-worst-first {at one crossing the value of least margin, given first} -body {
     lindex [crossings::worst [dict get [specs] gain] {10.9 9.5}] 0
 } -result 10.9
@@ -197,6 +202,11 @@ test crossings-study-config {the study configuration includes the sign-off one a
 test crossings-benches {the benches of the binding rows, sampled ones apart} -body {
     list [exec tclsh [file join $root bench crossings.tcl] benches] [exec tclsh [file join $root bench crossings.tcl] sampled]
 } -result {{ac noise op imbalance startup imbalance_offset resolution} offset}
+
+test crossings-benches-area {a binding figure that no bench prints fails} -body {
+    source [file join $root bench crossings.tcl]
+    study::benches 0 [list [case area_binding.toml]]
+} -returnCodes error -match glob -result {row 'area' has figure 'top.area_um2', which no bench of */area_binding.toml prints}
 
 test crossings-expected-list {every locked corner at each supply, then the study corners} -body {
     llength [split [exec tclsh [file join $root bench crossings.tcl] expected] \n]
