@@ -1,0 +1,70 @@
+# Supply dependence of the bias
+
+fe_amp takes every current from its constant-gm reference (doc/sizing.md). MP1 and MP2 share a gate, RB in MP2's source sets I*RB = n*UT*ln(K*g), and the nfet mirror of MN2 and MN1 returns MP2's current into MP1. MN3 copies the branch twenty times into MPT, the diode of the tail mirror, which feeds the preamplifier's tail and the second stage's two tails. The preamplifier's gain, (I_d/Iref)*ln(K)*RL1/RB, stays put only while every copy is exact.
+
+A copy is exact when the output's drain sits at its diode's level. Five outputs do not, and their drains follow VDD, so channel-length modulation and drain-induced barrier lowering carry the supply into the bias current. On the schematic the current rises by about 12 % per volt at tt and 14 % per volt at ss_cold, and both gains rise with it.
+
+| Mirror | Output | Diode | Diode's level |
+|---|---|---|---|
+| MN1 | out1 of fe_nmos_mirror, on PG | MN2 | NG |
+| MN3 | out2 of fe_nmos_mirror, on PT | MN2 | NG |
+| MP2 | fe_mp2, on NG, source on S2 | MP1 (fe_mp1), from VDD to PG | MP1's source-drain voltage below S2, v(S2) - (v(VDD) - v(PG)) |
+| Preamplifier tail | out1 of fe_tail_mirror, on TAIL | MPT | PT |
+| Second-stage tails | out2 and out3 of fe_tail_mirror, on T2A and T2B | MPT | PT |
+
+## Each mirror's share
+
+We held each output's drain at its diode's level in turn, as an ideal cascode in a study deck. The instance's port goes to a new net (PG_held for MN1), a B source holds that net at the level in the table above through a 0 V source, and an F source draws the current of that 0 V source from the original net. Every run checks that the current drawn equals the held fingers' drain current within 0.1 %. The largest difference was 0.005 % of MP2's current, which is the gmin that ngspice places across the drain junctions and that the fingers' drain current leaves out.
+
+The bias current is the preamplifier's tail current, read by a 0 V source between TAIL and the pair. The conditions are those of signoff's ac bench: both inputs at 0 V with 0.5 V and -0.5 V of ac, 10 pF on each output. The preamplifier gain is |v(PRE_P) - v(PRE_N)| over the input, and the second stage's gain is |v(OUTP) - v(OUTN)| over |v(PRE_P) - v(PRE_N)|, both at 100 kHz. Each change is against the same case at 3.3 V.
+
+Run: `tclsh study/supply/share.tcl NETLIST` into build/study/supply, with NETLIST the schematic of fe_amp as written at commit eb655af (build/spice/fe_amp.spice), on 2026-12-22. Its 42 ngspice runs took 16 s, three at a time. The table is the script's build/study/supply/share.md, copied unchanged. tests/supply_share.test holds the netlist edits, the reading of the logs and one small run.
+
+| Case | Corner | VDD (V) | Bias current (uA) | Change (%) | Preamplifier gain | Change (%) | Second stage gain | Change (%) | Supply current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| none | ss_cold | 3.0 | 7.716 | -4.24 | 9.207 | -4.74 | 3.906 | -2.38 | 110.1 |
+| none | ss_cold | 3.3 | 8.058 | +0.00 | 9.665 | +0.00 | 4.001 | +0.00 | 115.3 |
+| none | ss_cold | 3.6 | 8.387 | +4.08 | 10.100 | +4.51 | 4.087 | +2.17 | 120.3 |
+| none | tt | 3.0 | 11.180 | -3.63 | 9.643 | -4.30 | 3.949 | -2.08 | 157.1 |
+| none | tt | 3.3 | 11.601 | +0.00 | 10.076 | +0.00 | 4.033 | +0.00 | 163.6 |
+| none | tt | 3.6 | 12.005 | +3.48 | 10.489 | +4.09 | 4.109 | +1.90 | 169.7 |
+| MN1 at NG | ss_cold | 3.0 | 7.638 | -4.05 | 9.123 | -4.57 | 3.891 | -2.31 | 109.0 |
+| MN1 at NG | ss_cold | 3.3 | 7.961 | +0.00 | 9.560 | +0.00 | 3.983 | +0.00 | 114.0 |
+| MN1 at NG | ss_cold | 3.6 | 8.270 | +3.89 | 9.975 | +4.34 | 4.068 | +2.11 | 118.7 |
+| MN1 at NG | tt | 3.0 | 11.059 | -3.48 | 9.551 | -4.17 | 3.934 | -2.04 | 155.5 |
+| MN1 at NG | tt | 3.3 | 11.458 | +0.00 | 9.967 | +0.00 | 4.016 | +0.00 | 161.6 |
+| MN1 at NG | tt | 3.6 | 11.839 | +3.33 | 10.362 | +3.96 | 4.091 | +1.86 | 167.5 |
+| MN3 at NG | ss_cold | 3.0 | 7.618 | -3.91 | 9.102 | -4.45 | 3.888 | -2.26 | 108.8 |
+| MN3 at NG | ss_cold | 3.3 | 7.928 | +0.00 | 9.525 | +0.00 | 3.978 | +0.00 | 113.6 |
+| MN3 at NG | ss_cold | 3.6 | 8.225 | +3.74 | 9.927 | +4.22 | 4.060 | +2.07 | 118.1 |
+| MN3 at NG | tt | 3.0 | 11.021 | -3.36 | 9.522 | -4.07 | 3.930 | -2.00 | 155.0 |
+| MN3 at NG | tt | 3.3 | 11.404 | +0.00 | 9.926 | +0.00 | 4.010 | +0.00 | 161.0 |
+| MN3 at NG | tt | 3.6 | 11.770 | +3.21 | 10.309 | +3.86 | 4.083 | +1.82 | 166.6 |
+| MP2 at MP1's VSD | ss_cold | 3.0 | 7.124 | -2.36 | 8.570 | -3.09 | 3.792 | -1.73 | 102.1 |
+| MP2 at MP1's VSD | ss_cold | 3.3 | 7.296 | +0.00 | 8.843 | +0.00 | 3.859 | +0.00 | 105.0 |
+| MP2 at MP1's VSD | ss_cold | 3.6 | 7.459 | +2.23 | 9.098 | +2.89 | 3.919 | +1.57 | 107.7 |
+| MP2 at MP1's VSD | tt | 3.0 | 10.206 | -2.02 | 8.892 | -2.91 | 3.828 | -1.58 | 144.1 |
+| MP2 at MP1's VSD | tt | 3.3 | 10.416 | +0.00 | 9.159 | +0.00 | 3.889 | +0.00 | 147.7 |
+| MP2 at MP1's VSD | tt | 3.6 | 10.615 | +1.91 | 9.408 | +2.72 | 3.945 | +1.43 | 151.0 |
+| preamplifier tail | ss_cold | 3.0 | 7.576 | -2.58 | 9.057 | -3.27 | 3.907 | -2.39 | 110.0 |
+| preamplifier tail | ss_cold | 3.3 | 7.777 | +0.00 | 9.363 | +0.00 | 4.002 | +0.00 | 115.1 |
+| preamplifier tail | ss_cold | 3.6 | 7.969 | +2.46 | 9.651 | +3.08 | 4.090 | +2.18 | 120.0 |
+| preamplifier tail | tt | 3.0 | 10.771 | -2.17 | 9.330 | -3.03 | 3.951 | -2.09 | 156.9 |
+| preamplifier tail | tt | 3.3 | 11.011 | +0.00 | 9.622 | +0.00 | 4.035 | +0.00 | 163.2 |
+| preamplifier tail | tt | 3.6 | 11.239 | +2.08 | 9.897 | +2.86 | 4.111 | +1.90 | 169.2 |
+| second-stage tails | ss_cold | 3.0 | 7.716 | -4.24 | 9.207 | -4.74 | 3.917 | -1.68 | 111.2 |
+| second-stage tails | ss_cold | 3.3 | 8.058 | +0.00 | 9.665 | +0.00 | 3.984 | +0.00 | 114.6 |
+| second-stage tails | ss_cold | 3.6 | 8.387 | +4.08 | 10.100 | +4.51 | 4.046 | +1.55 | 117.9 |
+| second-stage tails | tt | 3.0 | 11.180 | -3.63 | 9.643 | -4.30 | 3.939 | -1.50 | 157.0 |
+| second-stage tails | tt | 3.3 | 11.601 | +0.00 | 10.076 | +0.00 | 3.999 | +0.00 | 161.0 |
+| second-stage tails | tt | 3.6 | 12.005 | +3.48 | 10.489 | +4.10 | 4.054 | +1.39 | 164.8 |
+| all | ss_cold | 3.0 | 6.819 | -0.00 | 8.238 | -1.00 | 3.765 | -0.73 | 100.4 |
+| all | ss_cold | 3.3 | 6.819 | +0.00 | 8.321 | +0.00 | 3.793 | +0.00 | 100.8 |
+| all | ss_cold | 3.6 | 6.819 | +0.00 | 8.394 | +0.88 | 3.818 | +0.65 | 101.2 |
+| all | tt | 3.0 | 9.556 | -0.00 | 8.383 | -1.12 | 3.777 | -0.76 | 139.4 |
+| all | tt | 3.3 | 9.556 | +0.00 | 8.478 | +0.00 | 3.806 | +0.00 | 139.9 |
+| all | tt | 3.6 | 9.556 | +0.00 | 8.563 | +1.00 | 3.831 | +0.68 | 140.3 |
+
+From 3.0 to 3.6 V the bias current rises 7.1 % at tt and 8.3 % at ss_cold, and MP2 and the preamplifier's tail carry most of it: holding MP2 takes away 3.2 and 3.7 points, holding the tail 2.9 and 3.3, MN3 0.5 and 0.7, and MN1 0.3 and 0.4. The preamplifier gain (8.4 % and 9.2 %) loses about the same points with each hold because it follows the tail current, while the second stage's gain (4.0 % and 4.5 %) moves with its own tails (1.1 and 1.3 points) and with the reference through MP2 (1.0 and 1.2 points). With all held the bias current is flat to 0.001 %, yet the preamplifier gain still rises 2.1 % at tt and 1.9 % at ss_cold, and the second stage's 1.4 %. Over the same 0.6 V a preamplifier finger's gm/Id rises 1.9 % at tt and 1.8 % at ss_cold while its source-bulk voltage rises 0.50 V and its source-drain voltage only 0.10 V (pair_gmid, pair_vsb and pair_vsd in the logs of the same run), which points at the body effect of the pair's n-well on VDD rather than at its output conductance. Holding MP2 also takes away the drain-induced gain g that the bias equation counts on (doc/sizing.md, section "Supply current by hand"), so at 3.3 V the bias falls by 10 % and the preamplifier gain to 9.16 at tt and 8.84 at ss_cold, under the 9 of the preamp_gain row.
+
+The rows with none held agree with `signoff sim signoff/bridge_fe.toml ac --schematic` on eb655af. At tt and 3.3 V the tail current times one load, v(PRE_P) + v(PRE_N), is 921.98 mV against signoff's tail_mv of 921.98 mV, the preamplifier gain is 10.076 against 10.076, and the product of the two gains is 40.634 against chain_gain's 40.634. The other five points of tt and ss_cold agree to the digits that signoff prints.
