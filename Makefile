@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report crossings pictures clean
+.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report crossings supply-budget supply-share pictures clean
 
 all: layouts netlists benches
 
@@ -98,9 +98,10 @@ startup-report: layouts netlists
 # written from the locked corners), tabulated with each row's margin into
 # build/crossings/crossings.md. A missed row makes signoff sim exit 1, so each run
 # goes on to the next and the table judges that every row has a figure everywhere.
-# Three cores at a time.
+# Three cores at a time. The supply budget runs last (supply-budget).
 CROSSINGS = build/crossings
 CROSSING_SIM = signoff sim -j 3
+BUDGET_AT = vdd=3.0,3.15,3.3,3.45,3.6
 crossings: layouts netlists benches
 	rm -rf $(CROSSINGS)
 	tclsh bench/crossings.tcl config $(CROSSINGS)/passives.toml
@@ -119,6 +120,31 @@ crossings: layouts netlists benches
 	    $(CROSSINGS)/supply_sampled/spec/values.csv $(CROSSINGS)/passives/spec/values.csv \
 	    $(CROSSINGS)/passives_sampled/spec/values.csv >$(CROSSINGS)/crossings.md
 	cat $(CROSSINGS)/crossings.md
+	$(MAKE) supply-budget
+
+# Outside CI: the ac bench on the extractions at five supplies from 3.0 to
+# 3.6 V, and check/supply.tcl holds each corner's bias current and gains to
+# their 3.3 V values (build/crossings/budget.md). A failed run fails the
+# measure, so the sim's own exit status is ignored here.
+supply-budget: layouts netlists benches
+	mkdir -p $(CROSSINGS)
+	-$(CROSSING_SIM) signoff/bridge_fe.toml ac --samples 0 --at $(BUDGET_AT) \
+	    --out $(CROSSINGS)/budget >$(CROSSINGS)/budget.txt
+	tclsh check/supply.tcl $(CROSSINGS)/budget.txt >$(CROSSINGS)/budget.md; status=$$?; \
+	    cat $(CROSSINGS)/budget.md; exit $$status
+
+# Outside CI: each mirror of the reference and the tails held at its diode's
+# level in turn, by ideal elements in study decks, at ss_cold and tt from 3.0
+# to 3.6 V (doc/supply.md). The schematic studied is the one before the
+# cascodes, written from the sources of SHARE_COMMIT.
+SHARE_COMMIT = eb655af
+SHARE_TREE = build/study/supply_tree
+supply-share:
+	rm -rf $(SHARE_TREE) build/study/supply
+	mkdir -p $(SHARE_TREE)
+	git archive $(SHARE_COMMIT) design lib leaf signoff | tar -x -C $(SHARE_TREE)
+	cd $(SHARE_TREE) && tclsh design/netlist.tcl
+	tclsh study/supply/share.tcl $(SHARE_TREE)/build/spice/fe_amp.spice build/study/supply
 
 # Outside CI: the layouts of fe_amp and bridge_fe drawn by KLayout into doc/.
 pictures: layouts

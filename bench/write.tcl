@@ -72,10 +72,13 @@ proc front_end_decks {} {
     set design [front_end::load]
     set amp [list "vdd vdd 0 {vdd}" "xdut inp inn outp outn vdd 0 fe_amp" "cp outp 0 10p" "cn outn 0 10p"]
 
+    # tail_mv is the preamplifier's tail current times one load, from the sum of
+    # the two output levels, for the supply budget
     write_deck ac "ac: preamplifier gain and bandwidth of fe_amp, 10 pF on each output" [concat \
-        [list "vip inp 0 dc 0 ac 0.5" "vin inn 0 dc 0 ac -0.5"] $amp [list .control "ac dec 40 1k 100meg" \
+        [list "vip inp 0 dc 0 ac 0.5" "vin inn 0 dc 0 ac -0.5"] $amp [list .control "op" \
+        "let tail_mv = (v(xdut.pre_p) + v(xdut.pre_n)) * 1e3" "print tail_mv" "ac dec 40 1k 100meg" \
         "let pre = mag(v(xdut.pre_p) - v(xdut.pre_n))" "let total = mag(v(outp) - v(outn))" \
-        "meas ac preamp_gain find pre at=100k" "meas ac gain_low find total at=1k" \
+        "meas ac preamp_gain find pre at=100k" "meas ac chain_gain find total at=100k" "meas ac gain_low find total at=1k" \
         "let half = gain_low / sqrt(2)" "meas ac f3db_hz when total=half fall=1" \
         "let f3db = f3db_hz / 1e6" "print f3db" .endc]]
 

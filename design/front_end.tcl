@@ -31,6 +31,16 @@ namespace eval front_end {
         return [dict get $design $group $key]
     }
 
+    # A finger count over another's, which it must be a whole multiple of.
+    proc ratio {design group key unit} {
+        set count [value $design $group $key]
+        set base [value $design $group $unit]
+        if {$count % $base} {
+            error "front_end: $group $key ($count) is no whole multiple of $unit ($base)"
+        }
+        return [expr {$count / $base}]
+    }
+
     # A load pair of rl segments a side as a 1:1 ratio array. An odd rl cannot
     # share a centroid as one chain a side, so it is built as two chains of rl
     # twice over, in parallel.
@@ -50,6 +60,7 @@ namespace eval front_end {
         set pre [dict get $design preamp]
         set second [dict get $design second]
         set bias [dict get $design bias]
+        set cascode [dict get $design cascode]
         set ratio_unit 2
         foreach count [list [value $design tail reference] [value $design tail preamp] \
                 [value $design tail second]] {
@@ -63,7 +74,9 @@ namespace eval front_end {
                     [expr {[dict get $tail preamp] / $ratio_unit}] \
                     [expr {[dict get $tail second] / $ratio_unit}] \
                     [expr {[dict get $tail second] / $ratio_unit}]] \
-                ports {reference PT out1 TAIL out2 T2A out3 T2B body VDD}] \
+                ports {reference PT out1 TM out2 T2A out3 T2B body VDD}] \
+            device_row [list name fe_mct kind p fingers [dict get $cascode mct] \
+                ports {gate VCP drain TAIL source TM body VDD}] \
             diffpair_abba [list name fe_pre_pair kind p fingers [dict get $pre fingers] \
                 rows [dict get $pre rows] sources common \
                 ports {gate_a INP gate_b INN drain_a PRE_N drain_b PRE_P source TAIL body VDD}] \
@@ -80,11 +93,27 @@ namespace eval front_end {
                 rows [dict get $bias mirror_rows] \
                 ratios [list 1 [expr {[dict get $bias mn1] / [dict get $bias mn2]}] \
                     [expr {[dict get $bias mn3] / [dict get $bias mn2]}]] \
-                ports {reference NG out1 PG out2 PT body VSS}] \
+                ports {reference NG out1 N1 out2 N3 body VSS}] \
+            device_row [list name fe_mc1 kind n fingers [dict get $cascode mc1] \
+                ports {gate VCN drain PG source N1 body VSS}] \
+            device_row [list name fe_mc3 kind n fingers [dict get $cascode mc3] rows [dict get $cascode mc3_rows] \
+                ports {gate VCN drain PT source N3 body VSS}] \
             device_row [list name fe_mp1 kind p fingers [dict get $bias mp1] \
                 ports {gate PG drain PG source VDD body VDD}] \
             device_row [list name fe_mp2 kind p fingers [dict get $bias mp2] rows [dict get $bias mp2_rows] \
-                ports {gate PG drain NG source S2 body S2}] \
+                ports {gate PG drain P2 source S2 body S2}] \
+            device_row [list name fe_mc2 kind p fingers [dict get $cascode mc2] \
+                ports {gate VCP drain NG source P2 body VDD}] \
+            device_row [list name fe_mbp kind p fingers [dict get $cascode mbp] \
+                ports {gate PG drain VCN source VDD body VDD}] \
+            device_row [list name fe_mb2 kind n fingers [dict get $cascode mb2] \
+                ports {gate VCN drain VCN source NB body VSS}] \
+            mirror_interdigitated [list name fe_bias_mirror kind n fingers [dict get $cascode mb1] \
+                ratios [list 1 [ratio $design cascode mbn mb1]] ports {reference NB out1 VCP body VSS}] \
+            device_row [list name fe_mb3 kind p fingers [dict get $cascode mb3] \
+                ports {gate B3 drain B3 source VDD body VDD}] \
+            device_row [list name fe_mb4 kind p fingers [dict get $cascode mb4] \
+                ports {gate VCP drain VCP source B3 body VDD}] \
             res_string [list name fe_rb segments [dict get $bias rb] mode series rows [dict get $bias rb_rows] \
                 ports {start VDD end S2 body VSS}] \
             device_row [list name fe_ms1 kind n fingers [dict get $bias ms1] \

@@ -11,10 +11,12 @@ namespace eval fe_amp {
     # Tiers from the supply end down. A tier of one is centred on the axis; in a
     # tier of two, each primitive reaches only the spines on its own side.
     # A net with spines on both sides needs one primitive in a tier of its own to
-    # join them, as MP2 joins S2 and MS2 joins X.
+    # join them, as MP2 joins S2 and P2. NB, B3 and X are reached from one side
+    # only, so their primitives sit on that side of their tiers.
     variable tiers {
-        fe_tail_mirror fe_pre_pair fe_pre_loads fe_second_pair fe_second_loads fe_rdeg
-        fe_nmos_mirror {fe_mp1 fe_ms1} fe_mp2 fe_ms2 {fe_rs fe_rb}
+        fe_tail_mirror fe_mct fe_pre_pair fe_pre_loads fe_second_pair fe_second_loads fe_rdeg
+        fe_nmos_mirror fe_mc3 {fe_mc1 fe_mbp} {fe_mb2 fe_ms1} {fe_bias_mirror fe_mp1} fe_mp2
+        {fe_mb4 fe_mc2} {fe_mb3 fe_ms2} {fe_rb fe_rs}
     }
 
     # Nets on one side of the axis only; every other net has a spine on each side.
@@ -22,7 +24,7 @@ namespace eval fe_amp {
     # spines do not overlap in height share a track. The rails take the outermost.
     variable left {INP PRE_N T2A OUTP}
     variable right {INN PRE_P T2B OUTN}
-    variable order {TAIL INP PRE_N T2A OUTP PT PG NG S2 X}
+    variable order {TAIL INP PRE_N T2A OUTP TM PT VCP PG NG N1 N3 VCN NB P2 S2 B3 X}
     variable rails {VSS VDD}
     variable pins {INP INN OUTP OUTN VDD VSS}
     # The inputs reach the top edge, towards the bridge, and the outputs the
