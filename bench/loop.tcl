@@ -145,19 +145,28 @@ namespace eval loop {
     }
 
     # BREAKING THE LOOP
-    # MN1's fingers are the nfets with the gate on NG and a diffusion on PG;
-    # MS1 also drains into PG but has its gate on X. Their PG terminal moves to
-    # a new port RET, and PG becomes a port where the test current goes in.
-    # The count must be the design's, so a stray match never passes unseen.
+    # MN1's current reaches PG through the nfets with the gate on NG and a
+    # diffusion on PG, or through its cascode MC1 (gate on VCN) where the design
+    # has one; MS1 also drains into PG but has its gate on X. Their PG terminal
+    # moves to a new port RET, and PG becomes a port where the test current
+    # goes in. The count must be the design's, so a stray match never passes
+    # unseen.
+    proc entry {design} {
+        if {[dict exists $design cascode mc1]} {
+            return [list vcn [front_end::value $design cascode mc1] MC1]
+        }
+        return [list ng [front_end::value $design bias mn1] MN1]
+    }
+
     proc open_loop {ports elements design} {
         set nfet [lindex [dogwood::device nfet5_finger] 0]
-        set fingers [front_end::value $design bias mn1]
+        lassign [entry $design] gate fingers label
         set found 0
         set result {}
         foreach item $elements {
             lassign $item name nets rest
             if {[string equal -nocase [lindex $rest 0] $nfet] && [llength $nets] == 4
-                    && [net_of [lindex $nets 1]] eq "ng"} {
+                    && [net_of [lindex $nets 1]] eq $gate} {
                 foreach position {0 2} {
                     if {[net_of [lindex $nets $position]] eq "pg"} {
                         lset nets $position RET
@@ -169,7 +178,7 @@ namespace eval loop {
             lappend result [list $name $nets $rest]
         }
         if {$found != $fingers} {
-            error "loop: found $found nfet fingers with the gate on NG and a diffusion on PG, the design has $fingers in MN1"
+            error "loop: found $found nfet fingers with the gate on [string toupper $gate] and a diffusion on PG, the design has $fingers in $label"
         }
         set bare {}
         foreach item $result {
@@ -180,7 +189,7 @@ namespace eval loop {
             }
         }
         if {$bare eq ""} {
-            error "loop: no element is left on PG itself once MN1 is taken off it"
+            error "loop: no element is left on PG itself once $label is taken off it"
         }
         return [list [concat $ports [list $bare RET]] $result]
     }
@@ -195,7 +204,7 @@ namespace eval loop {
         close $handle
         lassign [flatten $text fe_amp] ports elements
         lassign [open_loop $ports $elements $design] ports elements
-        set lines [list "* fe_amp with MN1 taken off PG onto RET, written by bench/loop.tcl from $path" \
+        set lines [list "* fe_amp with MN1's current taken off PG onto RET, written by bench/loop.tcl from $path" \
             ".subckt fe_amp_loop $ports"]
         foreach item $elements {
             lappend lines [join [concat [lindex $item 0] [lindex $item 1] [lindex $item 2]]]
@@ -206,13 +215,15 @@ namespace eval loop {
 
     # DECK
     # The test current is drawn out of PG as MN1 would draw it, 1 pA times
-    # 10^v(decade). MN1's drain is held at PG's voltage by a follower, and the
-    # current it takes through vreturn is the current the loop returns. The
-    # node file holds PG, NG and S2 at each point.
+    # 10^v(decade). The drain taken off PG is held at PG's voltage by a
+    # follower, and the current it takes through vreturn is the current the
+    # loop returns. The node file holds PG, MP2's drain (NG, or P2 under its
+    # cascode) and S2 at each point.
     proc deck {corner netlist data {options ""}} {
         variable exponents
         lassign $exponents first last step
         set nodes "[file rootname [file normalize $data]].nodes"
+        set drain [expr {[dict exists [front_end::load] cascode mc2] ? "p2" : "ng"}]
         return [join [list "loop gain of the constant-gm reference of fe_amp at $corner" \
             [corners::header $corner] ".options klu $options" \
             ".include [file normalize $netlist]" \
@@ -222,9 +233,9 @@ namespace eval loop {
             "ehold held 0 pg 0 1" "vreturn held ret 0" \
             ".control" "dc vdecade $first $last $step" \
             "let injected = 1e-12 * exp(v(decade) * ln(10))" "let returned = i(vreturn)" \
-            "let pg = v(pg)" "let ng = v(xamp.ng)" "let s2 = v(xamp.s2)" \
+            "let pg = v(pg)" "let drain = v(xamp.$drain)" "let s2 = v(xamp.s2)" \
             "setscale injected" "wrdata [file normalize $data] returned" \
-            "set wr_singlescale" "wrdata $nodes pg ng s2" \
+            "set wr_singlescale" "wrdata $nodes pg drain s2" \
             "let least = injected\[0\]" "print least" \
             ".endc" ".end"] \n]
     }

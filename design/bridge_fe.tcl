@@ -31,7 +31,7 @@ dict set design bridge [fields {
 # cascoded (group cascode below).
 dict set design bias [fields {
     mp1 4                   ;# pfet fingers, diode
-    mp2 17                  ;# pfet fingers, K = mp2 / mp1
+    mp2 16                  ;# pfet fingers, K = mp2 / mp1
     rb 15                   ;# rhpo segments in series
     mn1 2                   ;# nfet fingers
     mn2 2                   ;# nfet fingers, diode
@@ -86,7 +86,7 @@ dict set design preamp [fields {
 # SECOND STAGE
 # Split sources joined by the degeneration resistor.
 dict set design second [fields {
-    fingers 12              ;# pfet fingers a side in each row
+    fingers 10              ;# pfet fingers a side in each row
     rows 2
     rl 1                    ;# rhpo segments of load, each side
     rdeg 5                  ;# rhpo segments in parallel between the sources

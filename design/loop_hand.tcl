@@ -29,7 +29,8 @@ namespace eval loop_hand {
     }
 
     # The hand gain at a corner and branch current, with n and g from the kit as
-    # design/sizing.tcl takes them; drain is MP2's drain level (NG) in V.
+    # design/sizing.tcl takes them; drain is MP2's drain level (NG, or P2 under
+    # its cascode) in V.
     proc at {corner current drain} {
         set design [front_end::load]
         set kit [sizing::bias $corner [dict create iref [expr {$current * 1e6}] mp2_drain $drain]]
@@ -55,10 +56,10 @@ namespace eval loop_hand {
             if {[llength $line] != 4} {
                 error "loop_hand: $path: cannot read '$line'"
             }
-            lassign $line injected pg ng s2
-            numbers::require loop_hand "$path, NG" $ng
+            lassign $line injected pg drain s2
+            numbers::require loop_hand "$path, MP2's drain" $drain
             if {abs($injected / $current - 1) < 1e-4} {
-                return $ng
+                return $drain
             }
         }
         error "loop_hand: $path has no point at $current A"
@@ -66,7 +67,7 @@ namespace eval loop_hand {
 
     # Hand against sweep at each corner and current, as a table.
     proc table {folder tag currents} {
-        set lines [list "| corner | current (nA) | NG (V) | n | g | RB (kOhm) | T, hand | T, ngspice | ngspice over hand |" \
+        set lines [list "| corner | current (nA) | MP2 drain (V) | n | g | RB (kOhm) | T, hand | T, ngspice | ngspice over hand |" \
             "|---|---|---|---|---|---|---|---|---|"]
         foreach corner [corners::names] {
             set points [loop_gain::read_sweep [file join $folder ${tag}_$corner.dat]]

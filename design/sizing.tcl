@@ -75,7 +75,7 @@ namespace eval sizing {
             "let second_id = @m.xamp.xfe_second_pair.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[id\] * 1e6" \
             "let second_gm = @m.xamp.xfe_second_pair.xa_1.msky130_fd_pr__pfet_g5v0d10v5\[gm\] * 1e6" \
             "let pre_out = v(xamp.pre_p)" "let tail = v(xamp.tail)" "let out = v(outp)" \
-            "let mp2_drain = v(xamp.ng)" \
+            "let mp2_drain = v(xamp.p2)" \
             "print idd iref pre_id pre_gm second_id second_gm pre_out tail out mp2_drain" \
             "ac dec 40 1k 100meg" \
             "let m1 = mag(v(xamp.pre_p) - v(xamp.pre_n))" "let m12 = mag(v(outp) - v(outn))" \
@@ -130,8 +130,9 @@ namespace eval sizing {
 
     # BIAS BY HAND
     # I*RB = n*UT*ln(K*g), with g the DIBL gain of MP2 over MP1. MN3 copies the
-    # branch into MPT, the tails copy MPT, and RS draws VDD over its length
-    # once MS2 holds its lower end low.
+    # branch into MPT, the tails copy MPT, MBP feeds the nfet cascodes' bias
+    # stack and MBN the pfet one, and RS draws VDD over its length once MS2
+    # holds its lower end low.
     proc supply_hand {design slope thermal segment dibl vdd} {
         foreach {name value} [list n $slope UT $thermal "one segment" $segment "the DIBL gain" $dibl] {
             if {![string is double -strict $value] || $value <= 0} {
@@ -144,9 +145,11 @@ namespace eval sizing {
         set copy [expr {$reference * [front_end::value $design bias mn3] / [front_end::value $design bias mn2]}]
         set tails [expr {([front_end::value $design tail preamp] + 2 * [front_end::value $design tail second]) \
             / double([front_end::value $design tail reference])}]
+        set nstack [expr {$reference * [front_end::value $design cascode mbp] / [front_end::value $design bias mp1]}]
+        set pstack [expr {$nstack * [front_end::value $design cascode mbn] / [front_end::value $design cascode mb1]}]
         set startup [expr {$vdd / ([front_end::value $design bias rs] * $segment)}]
         return [dict create iref [expr {$reference * 1e6}] \
-            idd [expr {(2 * $reference + $copy * (1 + $tails) + $startup) * 1e6}]]
+            idd [expr {(2 * $reference + $copy * (1 + $tails) + $nstack + $pstack + $startup) * 1e6}]]
     }
 
     # A simulated current against its hand value: {ratio ok}.

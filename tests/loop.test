@@ -11,6 +11,8 @@ namespace eval loop_test {
     variable cases [file join $root tests cases loop]
     variable work [file join $root build tests loop]
     variable design [front_end::load]
+    # the cases predate the cascodes, so MN1 drains straight into PG there
+    variable plain [dict remove $design cascode]
 
     proc read_case {name} {
         variable cases
@@ -23,7 +25,7 @@ namespace eval loop_test {
     # Elements of an opened loop that touch RET, as {name nets}.
     proc on_ret {name {design ""}} {
         if {$design eq ""} {
-            set design $loop_test::design
+            set design $loop_test::plain
         }
         lassign [loop::flatten [read_case $name] fe_amp] ports elements
         lassign [loop::open_loop $ports $elements $design] ports elements
@@ -51,7 +53,7 @@ namespace eval loop_test {
     } -result {{Xrs_R1 {VDD rs_MID VSS} {sky130_fd_pr__res_high_po_1p41 l=33.3}} {Xrs_R2 {rs_MID X VSS} {sky130_fd_pr__res_high_po_1p41 l=33.3}}}
 
     test break-count {a design with another MN1 finger count fails rather than opening part of the loop} -body {
-        set altered $design
+        set altered $plain
         dict set altered bias mn1 4
         on_ret mirror_schematic.spice $altered
     } -returnCodes error -result {loop: found 2 nfet fingers with the gate on NG and a diffusion on PG, the design has 4 in MN1}
@@ -59,8 +61,18 @@ namespace eval loop_test {
     test break-no-pg {a netlist whose PG has no node left once MN1 is off it fails} -body {
         lassign [loop::flatten [read_case mirror_extracted.spice] fe_amp] ports elements
         set kept [lsearch -all -inline -not -regexp $elements {^(X[2-5]|Rw|C)}]
-        loop::open_loop $ports $kept $design
+        loop::open_loop $ports $kept $plain
     } -returnCodes error -result {loop: no element is left on PG itself once MN1 is taken off it}
+
+    test break-cascoded {with the cascodes, MC1's PG terminal moves to RET and MN1 stays on N1} -body {
+        on_ret cascoded_schematic.spice $design
+    } -result {{PG RET} {Xmc1_M_1 {RET VCN N1 VSS}}}
+
+    test break-cascoded-count {a cascoded netlist read with another MC1 count fails naming MC1} -body {
+        set altered $design
+        dict set altered cascode mc1 2
+        on_ret cascoded_schematic.spice $altered
+    } -returnCodes error -result {loop: found 1 nfet fingers with the gate on VCN and a diffusion on PG, the design has 2 in MC1}
 
     test break-garbled {an element the reader does not know fails} -body {
         loop::flatten ".subckt fe_amp VDD VSS\nQ1 a b c npn\n.ends fe_amp\n" fe_amp

@@ -81,14 +81,16 @@ test inversion-one {gm*n*UT/Id of 2/(1 + sqrt(5)) is an inversion coefficient of
 
 # SUPPLY CURRENT BY HAND
 proc hand_design {} {
-    dict create bias {mp1 4 mp2 16 rb 10 mn2 2 mn3 4 rs 100} tail {reference 2 preamp 2 second 4}
+    dict create bias {mp1 4 mp2 16 rb 10 mn2 2 mn3 4 rs 100} tail {reference 2 preamp 2 second 4} \
+        cascode {mbp 4 mb1 2 mbn 4}
 }
 
 test supply-hand-numbers {the bias equation by hand on round numbers} -body {
     set hand [sizing::supply_hand [hand_design] 2.0 0.025 1000.0 1.0 3.3]
-    # Iref = 0.05*ln4/1e4, copy 2*Iref, tails 5 copies, RS 3.3/1e5
+    # Iref = 0.05*ln4/1e4, copy 2*Iref, tails 5 copies, the bias stacks Iref
+    # and 2*Iref, RS 3.3/1e5
     set iref [expr {0.05 * log(4) / 1e4}]
-    set idd [expr {(2 * $iref + 2 * $iref * 6 + 3.3e-5) * 1e6}]
+    set idd [expr {(2 * $iref + 2 * $iref * 6 + 3 * $iref + 3.3e-5) * 1e6}]
     list [format %.6f [dict get $hand iref]] [expr {abs([dict get $hand idd] - $idd) < 1e-9}]
 } -result {6.931472 1}
 
