@@ -35,27 +35,6 @@ namespace eval study {
         return [join $lines \n]\n
     }
 
-    # Bench names of a configuration's [[bench]] entries.
-    proc bench_names {path} {
-        if {![file readable $path]} {
-            error "no configuration at $path"
-        }
-        set handle [open $path]
-        set text [read $handle]
-        close $handle
-        set result {}
-        set inside 0
-        foreach line [split $text \n] {
-            set line [string trim $line]
-            if {[string index $line 0] eq "\["} {
-                set inside [expr {$line eq {[[bench]]}}]
-            } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} {
-                lappend result $name
-            }
-        }
-        return $result
-    }
-
     # Benches of the binding rows, those with samples apart. A figure that no
     # bench prints (a cell's area) is refused, because the supply cannot move it
     # and the table would have no value for it.
@@ -65,10 +44,7 @@ namespace eval study {
         if {$paths eq ""} {
             set paths [lmap path $limits {file join $root $path}]
         }
-        set known {}
-        foreach path $paths {
-            lappend known {*}[bench_names $path]
-        }
+        set known [crossings::read_benches $paths]
         set specs [crossings::binding [crossings::read_specs $paths]]
         set result {}
         dict for {name spec} $specs {

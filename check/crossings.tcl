@@ -4,13 +4,15 @@ source [file join [file dirname [file normalize [info script]]] numbers.tcl]
 namespace eval crossings {
 
     # LIMITS
-    # The [[spec]] entries of configuration and limits files, in file order, as
-    # name -> {min max unit figure samples stretch}. Other keys are passed over.
-    proc read_specs {paths} {
-        set specs [dict create]
+    # The entries of one kind ([[spec]], [[bench]]) in configuration and limits
+    # files, in file order, as a list of path and entry, each entry holding the
+    # keys asked for. Every line of every table must read, so a garbled file
+    # fails whichever kind is asked of it.
+    proc read_entries {paths kind keys} {
+        set result {}
         foreach path $paths {
             if {![file isfile $path] || ![file readable $path]} {
-                error "crossings: no limits file at $path"
+                error "crossings: no configuration or limits file at $path"
             }
             set handle [open $path]
             set text [read $handle]
@@ -25,24 +27,31 @@ namespace eval crossings {
                     continue
                 }
                 if {[string index $line 0] eq "\["} {
-                    if {$inside} {
-                        set specs [close_spec $specs $entry $path]
+                    if {![regexp {^\[(\[?)([a-z_]+)(\]?)\]\s*(?:#.*)?$} $line -> open table close]
+                            || ($open eq "") != ($close eq "")} {
+                        error "crossings: $path line $number: cannot read '$line'"
                     }
-                    set inside [expr {$line eq {[[spec]]}}]
+                    if {$inside} {
+                        lappend result $path $entry
+                    }
+                    set inside [expr {$open ne "" && $table eq $kind}]
                     set entry {}
                     continue
                 }
-                if {!$inside} {
-                    continue
-                }
-                if {![regexp {^([a-z_]+)\s*=\s*("(?:[^"\\]|\\.)*"|[^#]*[^#\s])\s*(?:#.*)?$} $line -> key value]} {
+                if {![regexp {^([a-z_]+)\s*=\s*("(?:[^"\\]|\\.)*"|\[[^#]*\]|[^#"\[\s](?:[^#"]*[^#"\s])?)\s*(?:#.*)?$} \
+                        $line -> key value]} {
                     error "crossings: $path line $number: cannot read '$line'"
                 }
-                if {$key ni {name figure min max unit stretch samples}} {
+                if {!$inside || $key ni $keys} {
                     continue
+                }
+                if {[dict exists $entry $key]} {
+                    error "crossings: $path line $number: $key given twice in one entry"
                 }
                 if {[string index $value 0] eq "\""} {
                     set value [string range $value 1 end-1]
+                } elseif {$key in {name figure unit}} {
+                    error "crossings: $path line $number: $key is '$value', not a quoted string"
                 } elseif {$key in {min max samples}} {
                     numbers::require crossings "$path line $number, $key" $value
                 } elseif {$key eq "stretch" && $value ni {true false}} {
@@ -51,13 +60,42 @@ namespace eval crossings {
                 dict set entry $key $value
             }
             if {$inside} {
-                set specs [close_spec $specs $entry $path]
+                lappend result $path $entry
             }
+        }
+        return $result
+    }
+
+    # The [[spec]] entries as name -> {min max unit figure samples stretch}.
+    # Other keys are passed over.
+    proc read_specs {paths} {
+        set specs [dict create]
+        foreach {path entry} [read_entries $paths spec {name figure min max unit stretch samples}] {
+            set specs [close_spec $specs $entry $path]
         }
         if {![dict size $specs]} {
             error "crossings: no row in [join $paths {, }]"
         }
         return $specs
+    }
+
+    # Names of the [[bench]] entries, in file order.
+    proc read_benches {paths} {
+        set result {}
+        foreach {path entry} [read_entries $paths bench name] {
+            if {![dict exists $entry name]} {
+                error "crossings: $path: a bench has no name"
+            }
+            set name [dict get $entry name]
+            if {$name in $result} {
+                error "crossings: $path: bench '$name' given twice"
+            }
+            lappend result $name
+        }
+        if {![llength $result]} {
+            error "crossings: no bench in [join $paths {, }]"
+        }
+        return $result
     }
 
     proc close_spec {specs entry path} {

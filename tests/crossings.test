@@ -184,6 +184,56 @@ test crossings-script-usage {the script without values files fails} -body {
     lindex [script -limits [case limits.toml]] 0
 } -result 1
 
+# BENCH NAMES
+test crossings-bench-names {bench names in file order, between other tables and a spec} -body {
+    crossings::read_benches [list [case benches.toml]]
+} -result {ac noise tran}
+
+test crossings-bench-names-signoff {the bench names of the sign-off configuration} -body {
+    crossings::read_benches [list [file join $root signoff bridge_fe.limits.toml] [file join $root signoff bridge_fe.toml]]
+} -result {ac noise op cin offset imbalance psrr startup imbalance_pad imbalance_offset resolution}
+
+test crossings-bench-names-study {the study takes its bench names from the same reader, so a garbled configuration fails there too} -body {
+    source [file join $root bench crossings.tcl]
+    study::benches 0 [list [case benches_garbled.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_garbled.toml line 16: cannot read 'name = "noise'}
+
+test crossings-bench-garbled {a bench name without its closing quote fails} -body {
+    crossings::read_benches [list [case benches_garbled.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_garbled.toml line 16: cannot read 'name = "noise'}
+
+test crossings-bench-garbled-spec {the same garbled bench fails the reading of the rows} -body {
+    crossings::read_specs [list [case benches_garbled.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_garbled.toml line 16: cannot read 'name = "noise'}
+
+test crossings-bench-garbled-cell {a garbled line in another table fails the bench names} -body {
+    crossings::read_benches [list [case benches_garbled_cell.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_garbled_cell.toml line 8: cannot read 'layout = build/mag/amp.mag"'}
+
+test crossings-bench-header {a table header missing a bracket fails} -body {
+    crossings::read_benches [list [case benches_header.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_header.toml line 10: cannot read '\[\[bench\]'}
+
+test crossings-bench-bare {a bench name that is not a quoted string fails} -body {
+    crossings::read_benches [list [case benches_bare.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_bare.toml line 25: name is 'tran', not a quoted string}
+
+test crossings-bench-no-name {a bench without a name fails} -body {
+    crossings::read_benches [list [case benches_noname.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_noname.toml: a bench has no name}
+
+test crossings-bench-twice {a bench name given twice fails} -body {
+    crossings::read_benches [list [case benches_twice.toml]]
+} -returnCodes error -match glob -result {crossings: */benches_twice.toml: bench 'ac' given twice}
+
+test crossings-bench-none {files without a bench fail} -body {
+    crossings::read_benches [list [case limits.toml]]
+} -returnCodes error -match glob -result {crossings: no bench in */limits.toml}
+
+test crossings-bench-no-file {a configuration that is not there fails} -body {
+    crossings::read_benches [list [case nokit.toml]]
+} -returnCodes error -match glob -result {crossings: no configuration or limits file at */nokit.toml}
+
 # STUDY CORNERS
 test crossings-study-corners {ff corners with resistors and MiM high, ss corners with them low, from the locked corners} -body {
     exec tclsh [file join $root bench crossings.tcl] study

@@ -1,4 +1,6 @@
-set usage "usage: tclsh doc/startup/mechanism.tcl write FAULT_ROOT RUN_SP OUTDIR | table OUTDIR ..."
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] check numbers.tcl]
+
+set usage "usage: tclsh study/startup/mechanism.tcl write FAULT_ROOT RUN_SP OUTDIR | table OUTDIR ..."
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
@@ -129,7 +131,7 @@ proc without_wiring_resistors {lines} {
                 continue
             }
             if {$b in $ports && $a in $ports} {
-                error "mechanism.tcl: wiring resistor joins ports $a and $b"
+                error "mechanism: wiring resistor joins ports $a and $b"
             }
             if {$b in $ports || ($a ni $ports && [string length $b] < [string length $a])} {
                 lassign [list $b $a] a b
@@ -282,7 +284,7 @@ proc write_all {root run_sp outdir} {
     set control [lsearch -exact $run ".control"]
     set finish [lsearch -exact $run ".endc"]
     if {$include < 0 || $control < $include || $finish < $control} {
-        error "mechanism.tcl: $run_sp is not a startup run of signoff"
+        error "mechanism: $run_sp is not a startup run of signoff"
     }
     set header [lrange $run 0 [expr {$include - 1}]]
     set stimulus [lsearch -all -inline -not -regexp [lrange $run [expr {$include + 1}] [expr {$control - 1}]] {^\.options}]
@@ -323,17 +325,38 @@ proc write_all {root run_sp outdir} {
 }
 
 # TABLE
-# The figures that a run's log prints as NAME = value.
-proc values_of {path} {
-    set values {}
-    if {[file readable $path]} {
-        foreach line [read_lines $path] {
-            if {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value] && [string is double -strict $value]} {
-                dict set values $name $value
-            }
+# A run's log as the figures it prints as NAME = value, each with its line,
+# and the measures that ngspice reports as failed.
+proc read_log {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "mechanism: no log at $path"
+    }
+    set figures {}
+    set failed {}
+    set number 0
+    foreach line [read_lines $path] {
+        incr number
+        if {[regexp {^(\w+)\s*=(.*)$} $line -> name value]} {
+            dict lappend figures $name [list $number [string trim $value]]
+        } elseif {[regexp {^\s*meas \w+ (\w+) .* failed!$} $line -> name]} {
+            lappend failed $name
         }
     }
-    return $values
+    return [dict create path $path figures $figures failed $failed]
+}
+
+# A figure the table needs, printed exactly once and as a number.
+proc figure {log name} {
+    set path [dict get $log path]
+    if {![dict exists $log figures $name]} {
+        error "mechanism: $path has no $name"
+    }
+    set entries [dict get $log figures $name]
+    if {[llength $entries] > 1} {
+        error "mechanism: $path line [lindex $entries 1 0], $name printed twice"
+    }
+    lassign [lindex $entries 0] number value
+    return [numbers::require mechanism "$path line $number, $name" $value]
 }
 
 proc ratio {value on} {
@@ -344,134 +367,116 @@ proc ratio {value on} {
     return [format %.1e $ratio]
 }
 
-proc reading {values name on} {
-    if {[dict exists $values $name]} {
-        return [ratio [dict get $values $name] $on]
-    }
-    return -
+proc reading {log name on} {
+    return [ratio [figure $log $name] $on]
 }
 
-# The time of the start, or "none" where a run that reached its end never
-# crossed half the operating point.
-proc start {values label} {
-    if {[dict exists $values ${label}_start]} {
-        set time [expr {[dict get $values ${label}_start] * 1e3}]
+# The time of the start, or "none" where ngspice reports that the tail never
+# crossed half the operating point in a run that reached its end. A start
+# line that is simply absent is no such report, so it fails.
+proc start {log label} {
+    if {[dict exists $log figures ${label}_start]} {
+        set time [expr {[figure $log ${label}_start] * 1e3}]
         return [format [expr {$time < 1000 ? "%.3g" : "%.0f"}] $time]
     }
-    if {[dict exists $values ${label}_end]} {
-        return none
+    if {"${label}_start" ni [dict get $log failed]} {
+        error "mechanism: [dict get $log path] has no ${label}_start and no failed measure of it"
     }
-    return -
+    figure $log ${label}_end
+    return none
 }
 
 proc table {outdirs} {
     global times low_gmin low_gmin_times
-    set missing 0
     set variants {sch sch_junctions sch_cw ext ext_nojunctions ext_nocw ext_bare ext_norw}
-    puts "Written by doc/startup/mechanism.tcl table from the ngspice logs in [join [lmap outdir $outdirs {file tail $outdir}] {, }]."
-    puts ""
-    puts "| Corner | Netlist | gmin (S) | Fast ramp, 1.2 ms | Slow ramp, 1.2 ms | Fast ramp starts (ms) | Slow ramp starts (ms) | Op from off | Off released, 1.2 ms | Off released, at [lindex $times end] s ([lindex $low_gmin_times end] s at $low_gmin S) | Off released starts (ms) |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|"
+    set corners {}
+    foreach outdir $outdirs {
+        if {![file isdirectory $outdir]} {
+            error "mechanism: no run folder for corner [file tail $outdir] at $outdir"
+        }
+        if {[file tail $outdir] in $corners} {
+            error "mechanism: corner [file tail $outdir] given twice"
+        }
+        lappend corners [file tail $outdir]
+    }
+    set lines [list "Written by study/startup/mechanism.tcl table from the ngspice logs in [join $corners {, }]." "" \
+        "| Corner | Netlist | gmin (S) | Fast ramp, 1.2 ms | Slow ramp, 1.2 ms | Fast ramp starts (ms) | Slow ramp starts (ms) | Op from off | Off released, 1.2 ms | Off released, at [lindex $times end] s ([lindex $low_gmin_times end] s at $low_gmin S) | Off released starts (ms) |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach outdir $outdirs {
         set corner [file tail $outdir]
         foreach variant $variants {
             foreach {suffix gmin} [list "" 1e-12 _lowgmin $low_gmin] {
-                set offop [values_of [file join $outdir ${variant}_offop$suffix.log]]
-                set ramp [values_of [file join $outdir ${variant}_ramp$suffix.log]]
-                set long [values_of [file join $outdir ${variant}_ramp_long$suffix.log]]
-                set hold [values_of [file join $outdir ${variant}_hold$suffix.log]]
-                if {![dict exists $offop on_op]} {
-                    puts stderr "$outdir: no operating point for $variant$suffix"
-                    incr missing
-                    continue
-                }
-                set on [dict get $offop on_op]
-                set cells [list $corner $variant $gmin]
-                foreach {values name} [list $ramp fast_end $ramp slow_end] {
-                    lappend cells [reading $values $name $on]
-                }
-                lappend cells [start $long fast] [start $long slow]
-                foreach {values name} [list $offop off_op $hold hold_0 $hold hold_end] {
-                    lappend cells [reading $values $name $on]
-                }
-                lappend cells [start $hold hold]
-                incr missing [llength [lsearch -all -exact $cells -]]
-                puts "| [join $cells { | }] |"
+                set offop [read_log [file join $outdir ${variant}_offop$suffix.log]]
+                set ramp [read_log [file join $outdir ${variant}_ramp$suffix.log]]
+                set long [read_log [file join $outdir ${variant}_ramp_long$suffix.log]]
+                set hold [read_log [file join $outdir ${variant}_hold$suffix.log]]
+                set on [figure $offop on_op]
+                set cells [list $corner $variant $gmin [reading $ramp fast_end $on] [reading $ramp slow_end $on] \
+                    [start $long fast] [start $long slow] [reading $offop off_op $on] \
+                    [reading $hold hold_0 $on] [reading $hold hold_end $on] [start $hold hold]]
+                lappend lines "| [join $cells { | }] |"
             }
         }
     }
 
     # currents of the clamped off state
-    puts ""
-    puts "| Corner | Netlist | gmin (S) | Into NG (pA) | Out of PG (pA) |"
-    puts "|---|---|---|---|---|"
+    lappend lines "" "| Corner | Netlist | gmin (S) | Into NG (pA) | Out of PG (pA) |" "|---|---|---|---|---|"
     foreach outdir $outdirs {
         foreach variant $variants {
             foreach {suffix gmin} [list "" 1e-12 _lowgmin $low_gmin] {
-                set clamp [values_of [file join $outdir ${variant}_clamp$suffix.log]]
+                set clamp [read_log [file join $outdir ${variant}_clamp$suffix.log]]
                 set cells [list [file tail $outdir] $variant $gmin]
                 foreach name {into_ng out_of_pg} {
-                    if {[dict exists $clamp $name]} {
-                        lappend cells [format %.3g [expr {[dict get $clamp $name] * 1e12}]]
-                    } else {
-                        lappend cells -
-                        incr missing
-                    }
+                    lappend cells [format %.3g [expr {[figure $clamp $name] * 1e12}]]
                 }
-                puts "| [join $cells { | }] |"
+                lappend lines "| [join $cells { | }] |"
             }
         }
     }
 
     # single wiring capacitors on the schematic
-    puts ""
-    puts "| Corner | Capacitor | fF | Fast ramp, 1.2 ms | Slow ramp, 1.2 ms |"
-    puts "|---|---|---|---|---|"
+    lappend lines "" "| Corner | Capacitor | fF | Fast ramp, 1.2 ms | Slow ramp, 1.2 ms |" "|---|---|---|---|---|"
     foreach outdir $outdirs {
         set paths [lsort [glob -nocomplain -directory $outdir sch_cw_*.cap]]
         if {![llength $paths]} {
-            puts stderr "$outdir: no single capacitors"
-            incr missing
+            error "mechanism: $outdir has no single capacitors"
         }
         foreach path $paths {
             set variant [file rootname [file tail $path]]
-            set ramp [values_of [file join $outdir ${variant}_ramp.log]]
+            set value [numbers::require mechanism "$path, capacitance" [lindex [read_lines $path] 0]]
+            set ramp [read_log [file join $outdir ${variant}_ramp.log]]
             set cells [list [file tail $outdir] [join [lrange [split $variant _] 2 end] " to "] \
-                [format %.1f [expr {[lindex [read_lines $path] 0] * 1e15}]]]
+                [format %.1f [expr {$value * 1e15}]]]
             foreach name {fast slow} {
-                if {[dict exists $ramp ${name}_end] && [dict exists $ramp ${name}_op]} {
-                    lappend cells [ratio [dict get $ramp ${name}_end] [dict get $ramp ${name}_op]]
-                } else {
-                    lappend cells -
-                    incr missing
-                }
+                lappend cells [ratio [figure $ramp ${name}_end] [figure $ramp ${name}_op]]
             }
-            puts "| [join $cells { | }] |"
+            lappend lines "| [join $cells { | }] |"
         }
     }
-    if {$missing} {
-        puts stderr "mechanism.tcl: $missing values missing"
-        exit 1
-    }
+    return [join $lines \n]
 }
 
-switch -- [lindex $argv 0] {
-    write {
-        if {[llength $argv] != 4} {
-            puts stderr $usage
-            exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {
+        switch -- [lindex $argv 0] {
+            write {
+                if {[llength $argv] != 4} {
+                    error $usage
+                }
+                write_all {*}[lrange $argv 1 end]
+            }
+            table {
+                if {[llength $argv] < 2} {
+                    error $usage
+                }
+                puts [table [lrange $argv 1 end]]
+            }
+            default {
+                error $usage
+            }
         }
-        write_all {*}[lrange $argv 1 end]
-    }
-    table {
-        if {[llength $argv] < 2} {
-            puts stderr $usage
-            exit 1
-        }
-        table [lrange $argv 1 end]
-    }
-    default {
-        puts stderr $usage
+    } message]} {
+        puts stderr "study/startup/mechanism.tcl: $message"
         exit 1
     }
 }

@@ -20,11 +20,11 @@ The study is on a copy of commit c6a8a98 with the fault applied, in build/fault 
     signoff extract signoff/bridge_fe.toml fe_amp bridge_fe
     signoff sim signoff/bridge_fe.toml startup --corner CORNER --schematic
     mkdir -p runsp && cp build/signoff/bridge_fe.sim.startup/spec/startup/CORNER/run.sp runsp/CORNER.run.sp
-    tclsh ../../doc/startup/mechanism.tcl write . runsp/CORNER.run.sp mech/CORNER
+    tclsh ../../study/startup/mechanism.tcl write . runsp/CORNER.run.sp mech/CORNER
     cd mech/CORNER && ls *.sp | sed 's/\.sp$//' | OMP_NUM_THREADS=1 xargs -P 2 -I{} sh -c 'ngspice -b {}.sp > {}.log 2>&1'
-    cd .. && tclsh ../../../doc/startup/mechanism.tcl table ff_cold ss_cold tt ss_hot ff_hot > ../../../doc/startup/mechanism.md
+    cd .. && tclsh ../../../study/startup/mechanism.tcl table ff_cold ss_cold tt ss_hot ff_hot > ../../../doc/startup/mechanism.md
 
-`doc/startup/mechanism.tcl` (commit 8202356) takes the model header, the ramps and the sensors from signoff's run.sp of each corner, so the decks see what the bench sees, and copies the kit's ngspice init into each folder, as signoff's runs have it. It writes eight netlists of bridge_fe.
+`study/startup/mechanism.tcl` (doc/startup/mechanism.tcl at commit 8202356) takes the model header, the ramps and the sensors from signoff's run.sp of each corner, so the decks see what the bench sees, and copies the kit's ngspice init into each folder, as signoff's runs have it. It writes eight netlists of bridge_fe.
 
 | Netlist | Contents |
 |---|---|

@@ -1,4 +1,4 @@
-Written by doc/startup/mechanism.tcl table from the ngspice logs in ff_cold, ss_cold, tt, ss_hot, ff_hot.
+Written by study/startup/mechanism.tcl table from the ngspice logs in ff_cold, ss_cold, tt, ss_hot, ff_hot.
 
 | Corner | Netlist | gmin (S) | Fast ramp, 1.2 ms | Slow ramp, 1.2 ms | Fast ramp starts (ms) | Slow ramp starts (ms) | Op from off | Off released, 1.2 ms | Off released, at 1.2 s (1000 s at 1e-15 S) | Off released starts (ms) |
 |---|---|---|---|---|---|---|---|---|---|---|
