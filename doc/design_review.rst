@@ -416,13 +416,68 @@ number there, and under issue 18 (case 18).
        supply is up. startup_left_on (MS2 left out) is planted as well.
      - make startup-report at a0ab84b (loop gain at five corners on schematic
        and extraction, tests/loop_gain.test, tests/loop.test with the hand
-       value within 25 %); doc/startup/mechanism.tcl on c6a8a98 with the
+       value within 25 %); study/startup/mechanism.tcl on c6a8a98 with the
        fault (the Cw pair of runs); the three bench attempts in the fault's
        runs at b78f283, 11767c0 and 891bc89. In the last, startup_removed is
        caught at tt, ff_cold and ss_cold (tail ratio 5e-5 to 7e-5 from the
        off state), startup_left_on by supply_current at every corner (536 to
        912 uA), and bridge_fe signs off (doc/startup.md).
 
+
+Findings of the review of the supply mend
+-----------------------------------------
+
+Before the supply mend of the first release and before any block of the next
+release, the plan's sections on supply independence and the next release were
+read against the built schematics, with short ngspice cases on them and on
+kit devices. Rows 24 and 25 bear on the mend and were taken up under issue 26;
+rows 26 to 29 bear on the next release's blocks and wait for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The mend as first planned cascoded MN1, MN3 and the tails but not MP2,
+       whose source-drain voltage follows VDD (2.15 to 2.75 V) while MP1 is a
+       diode. With ideal cascodes everywhere else the preamplifier's tail
+       current still moved by about 2 % at ss_cold from 3.0 to 3.6 V against
+       the 1.5 % budget, and the cascoded tails, no longer drawing their
+       excess, left the preamplifier gain at 8.89 at ss_cold and 3.0 V.
+     - high
+     - MP2 is cascoded (MC2) as well as MN1 (MC1), MN3 (MC3) and the
+       preamplifier's tail (MCT), each a device_row in its own ring, with
+       two bias stacks of their own (doc/supply.md). The study of each
+       mirror's share (make supply-share on the design of eb655af) puts 3.2
+       of the bias current's 7.1 points at tt on MP2 and 2.9 on the tail.
+       The gain is re-centred by RB (18 to 15 segments) with K = 4, to 10.10
+       at tt on the extraction.
+     - make supply-budget in make crossings on commit bde65f5
+       (check/supply.tcl, tests/supply.test), on the extraction at five
+       corners and five supplies from 3.0 to 3.6 V: bias current within
+       0.21 %, preamplifier gain within 1.62 %, chain gain within
+       2.92 % (ff_hot at 3.0 V). preamp_gain 9.94 to 10.10 at five corners in the
+       signoff run of the same commit; the start-up faults caught there
+       (startup_removed by startup, tail ratio 4.7e-5 at ff_cold; startup_left_on by supply_current, 678 to 1081 uA).
+   * - 25
+     - No headroom for pfet cascodes on the second stage's tails. T2A and
+       T2B sit at PRE plus a VSG, about 1.9 V, so at 3.0 V the room left
+       above MPT's diode voltage is -0.18 V at ss_cold and under 0.04 V at
+       tt, ss_hot and ff_cold.
+     - high
+     - The second stage's tails are not cascoded, and the second stage rests
+       on RDEG (gm*Rdeg/2 about 0.6). Its gain moves by about 1.3 % between
+       3.0 and 3.3 V, which the chain budget carries. The second pair went
+       from 24 to 20 fingers a side, which took the bandwidth at ss_hot on
+       the extraction from 1.048 to 1.107 MHz.
+     - The chain gain line of make supply-budget (above); imbalance_offset
+       at ss_cold and 3.0 V in the same make crossings, 12.65 % (22.94 %
+       before the mend); bandwidth at ss_hot and 3.0 V there, 1.106 MHz.
 
 Cases of the second review
 --------------------------
@@ -477,7 +532,7 @@ We ran ngspice .op and .ac analyses (100 kHz) on one pfet_g5v0d10v5 pair with
 the kit's models, one device of W = 100 um and L = 1 um a side, an ideal tail
 current source, ideal load resistors to VSS and the gates at 0.5 V. The
 differential gain was taken with a DC differential input of 0, 35 and 50 mV.
-The load was chosen for a gain near 4. The decks are in doc/review2, one for
+The load was chosen for a gain near 4. The decks are in study/review2, one for
 each row below in order: pair_tt_2u_g4.sp, pair_tt_2u_g4_bvdd.sp,
 pair_tt_10u_g4.sp, pair_ff_m40_2u_g4.sp, pair_ff_m40_10u_g4.sp,
 pairdeg_tt_27_k2.sp and pairdeg_ff_-40_k2.sp (run as ngspice -b DECK).
@@ -559,7 +614,7 @@ invisible to both, although it unbalances the bridge like a ratio error.
 
 This was checked by hand and with an ngspice .ac run of the ideal bridge at
 100 kHz that adds 384 Ohm in series with the SENSE arm
-(doc/review2/bridge_wire.sp). Magic's extraction
+(study/review2/bridge_wire.sp). Magic's extraction
 table for the kit gives li 12.8 Ohm/sq, metal1 0.125 Ohm/sq and 9.3 Ohm per
 mcon contact.
 
@@ -610,7 +665,7 @@ x::
 
     Vdiff / Vexc = -d * j*xr / ((1 + j*xcm) * (1 + j*xdm))
 
-An ngspice .ac run of the ideal bridge at 100 kHz (doc/review2/bridge_pair.sp:
+An ngspice .ac run of the ideal bridge at 100 kHz (study/review2/bridge_pair.sp:
 Rb = 159 kOhm, Cref = 10 pF, Cin = 1 pF on both midpoints, EXC 100 mV, so
 xt = 1.099 and xr = 0.999) gave the following.
 
@@ -644,7 +699,7 @@ xt = 1.099 and xr = 0.999) gave the following.
      - 179.5 degrees
 
 The odd part matches the corrected formula within 1e-5, and the plan's formula is
-larger by 1.100, which is (Cref + Cin)/Cref. A second run (doc/review2/bridge_cmdm.sp) with 0.5 pF to
+larger by 1.100, which is (Cref + Cin)/Cref. A second run (study/review2/bridge_cmdm.sp) with 0.5 pF to
 ground on each midpoint and 0.25 pF between them (so 0.5 pF in common mode
 and 1 pF in differential mode a side) matched the split-denominator form to
 3e-6, while the form with the differential-mode x in both factors was 2.5 %

@@ -28,7 +28,7 @@ On a fresh machine two commands do everything:
 
 `.ci/run` installs what is missing, runs both and prints the open list.
 
-`make crossings` (outside CI, on 3 cores) runs every binding row's bench on the extractions at the five corners with VDD at 3.0 V and 3.6 V, and at 3.3 V with ff transistors against high resistors and MiM and ss against low, and tabulates each row's margin with `check/crossings.tcl` (doc/crossings.md).
+`make crossings` (outside CI, on 3 cores) runs every binding row's bench on the extractions at the five corners with VDD at 3.0 V and 3.6 V, and at 3.3 V with ff transistors against high resistors and MiM and ss against low, and tabulates each row's margin with `check/crossings.tcl` (doc/crossings.md). It ends with `make supply-budget`, which runs the ac bench on the extractions at five supplies from 3.0 to 3.6 V and holds each corner's bias current, preamplifier gain and chain gain within 1.5, 2 and 3 % of their 3.3 V values with `check/supply.tcl` (doc/supply.md). `make supply-share` (outside CI) holds each mirror of the design before its cascodes at its diode's level in turn, by ideal elements in study decks (`study/supply/share.tcl`).
 
 ## Layout
 
@@ -41,6 +41,7 @@ On a fresh machine two commands do everything:
 | check/ | own checks |
 | signoff/ | sign-off configurations, locked limits, open list |
 | tests/ | tcltest files, cases/ (own inputs), fixtures/ (inputs from elsewhere), faults/ (patches) |
+| study/ | code of single studies, apart from their notes: supply/ (doc/supply.md), startup/ (doc/startup.md), review2/ (the second review's decks, doc/design_review.rst) |
 | doc/ | design review and engineering notes |
 
 ## Leaf cells
@@ -72,7 +73,7 @@ Each proc of the package takes a dict of parameters, checks it, places leaves an
 | device_row | fingers of one transistor split evenly over rows, a dummy at each row end | name, kind (p), fingers in all (1), rows (1) | gate drain source body: G D S and VDD or VSS |
 | res_string | rhpo_segment string in series or in parallel, a dummy at each row end; a series string snakes from row to row | name, segments in all (1), mode (series), rows (1) | start end body: A B VSS |
 
-In res_ratio each chain of the A arm (Rb) holds q*units segments in series and each chain of the B arm (nr*Rb) p*units, and an arm is `parallel` such chains joined at both ends. An arm's resistance is therefore q*units/parallel (A) or p*units/parallel (B) segments, and the row holds parallel*(p+q)*units segments and two dummies. The chains of an arm share one metal2 start piece and one end piece on the tracks under or over the row. The two arms share the tracks: A runs from the left end of the row and B from the right, and a piece in the half of the row nearer its arm's start lies on the track next to the row, one in the far half on the track beyond. A join of one arm and the join at the same place in the other arm therefore lie at one distance from the ring, and each arm has as many joins on the outer track as the other. Where a piece would come within the metal2 spacing of another, it takes the lowest track that is clear, so a row of parallel chains can be taller than one of single chains. Each join is labelled with its schematic net (A_1, B_1 and so on). An arm may end on the body net (a load to ground), and its end stubs then run on to the ring. Counts that leave both arms with an odd number of segments are refused, because the two cannot share the centre of the row.
+In res_ratio each chain of the A arm (Rb) holds q*units segments in series and each chain of the B arm (nr*Rb) p*units, and an arm is `parallel` such chains joined at both ends. An arm's resistance is therefore q*units/parallel (A) or p*units/parallel (B) segments, and the row holds parallel*(p+q)*units segments and two dummies. The chains of an arm share one metal2 start piece and one end piece on the tracks under or over the row. The two arms share the tracks: A runs from the left end of the row and B from the right, and a piece in the half of the row nearer its arm's start lies on the track next to the row, one in the far half on the track beyond. A join of one arm and the join at the same place in the other arm therefore lie at one distance from the ring, and each arm has as many joins on the outer track as the other. Where a piece would come within the metal2 spacing of another, it takes the lowest track that is clear, so a row of parallel chains can be taller than one of single chains. Each join is labelled with its schematic net: A_1, B_1 and so on with one chain an arm, and with a chain number first where `parallel` is above 1 (A1_1 is the first join of the A arm's first chain, B3_3 the third join of the B arm's third chain). An arm may end on the body net (a load to ground), and its end stubs then run on to the ring. Counts that leave both arms with an odd number of segments are refused, because the two cannot share the centre of the row.
 
 Every proc but guard_ring also takes `ports`, a dict from role to net name, and each takes `outdir`. A schematic's ports are the role nets in the order given in the table, each net once. A device_row may put its gate and drain on one net (a diode) and its source on the body net, and then those roles share a strap; a pfet row whose body is its source sits in its own n-well on that net. The rows of a pair, mirror, device_row or parallel res_string are joined by metal3 risers with two via2 cuts or more at each landing. A series res_string leaves a row by a top head when the row holds an odd count, and is then joined to the next row by metal2, and otherwise by a metal3 riser. The test instances signed off in `signoff/primitives.toml` are listed in `design/primitives.tcl`: res_ratio there is the front end's 20-segment, 1:1 array (159 kOhm an arm at tt), res_ratio_par is a 1:1 load pair of two chains of two segments an arm ending on VSS (one segment, 7.95 kOhm, an arm at tt), mim_array is 40 units, 10 pF at tt, and mim_single is one unit in its ring of dummies.
 
@@ -88,10 +89,11 @@ and `-dnull -noconsole SCRIPT </dev/null` runs a script in batch. With DOGWOOD s
 lappend auto_path $env(DOGWOOD)/lib
 package require dogwood
 addpath $env(DOGWOOD)/leaf
+units internal
 snap internal
 ```
 
-`addpath` lets Magic find the six leaf cells, and a saved cell names the leaf folder in its use lines. `snap internal` is set as in the project's own layout scripts, so that the box snaps to the 5 nm internal grid rather than to lambda.
+`addpath` lets Magic find the six leaf cells, and a saved cell names the leaf folder in its use lines. `snap internal` is set as in the project's own layout scripts, so that the box snaps to the 5 nm internal grid rather than to lambda. `units internal` comes first: `snap internal` alone also changes the units, and Magic then prints a deprecation warning on stderr on every run, beside any refusal's message.
 
 Each proc takes one argument, a dict of parameters such as `dogwood::device_row {name my_row kind n fingers 4 rows 2}`. It checks every parameter before it draws anything, saves the cell as NAME.mag in `outdir` (the current folder by default) and returns the file's path. A name whose .mag is already in the current folder or in `outdir`, or that Magic has already drawn in the session, is refused, so Magic is best started in the folder that is to hold the cells, with `outdir` left at its default. A user's own cells belong in a folder of their own, outside build/: `make layouts` deletes and redraws the project's cells in build/mag by name, and `make clean` removes build/ whole.
 
@@ -111,6 +113,8 @@ Cell and net names begin with a letter, followed by letters, digits or underscor
 | device_row | name, kind (p), fingers (1), rows (1), ports, outdir | fingers must split evenly over rows. Drain and source, gate and source, gate and body, and drain and body must be apart. Gate and drain may share a net (a diode), and so may source and body | gate (G), drain (D), source (S), body (VDD for p, VSS for n) |
 | res_string | name, segments (1), mode (series), rows (1), ports, outdir | mode series or parallel. segments must split evenly over rows. start, end and body must be three nets | start (A), end (B), body (VSS) |
 
+With both ends on the body net and both starts on one net, as the default starts on EXC are, the two arms join into one resistor from that net to the body: q\*units and p\*units segments a chain, all chains in parallel. The schematic then has two ports, the start net and the body, with every chain between them, and the layout checker finds no matched group in the cell, so it judges only the ring and the end dummies of the row (check/mag.sh passes such a cell with 0 matched groups). A load pair keeps its arms apart with a start of its own for each, as fe_pre_loads does with PRE_N and PRE_P.
+
 A pair's straps are mirror images about the row's middle line, as its gate pads are, so each input sees the same nets at the same distances. A mim_array of one unit runs its metal5 strap on to the least area of met5.4.
 
 ### Example
@@ -122,6 +126,7 @@ cat >my_pair.tcl <<'EOF'
 lappend auto_path $env(DOGWOOD)/lib
 package require dogwood
 addpath $env(DOGWOOD)/leaf
+units internal
 snap internal
 set parameters {name my_pair kind n fingers 2 ports {gate_a VIP gate_b VIN}}
 if {[catch {
@@ -237,7 +242,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ## Front end
 
-`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), and of bridge_fe's Cref, fe_cref, on its own for the imbalance bench's probe. Every part of fe_amp is a primitive with its own ring, and the schematic is one instance of each primitive's own subcircuit, so LVS compares like with like: the pairs and mirrors, the loads as 1:1 ratio arrays, and MP1, MP2, MS1, MS2, RB, RS and RDEG as device rows and resistor strings. `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
+`design/bridge_fe.tcl` holds every size of the front end. `design/front_end.tcl` writes the schematics of fe_amp and bridge_fe from it (build/spice), and of bridge_fe's Cref, fe_cref, on its own for the imbalance bench's probe. Every part of fe_amp is a primitive with its own ring, and the schematic is one instance of each primitive's own subcircuit, so LVS compares like with like: the pairs and mirrors, the loads as 1:1 ratio arrays, and MP1, MP2, MS1, MS2, RB, RS and RDEG as device rows and resistor strings. The cascodes of MN1, MN3, MP2 and the preamplifier's tail (MC1, MC3, MC2, MCT) and their two bias stacks (MBP, MB2 and MB1 for VCN, MB3 and MB4 under MBN for VCP) are device rows too, and MB1 and MBN form one nfet mirror (doc/supply.md). `tclsh design/sizing.tcl` prints the amplifier's sizing table at the five corners of the specification (doc/sizing.md), and `tclsh design/bridge_report.tcl` the bridge's hand analysis (doc/bridge.md).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -249,7 +254,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 ### Amplifier layout
 
-`layout/fe_amp.tcl` builds fe_amp in build/mag from the same primitive list, after the primitives' test instances. The primitives are stacked in tiers on one vertical axis: the tail mirror, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference and start-up at the far end from the input pair. A tier of one is centred on the axis, and in a tier of two each primitive reaches only the spines on its own side. Every port is tapped on metal3 and taken to a metal4 spine beside the stack: INP, PRE_N, T2A and OUTP on the left, their mirror nets on the right, and every other net on both sides, with VDD and VSS as the outermost rails. A resistor array's ports are short pieces, so its taps leave the primitive straight up or down to lanes of their own. The routing procs are in `lib/route.tcl`:
+`layout/fe_amp.tcl` builds fe_amp in build/mag from the same primitive list, after the primitives' test instances. The primitives are stacked in tiers on one vertical axis: the tail mirror and the tail's cascode, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference with its cascodes and their bias, and the start-up at the far end from the input pair. A tier of one is centred on the axis, and in a tier of two each primitive reaches only the spines on its own side. Every port is tapped on metal3 and taken to a metal4 spine beside the stack: INP, PRE_N, T2A and OUTP on the left, their mirror nets on the right, and every other net on both sides, with VDD and VSS as the outermost rails. A resistor array's ports are short pieces, so its taps leave the primitive straight up or down to lanes of their own. The routing procs are in `lib/route.tcl`:
 
 | Proc | Does |
 |---|---|
@@ -270,7 +275,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 | Bench | Cell | Figures | Conditions |
 |---|---|---|---|
-| ac | fe_amp | preamp_gain (PRE_P - PRE_N over the input at 100 kHz), f3db (MHz, where the gain falls to 0.707 of its 1 kHz value) | inputs driven differentially, 10 pF on each output |
+| ac | fe_amp | preamp_gain (PRE_P - PRE_N over the input at 100 kHz), chain_gain (OUTP - OUTN over the input at 100 kHz), f3db (MHz, where the gain falls to 0.707 of its 1 kHz value), tail_mv (V(PRE_P) + V(PRE_N) at the operating point, the preamplifier's tail current times one load) | inputs driven differentially, 10 pF on each output |
 | noise | fe_amp | vn_100k (nV/rtHz, input-referred) | inputs driven from 0 Ohm |
 | cin | fe_amp | cm_inp, cm_inn, dm_inp, dm_inn (fF) | each input's current over its own voltage at 100 kHz, both inputs driven together and then in opposite phase, 10 pF on each output; no row uses it, so it runs only with `signoff sim signoff/bridge_fe.toml cin` |
 | op | bridge_fe | idd (uA) | EXC at its DC level |

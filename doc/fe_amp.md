@@ -7,15 +7,21 @@ fe_amp is laid out whole from the library's primitives and the routing procs of 
 | fe_tail_mirror | mirror_interdigitated | MPT and the tails of both stages (2, 2, 12 and 12 fingers) |
 | fe_pre_pair | diffpair_abba | preamplifier pair, 40 fingers a side in two rows |
 | fe_pre_loads | res_ratio | RL1, 10 segments a side, one chain an arm, arms ending on VSS |
-| fe_second_pair | diffpair_abba | second pair, 24 fingers a side in two rows, split sources |
+| fe_second_pair | diffpair_abba | second pair, 20 fingers a side in two rows, split sources |
 | fe_second_loads | res_ratio | RL2, one segment a side, built as two chains of two in parallel |
 | fe_rdeg | res_string | RDEG, 5 segments in parallel |
 | fe_nmos_mirror | mirror_interdigitated | MN2, MN1 and MN3 (2, 2 and 40 fingers) in two rows |
-| fe_mp1, fe_mp2 | device_row | MP1 (diode) and MP2 in its own n-well on S2 |
-| fe_ms1, fe_ms2 | device_row | the start-up's pull-down and sense |
-| fe_rb, fe_rs | res_string | RB (18 in series) and RS (80 in series, four rows) |
+| fe_mct | device_row | MCT, the preamplifier tail's cascode, 10 fingers |
+| fe_mc1, fe_mc3 | device_row | MC1 and MC3, the cascodes of MN1 and MN3 (1 and 20 fingers) |
+| fe_mbp, fe_mb2 | device_row | MBP (gate on PG) and MB2 (diode), the top of the VCN stack |
+| fe_bias_mirror | mirror_interdigitated | MB1 (diode at MN2's density, 2 fingers) and MBN (4 fingers), the foot of the VCN stack and the sink of the VCP stack |
+| fe_mp1, fe_mp2 | device_row | MP1 (diode) and MP2 (16 fingers in one row) in its own n-well on S2 |
+| fe_mc2 | device_row | MC2, MP2's cascode, one finger |
+| fe_mb3, fe_mb4 | device_row | MB3 and MB4, the pfet diodes of the VCP stack |
+| fe_ms1, fe_ms2 | device_row | the start-up's pull-down and sense (MS2 88 fingers in four rows) |
+| fe_rb, fe_rs | res_string | RB (15 in series, one row) and RS (36 in series, two rows) |
 
-The primitives are stacked in tiers on one vertical axis, from the supply end down: the tail mirror, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference and start-up. Each port is tapped on metal3 and taken to a metal4 spine beside the stack. INP, PRE_N, T2A and OUTP have spines on the left, INN, PRE_P, T2B and OUTN the mirror images on the right, and every other net has one on each side. Nets whose spines do not overlap in height share a track. VDD and VSS are the outermost rails and run the whole height. INP and INN reach the top edge, towards the bridge, and OUTP and OUTN the bottom edge. PRE_P and PRE_N are labelled in the top cell, because the ac bench probes them, and PG and NG, because the startup bench sets them for its start from the off state.
+The primitives are stacked in tiers on one vertical axis, from the supply end down: the tail mirror and MCT, the preamplifier pair and its loads, the second pair, its loads and RDEG, then the reference with its cascodes and their bias stacks, and the start-up. NB, B3 and X have spines on one side only, so every primitive that reaches them sits on that side of a tier of two. Each port is tapped on metal3 and taken to a metal4 spine beside the stack. INP, PRE_N, T2A and OUTP have spines on the left, INN, PRE_P, T2B and OUTN the mirror images on the right, and every other net has one on each side. Nets whose spines do not overlap in height share a track. VDD and VSS are the outermost rails and run the whole height. INP and INN reach the top edge, towards the bridge, and OUTP and OUTN the bottom edge. PRE_P and PRE_N are labelled in the top cell, because the ac bench probes them, and PG and NG, because the startup bench sets them for its start from the off state.
 
 The pair's straps are mirror images about the row's middle line, as its gate pads are: drain_a, body, source, body, drain_b from the bottom with a common source, and drain_a, source_a, body, source_b, drain_b with split sources. Each gate strap thus has the other side's drain beside it, and each spine of a mirror pair (INP and INN, PRE_N and PRE_P, T2A and T2B, OUTP and OUTN) spans the heights of both, so the two inputs carry the same metal (doc/bridge_fe.md, Arms and inputs in balance). Where a tap reaches its spine, the via's metal3 landing is no taller than the tap, so a tap from the next track of a resistor array passes it at the metal3 spacing.
 
