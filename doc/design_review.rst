@@ -535,7 +535,7 @@ differential gain was taken with a DC differential input of 0, 35 and 50 mV.
 The load was chosen for a gain near 4. The decks are in study/review2, one for
 each row below in order: pair_tt_2u_g4.sp, pair_tt_2u_g4_bvdd.sp,
 pair_tt_10u_g4.sp, pair_ff_m40_2u_g4.sp, pair_ff_m40_10u_g4.sp,
-pairdeg_tt_27_k2.sp and pairdeg_ff_-40_k2.sp (run as ngspice -b DECK).
+``pairdeg_tt_27_k2.sp`` and ``pairdeg_ff_-40_k2.sp`` (run as ngspice -b DECK).
 
 .. list-table::
    :header-rows: 1
