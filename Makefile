@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report crossings supply-budget supply-share pictures clean
+.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report crossings supply-budget supply-share mc500 pictures clean
 
 all: layouts netlists benches
 
@@ -145,6 +145,37 @@ supply-share:
 	git archive $(SHARE_COMMIT) design lib leaf signoff | tar -x -C $(SHARE_TREE)
 	cd $(SHARE_TREE) && tclsh design/netlist.tcl
 	tclsh study/supply/share.tcl $(SHARE_TREE)/build/spice/fe_amp.spice build/study/supply
+
+# Outside CI: mismatch yield (doc/mc500.md). The offset, psrr and
+# imbalance_mismatch benches take MC500_SAMPLES samples at tt, and every other
+# binding row MC500_CORNER_SAMPLES at the corner where the latest signoff run
+# (MC500_LATEST) gives it the least margin, on MC500_CORES cores with
+# signoff's fixed seeds. The study rows are in build/mc500/mc500.toml, written
+# by study/mc500/plan.tcl. A missed row or a failed sample makes signoff sim
+# exit 1, so each run goes on to the next, and check/yield.tcl fails a row
+# that lacks a sample.
+MC500 = build/mc500
+MC500_CORES = 6
+MC500_SAMPLES = 500
+MC500_CORNER_SAMPLES = 200
+MC500_LATEST = build/signoff/bridge_fe/spec/values.csv
+mc500: layouts netlists benches
+	rm -rf $(MC500)
+	tclsh study/mc500/plan.tcl write $(MC500) $(MC500_LATEST) $(MC500_SAMPLES) $(MC500_CORNER_SAMPLES)
+	date -u +%s >$(MC500)/start
+	-while read name corner samples benches; do \
+	    echo "signoff sim $$benches at $$corner, $$samples samples ($(MC500)/$$name.txt)"; \
+	    signoff sim -j $(MC500_CORES) $(MC500)/mc500.toml $$benches --corner $$corner --samples $$samples \
+	        --out $(MC500)/$$name </dev/null >$(MC500)/$$name.txt 2>&1; \
+	done <$(MC500)/runs.txt
+	date -u +%s >$(MC500)/end
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y --no-install-recommends gnuplot-nox; }
+	tclsh check/yield.tcl -limits signoff/bridge_fe.limits.toml -limits signoff/bridge_fe.toml \
+	    -prefix $$(tclsh study/mc500/plan.tcl prefix) $$(cat $(MC500)/rows.txt) >$(MC500)/yield.md; \
+	    status=$$?; cat $(MC500)/yield.md; \
+	    tclsh study/mc500/note.tcl $(MC500) doc/mc500.md $(MC500_CORES) \
+	        "make mc500 MC500_CORES=$(MC500_CORES) MC500_SAMPLES=$(MC500_SAMPLES) MC500_CORNER_SAMPLES=$(MC500_CORNER_SAMPLES)" \
+	        || status=1; exit $$status
 
 # Outside CI: the layouts of fe_amp and bridge_fe drawn by KLayout into doc/.
 pictures: layouts

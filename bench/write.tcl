@@ -123,6 +123,10 @@ proc front_end_decks {} {
     # Cref presents from REF to VSS at this corner, measured on an instance of
     # fe_cref of its own, times 1 + d and 1 - d. The sensor is off chip, so it is
     # an ideal capacitor, set by alter before the second run.
+    # The probe runs with mismatch off, so that a sampled run's sensor is the
+    # nominal Cref and the bridge's own Cref alone carries Cref's mismatch. On
+    # reset ngspice draws again from the run's seed, so the bridges get back
+    # the same sample for the second run.
     set nominal [format %g [expr {$units * [dogwood::leaf mim_unit c]}]]
     write_deck imbalance "imbalance: bridge_fe output phasors with the sensor at the probed Cref(1 - d) and Cref(1 + d)" [concat \
         [list "vdd vdd 0 {vdd}" "vexc exc 0 $excitation" \
@@ -130,9 +134,10 @@ proc front_end_decks {} {
             "xminus exc senm outpm outnm vdd 0 bridge_fe" "cpm outpm 0 10p" "cnm outnm 0 10p" \
             "csp senp 0 $nominal" "csm senm 0 $nominal" \
             "vprobe probe 0 dc 0 ac 1" "xprobe probe 0 fe_cref"] \
-        $ac [list "let cref = imag(-i(vprobe)) / (2 * pi * $frequency)" "let cref_pf = cref * 1e12" \
-            "print cref_pf" "let sensor_plus = cref * [expr {1 + $d}]" \
-            "let sensor_minus = cref * [expr {1 - $d}]" "alter csp = sensor_plus" "alter csm = sensor_minus" \
+        [list .control "alterparam mismatch_factor=0" reset "ac lin 1 $frequency $frequency" \
+            "let cref = imag(-i(vprobe)) / (2 * pi * $frequency)" "let cref_pf = cref * 1e12" \
+            "print cref_pf" "let sensor_plus = cref * [expr {1 + $d}]" "let sensor_minus = cref * [expr {1 - $d}]" \
+            "alterparam mismatch_factor=1" reset "alter csp = sensor_plus" "alter csm = sensor_minus" \
             "ac lin 1 $frequency $frequency"] \
         [phasor_lines {plus {v(outpp) - v(outnp)} minus {v(outpm) - v(outnm)}}] .endc]
 
@@ -215,9 +220,14 @@ proc front_end_decks {} {
             "meas tran end_$name find tail_$name at=[format %g [expr {[dict get $ramps $name] + $settle}]]"
     }
     set span [lmap name [list [lindex $names 0] [lindex $names end]] {string map {u " us" m " ms"} $name}]
+    # Each instance is read against its own operating point, because under
+    # mismatch every instance draws its own sample.
+    set points {}
+    foreach name [concat off $names] {
+        lappend points "let op_$name = v(x$name.xamp.pre_p) + v(x$name.xamp.pre_n)" "print op_$name"
+    }
     write_deck startup "startup: preamplifier tail 2 ms after VDD ramps from 0 V in [join $span { to }], and after the off state is let go, over its operating point" \
-        [concat $lines [list .control "op" "let op_on = v(x[lindex $names 0].xamp.pre_p) + v(x[lindex $names 0].xamp.pre_n)" \
-            "print op_on" "tran 20u $stop"] $ends [list .endc]]
+        [concat $lines [list .control "op"] $points [list "tran 20u $stop"] $ends [list .endc]]
 }
 
 # Prints the admittance into each named source as NAME_re and NAME_im, or at a

@@ -223,6 +223,21 @@ tail_ratio = 0.0002
 from_off = 0.0002
 tail_ratio = 0.0002}}
 
+# Under mismatch each instance has its own operating point: 0.829 against its
+# own 0.829 is 1, where against the first instance's 0.92198 it would be 0.89915.
+test startup-post-own {each ramp is read against its own instance's operating point} -body {
+    post startup_post.tcl startup_own_log.txt
+} -result {0 {ramp_10u = 1
+tail_ratio = 1
+ramp_1m = 1
+tail_ratio = 1
+from_off = 1
+tail_ratio = 1}}
+
+test startup-post-no-own {a ramp without its own operating point fails} -body {
+    post startup_post.tcl startup_noop_log.txt
+} -match glob -result {1 {*has no value of op_1m*}}
+
 test startup-post-missing {a log without the operating points fails} -body {
     lindex [post startup_post.tcl imbalance_tt_log.txt] 0
 } -result 1

@@ -28,7 +28,7 @@ On a fresh machine two commands do everything:
 
 `.ci/run` installs what is missing, runs both and prints the open list.
 
-`make crossings` (outside CI, on 3 cores) runs every binding row's bench on the extractions at the five corners with VDD at 3.0 V and 3.6 V, and at 3.3 V with ff transistors against high resistors and MiM and ss against low, and tabulates each row's margin with `check/crossings.tcl` (doc/crossings.md). It ends with `make supply-budget`, which runs the ac bench on the extractions at five supplies from 3.0 to 3.6 V and holds each corner's bias current, preamplifier gain and chain gain within 1.5, 2 and 3 % of their 3.3 V values with `check/supply.tcl` (doc/supply.md). `make supply-share` (outside CI) holds each mirror of the design before its cascodes at its diode's level in turn, by ideal elements in study decks (`study/supply/share.tcl`).
+`make crossings` (outside CI, on 3 cores) runs every binding row's bench on the extractions at the five corners with VDD at 3.0 V and 3.6 V, and at 3.3 V with ff transistors against high resistors and MiM and ss against low, and tabulates each row's margin with `check/crossings.tcl` (doc/crossings.md). It ends with `make supply-budget`, which runs the ac bench on the extractions at five supplies from 3.0 to 3.6 V and holds each corner's bias current, preamplifier gain and chain gain within 1.5, 2 and 3 % of their 3.3 V values with `check/supply.tcl` (doc/supply.md). `make mc500` (outside CI) runs the offset, psrr and imbalance_mismatch benches for 500 samples at tt and every other binding row for 200 samples at the corner where the latest signoff run gives it the least margin, and writes doc/mc500.md with each row's yield and its 95 % lower bound (Clopper-Pearson, `check/yield.tcl`). `make supply-share` (outside CI) holds each mirror of the design before its cascodes at its diode's level in turn, by ideal elements in study decks (`study/supply/share.tcl`).
 
 ## Layout
 
@@ -284,7 +284,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices, sensors of 40 kit units with d on the unit length |
 | imbalance_offset | fe_amp | error (%), flip | +5 mV and -5 mV at the preamplifier input, bridge of kit devices, sensors as in imbalance_pad |
 | psrr | bridge_fe | psrr_100k (dB, referred by the chain gain of 40) | 1 V on VDD, 40 samples |
-| startup | bridge_fe | tail_ratio (each ramp and the start from the off state), ramp_NAME, from_off | VDD ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms from 0 V, and one instance at full supply held in the off state by .ic (PG at VDD, NG at 0 V) and let go at 0 s; each tail read 2 ms after its supply is up; `bench/startup_post.tcl` (doc/startup.md) |
+| startup | bridge_fe | tail_ratio (each ramp and the start from the off state), ramp_NAME, from_off | VDD ramps of 1 us, 10 us, 100 us, 1 ms and 10 ms from 0 V, and one instance at full supply held in the off state by .ic (PG at VDD, NG at 0 V) and let go at 0 s; each tail read 2 ms after its supply is up, against its own instance's operating point (op_NAME), since under mismatch every instance draws its own sample; `bench/startup_post.tcl` (doc/startup.md) |
 | resolution | bridge_fe | resolution (aF/rtHz), limit (aF/rtHz), resolution_excess, amplifier_share_pct | output noise density at 100 kHz at the null and output per aF from a 1 fF step, EXC 0.1 V peak as rms, sensor of 40 kit units (noiseless in the kit's model); `bench/resolution_post.tcl` |
 
 The resolution is the output noise density over the output per aF, both rms. Its limit is the bridge's own thermal noise, 2*sqrt(2)*sqrt(4kT*Cref/w)/Vexc with Vexc the 0.1 V peak amplitude (2*sqrt(4kT*Cref/w) over the rms amplitude), taken with the corner's temperature and the deck's own Cref. The row resolution_excess holds the ratio at 1.10 or less. The amplifier share, 1 - (limit/resolution)^2, also carries what the bridge loses away from x = 1 and to the amplifier's input capacitance. On the schematic, from signoff run signoff/bridge_fe.toml on commit a13ceae, before anything but fe_amp was laid out (the figures on the extraction are in doc/bridge_fe.md):
@@ -299,7 +299,7 @@ The resolution is the output noise density over the output per aF, both rms. Its
 
 The three imbalance benches are small-signal ac runs at the excitation frequency, each from its own operating point, so imbalance_offset keeps the 5 mV offsets' effect through the second stage's gain. Each prints the real and imaginary parts of its output phasors and of EXC, and `bench/imbalance_post.tcl` refers the outputs to EXC and compares them with the hand value. On the schematic at the five corners, the ac figures agree with the earlier transient runs (one period integrated after one and a half) within 0.2 % in output magnitude, 0.05 degrees in phase step and 0.16 points of error. The exception is imbalance_pad's small output near its shifted null at ss_hot, whose error moved by 0.28 points. The transient had not settled in its window. Run on for seven periods at ss_hot, it came within 0.02 % of the ac phasor, against 0.13 % in the window that signoff integrated.
 
-The imbalance bench sizes its sensor from the Cref that bridge_fe is built with (design review, finding 14). An instance of fe_cref of its own is driven at 100 kHz in a first ac run, and C = Im(I)/(2*pi*f) is printed as cref_pf. The sensors are then set by alter to C(1 + d) and C(1 - d) before the second run, so they follow the capacitor corner and, once fe_cref is extracted, its wiring. fe_cref is a library cell of signoff/bridge_fe.toml for this reason, because signoff supplies a deck's subcircuits only from the listed cells. On the schematic the probe reads the 40 kit units; with fe_cref laid out it reads the extracted array, 10.108 pF at tt with its own wiring (doc/bridge_fe.md). The post script places the null from the two outputs, taken as linear in d, and prints the sensor capacitance there as null_pf for the datasheet. The linear reading puts the null about 0.005 % of Cref high (0.5 fF at tt), an eighth of the 0.04 % budget for the bridge's null shift.
+The imbalance bench sizes its sensor from the Cref that bridge_fe is built with (design review, finding 14). An instance of fe_cref of its own is driven at 100 kHz in a first ac run, with mismatch switched off (mismatch_factor 0, then back to 1 with a reset, from which ngspice draws the same sample again), and C = Im(I)/(2*pi*f) is printed as cref_pf. In a sampled run the sensor is therefore the nominal Cref, and only the bridge's own Cref carries Cref's mismatch. The sensors are then set by alter to C(1 + d) and C(1 - d) before the second run, so they follow the capacitor corner and, once fe_cref is extracted, its wiring. fe_cref is a library cell of signoff/bridge_fe.toml for this reason, because signoff supplies a deck's subcircuits only from the listed cells. On the schematic the probe reads the 40 kit units; with fe_cref laid out it reads the extracted array, 10.108 pF at tt with its own wiring (doc/bridge_fe.md). The post script places the null from the two outputs, taken as linear in d, and prints the sensor capacitance there as null_pf for the datasheet. The linear reading puts the null about 0.005 % of Cref high (0.5 fF at tt), an eighth of the 0.04 % budget for the bridge's null shift.
 
 | Corner | cref_pf | null_pf | error at +1 % and -1 % | flip |
 |---|---|---|---|---|
