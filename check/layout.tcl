@@ -8,7 +8,7 @@ namespace eval layout_check {
     variable gate_layers {n {mvnmos nmos} p {mvpmos pmos}}
     variable resistor_layers {npolyres ppolyres xpolyres}
     variable shield_layers {metal1 metal2}
-    variable shield_net VSS
+    variable leaf_folder [file join [file dirname [file dirname [file normalize [info script]]]] leaf]
 
     # LAYER NAMES
     # Every type and alias of the kit's Magic technology.
@@ -172,6 +172,74 @@ namespace eval layout_check {
         return $ports
     }
 
+    # Every name of a node, its labels among them, mapped to the name the
+    # extraction gives the node. A flattened label joins its instance path with
+    # "/" or ".", so both are read as ".".
+    proc read_aliases {path} {
+        set lines [read_lines $path extraction]
+        set parent [dict create]
+        set nodes [dict create]
+        foreach line $lines {
+            if {[regexp {^node "([^"]*)"} $line -> name]} {
+                dict set nodes [string map {/ .} $name] $name
+            } elseif {[regexp {^equiv "([^"]*)" "([^"]*)"} $line -> first second]} {
+                set a [alias_root $parent [string map {/ .} $first]]
+                set b [alias_root $parent [string map {/ .} $second]]
+                if {$a ne $b} {
+                    dict set parent $b $a
+                }
+            }
+        }
+        set aliases [dict create]
+        foreach name [concat [dict keys $nodes] [dict keys $parent]] {
+            dict set aliases $name [alias_root $parent $name]
+        }
+        # each group is named after the one of its names that has a node line
+        set named [dict create]
+        dict for {name root} $aliases {
+            if {[dict exists $nodes $name]} {
+                dict set named $root [dict get $nodes $name]
+            }
+        }
+        dict for {name root} $aliases {
+            if {[dict exists $named $root]} {
+                dict set aliases $name [dict get $named $root]
+            } else {
+                dict unset aliases $name
+            }
+        }
+        return $aliases
+    }
+
+    proc alias_root {parent name} {
+        while {[dict exists $parent $name]} {
+            set name [dict get $parent $name]
+        }
+        return $name
+    }
+
+    # The node of a name, or the name itself where the extraction does not know it.
+    proc node_of {aliases name} {
+        set key [string map {/ .} $name]
+        if {[dict exists $aliases $key]} {
+            return [dict get $aliases $key]
+        }
+        return $name
+    }
+
+    # Port labels of the subcells, one hierarchical name a line, as
+    # hierarchy_ports writes them beside the flattened copy.
+    proc read_subcell_ports {path} {
+        set names {}
+        foreach line [read_lines $path "subcell ports"] {
+            set line [string trim $line]
+            if {$line ne ""} {
+                lappend names $line
+            }
+        }
+        return $names
+    }
+
     # Node of each probe: {x y layer node}, node empty where no paint was found.
     proc read_nodes {path} {
         set lines [read_lines $path probe]
@@ -188,6 +256,136 @@ namespace eval layout_check {
             lappend probes [list $x $y $layer $node]
         }
         return $probes
+    }
+
+    # HIERARCHY
+    # The uses and port labels of one cell's file, as {uses ports}, each use
+    # {cell instance folder elements}.
+    proc read_cell_file {path} {
+        set lines [read_lines $path layout]
+        set folder [file dirname $path]
+        set uses {}
+        set ports {}
+        set paths [dict create]
+        set label ""
+        set number 0
+        foreach line $lines {
+            incr number
+            set words [regexp -all -inline {\S+} $line]
+            switch -- [lindex $words 0] {
+                use {
+                    lassign $words - cell instance where
+                    if {$instance eq ""} {
+                        error "$path:$number: use line without an instance '$line'"
+                    }
+                    # a locked use is marked by a star before its name
+                    set instance [string trimleft $instance *]
+                    # Magic names a cell's folder on its first use in a file only,
+                    # and may write an environment variable into it
+                    if {$where ne ""} {
+                        while {[regexp {\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?} $where whole variable]} {
+                            if {![info exists ::env($variable)]} {
+                                error "$path:$number: folder $where names $variable, which is not set"
+                            }
+                            set where [string map [list $whole $::env($variable)] $where]
+                        }
+                        dict set paths $cell [file join $folder $where]
+                    }
+                    set place [expr {[dict exists $paths $cell] ? [dict get $paths $cell] : $folder}]
+                    lappend uses [list $cell $instance $place [list $instance]]
+                }
+                array {
+                    if {![llength $uses] || [llength $words] != 7} {
+                        error "$path:$number: array line not understood '$line'"
+                    }
+                    lassign $words - xlo xhi - ylo yhi
+                    set use [lindex $uses end]
+                    lset uses end 3 [array_elements [lindex $use 1] $xlo $xhi $ylo $yhi]
+                }
+                rlabel - flabel {
+                    if {![regexp {^rlabel \S+ (?:s )?(?:-?\d+ ){5}(.+)$} $line -> label]
+                            && ![regexp {^flabel \S+ (?:s )?(?:-?\d+ ){5}\S+ (?:-?\d+ ){4}(.+)$} $line -> label]} {
+                        error "$path:$number: label line not understood '$line'"
+                    }
+                    continue
+                }
+                port {
+                    if {$label eq ""} {
+                        error "$path:$number: port line with no label before it"
+                    }
+                    lappend ports $label
+                }
+            }
+            set label ""
+        }
+        return [list $uses $ports]
+    }
+
+    # Names of an array's elements, as Magic gives them in a flattened label.
+    proc array_elements {instance xlo xhi ylo yhi} {
+        set names {}
+        foreach name {xlo xhi ylo yhi} {
+            if {![string is integer -strict [set $name]]} {
+                error "array of $instance: index '[set $name]' is not a whole number"
+            }
+        }
+        for {set y [expr {min($ylo, $yhi)}]} {$y <= max($ylo, $yhi)} {incr y} {
+            for {set x [expr {min($xlo, $xhi)}]} {$x <= max($xlo, $xhi)} {incr x} {
+                if {$xlo != $xhi && $ylo != $yhi} {
+                    lappend names "$instance\[$y,$x\]"
+                } elseif {$xlo != $xhi} {
+                    lappend names "$instance\[$x\]"
+                } else {
+                    lappend names "$instance\[$y\]"
+                }
+            }
+        }
+        return $names
+    }
+
+    # Hierarchical names of the port labels of every subcell that holds cells of
+    # its own, leaves left out, as a flattened copy names them. A leaf's ports are
+    # the terminals of one device, which every inner join of a string carries.
+    proc hierarchy_ports {folder cell} {
+        variable leaf_folder
+        # the kit's cell libraries, which the kit's magicrc adds to Magic's path
+        set root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set libraries [glob -nocomplain -type d [file join $root sky130A libs.ref * mag] \
+            [file join $root sky130A libs.ref mag *]]
+        set files [dict create]
+        set names {}
+        set pending [list [list $cell $folder ""]]
+        while {[llength $pending]} {
+            set pending [lassign $pending item]
+            lassign $item name where prefix
+            if {![dict exists $files $name]} {
+                set found ""
+                foreach place [list $where $folder $leaf_folder {*}$libraries] {
+                    if {[file readable [file join $place $name.mag]]} {
+                        set found [file join $place $name.mag]
+                        break
+                    }
+                }
+                if {$found eq ""} {
+                    error "no file $name.mag in $where, $folder, $leaf_folder or the kit's libraries"
+                }
+                dict set files $name [read_cell_file $found]
+            }
+            lassign [dict get $files $name] uses ports
+            if {$prefix ne "" && [llength $uses]} {
+                foreach port $ports {
+                    lappend names $prefix.$port
+                }
+            }
+            foreach use $uses {
+                lassign $use child - place elements
+                foreach element $elements {
+                    set path [expr {$prefix eq "" ? $element : "$prefix.$element"}]
+                    lappend pending [list $child $place $path]
+                }
+            }
+        }
+        return [lsort -unique $names]
     }
 
     # GEOMETRY ON NUMBERS
@@ -322,13 +520,23 @@ namespace eval layout_check {
     proc components {rects} {
         set count [llength $rects]
         set parent {}
-        for {set i 0} {$i < $count} {incr i} {
-            lappend parent $i
+        set order {}
+        set index 0
+        foreach rect $rects {
+            lappend parent $index
+            lappend order [list $index [lindex $rect 0]]
+            incr index
         }
-        for {set i 0} {$i < $count} {incr i} {
+        # swept by left edge: a rectangle can meet only those that start at or
+        # before its right edge
+        set sorted [lmap item [lsort -integer -index 1 $order] {lindex $item 0}]
+        for {set k 0} {$k < $count} {incr k} {
+            set i [lindex $sorted $k]
             lassign [lindex $rects $i] ax0 ay0 ax1 ay1
-            for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            for {set m [expr {$k + 1}]} {$m < $count} {incr m} {
+                set j [lindex $sorted $m]
                 lassign [lindex $rects $j] bx0 by0 bx1 by1
+                if {$bx0 > $ax1} break
                 if {($ax0 < $bx1 && $bx0 < $ax1 && $ay0 <= $by1 && $by0 <= $ay1)
                         || ($ax0 <= $bx1 && $bx0 <= $ax1 && $ay0 < $by1 && $by0 < $ay1)} {
                     set a $i
@@ -336,7 +544,7 @@ namespace eval layout_check {
                     set b $j
                     while {[lindex $parent $b] != $b} { set b [lindex $parent $b] }
                     if {$a != $b} {
-                        lset parent $a $b
+                        lset parent [expr {min($a, $b)}] [expr {max($a, $b)}]
                     }
                 }
             }
@@ -540,20 +748,29 @@ namespace eval layout_check {
         return $result
     }
 
-    # MiM units as {x y}, at the centre of their plate.
+    # MiM units as {x y top bottom}, at the centre of their plate.
     proc mim_devices {rects devices} {
         set result {}
         foreach device $devices {
-            lassign $device model x y
+            lassign $device model x y terminals
             if {![string match *cap_mim* $model]} continue
             set rect [device_rect $rects {mimcap mimcap2} $x $y]
-            if {$rect eq ""} {
-                error "no MiM plate under the $model at $x $y"
+            if {$rect eq "" || [llength $terminals] != 2} {
+                error "no MiM plate or plates' nodes for the $model at $x $y"
             }
             lassign $rect x0 y0 x1 y1
-            lappend result [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
+            lappend result [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}] {*}$terminals]
         }
         return $result
+    }
+
+    # A MiM unit is live where its top plate is off its bottom plate's node, and
+    # is then matched by the node of its top plate.
+    proc mim_units {mims} {
+        lmap mim $mims {
+            lassign $mim x y top bottom
+            list c $x $y $top [expr {$top eq $bottom}]
+        }
     }
 
     # Arms of series segments. Two segments are one arm where they meet on a net
@@ -561,24 +778,12 @@ namespace eval layout_check {
     # by the nets at its two ends.
     proc resistor_arms {resistors others ports} {
         set count [llength $resistors]
-        set uses [dict create]
-        set index 0
-        foreach resistor $resistors {
-            lassign $resistor x y a b
-            if {$a ne $b} {
-                dict lappend uses $a $index
-                dict lappend uses $b $index
-            }
-            incr index
-        }
         set parent {}
         for {set i 0} {$i < $count} {incr i} {
             lappend parent $i
         }
-        set inner [dict create]
-        dict for {net members} $uses {
-            if {[llength $members] != 2 || $net in $ports || $net in $others} continue
-            dict set inner $net 1
+        set inner [inner_joins $resistors $others $ports]
+        dict for {net members} $inner {
             lassign $members i j
             while {[lindex $parent $i] != $i} { set i [lindex $parent $i] }
             while {[lindex $parent $j] != $j} { set j [lindex $parent $j] }
@@ -613,6 +818,26 @@ namespace eval layout_check {
             incr index
         }
         return $result
+    }
+
+    # Nets inside arms, each with the indices of its two segments.
+    proc inner_joins {resistors others ports} {
+        set uses [dict create]
+        set index 0
+        foreach resistor $resistors {
+            lassign $resistor x y a b
+            if {$a ne $b} {
+                dict lappend uses $a $index
+                dict lappend uses $b $index
+            }
+            incr index
+        }
+        set inner [dict create]
+        dict for {net members} $uses {
+            if {[llength $members] != 2 || $net in $ports || $net in $others} continue
+            dict set inner $net $members
+        }
+        return $inner
     }
 
     proc mos_units {mos} {
@@ -752,27 +977,22 @@ namespace eval layout_check {
         return [list PASS "$closed closed rings, [llength $units] devices inside closed rings of their kind"]
     }
 
-    proc rule_shields {rects devices probes} {
+    # The shield under each MiM unit must be on the node of the unit's own bottom
+    # plate, whatever its name. Probe and extraction may name one node by
+    # different labels, so both names are taken to the extraction's node.
+    proc rule_shields {rects devices probes aliases} {
         variable enclosure
         variable shield_layers
-        variable shield_net
-        # The shield's net is the VSS port's node where the probe found one.
-        set reference $shield_net
-        foreach probe $probes {
-            lassign $probe - - player pnode
-            if {$player eq "port"} {
-                if {$pnode eq ""} {
-                    error "the $shield_net port has no node"
-                }
-                set reference $pnode
-            }
-        }
         set count 0
         set bare {}
         foreach device $devices {
-            lassign $device model x y
+            lassign $device model x y terminals
             if {![string match *cap_mim* $model]} continue
             incr count
+            if {[llength $terminals] != 2} {
+                error "no plates for the $model at $x $y"
+            }
+            set bottom [node_of $aliases [lindex $terminals 1]]
             set rect [device_rect $rects {mimcap mimcap2} $x $y]
             if {$rect eq ""} {
                 error "no MiM plate under the $model at $x $y"
@@ -798,7 +1018,7 @@ namespace eval layout_check {
                 if {!$probed} {
                     error "no probe of $layer inside the MiM at $x0 $y0"
                 }
-                if {$node eq $reference} {
+                if {$node ne "" && [node_of $aliases $node] eq $bottom} {
                     set ok 1
                     break
                 }
@@ -808,9 +1028,9 @@ namespace eval layout_check {
             }
         }
         if {[llength $bare]} {
-            return [list FAIL "[llength $bare] of $count MiM units not over a shield on $shield_net: [join [lrange $bare 0 2] {, }]"]
+            return [list FAIL "[llength $bare] of $count MiM units not over a shield on their bottom plate's net: [join [lrange $bare 0 2] {, }]"]
         }
-        return [list PASS "$count MiM units over a shield on $shield_net"]
+        return [list PASS "$count MiM units over a shield on their bottom plate's net"]
     }
 
     # Kinds and rings that hold live units of more than one signature.
@@ -834,8 +1054,8 @@ namespace eval layout_check {
     # row that holds a live unit, lone or matched, must end in a dummy at each side.
     # A row holds a matched group when its live units carry more than one
     # signature, as in a pair or a mirror, and is then also mirror-symmetric about
-    # their centroid.
-    proc rule_rows {units rings} {
+    # their centroid. Returns {judged matched faults}.
+    proc row_faults {units rings} {
         set rows [dict create]
         foreach unit $units ring $rings {
             lassign $unit kind x y
@@ -869,18 +1089,104 @@ namespace eval layout_check {
                 lappend faults "$what has no mirror image of the device at x [expr {$x / 200.0}] about [expr {$centre / 200.0}]"
             }
         }
+        return [list $judged $matched $faults]
+    }
+
+    # A MiM array is judged in both directions: every live unit must have a unit,
+    # live or dummy, one pitch away on each of its four sides within its ring
+    # region. The pitch along each axis is the least spacing of two units on one
+    # line of that region. Returns {rows live faults}, rows being those that hold
+    # a live unit.
+    proc mim_faults {units rings} {
+        variable tolerance
+        set regions [dict create]
+        foreach unit $units ring $rings {
+            lassign $unit kind x y - dummy
+            if {$kind eq "c"} {
+                dict lappend regions $ring [list $x $y $dummy]
+            }
+        }
+        set rows 0
+        set count 0
+        set faults {}
+        dict for {ring members} $regions {
+            set pitch [dict create x "" y ""]
+            foreach a $members {
+                lassign $a ax ay
+                foreach b $members {
+                    lassign $b bx by
+                    foreach {axis along across} [list x [expr {abs($bx - $ax)}] [expr {abs($by - $ay)}] \
+                            y [expr {abs($by - $ay)}] [expr {abs($bx - $ax)}]] {
+                        set least [dict get $pitch $axis]
+                        if {$across <= $tolerance && $along > $tolerance && ($least eq "" || $along < $least)} {
+                            dict set pitch $axis $along
+                        }
+                    }
+                }
+            }
+            set lines {}
+            foreach unit $members {
+                lassign $unit x y dummy
+                if {$dummy} continue
+                incr count
+                lappend lines [expr {round($y)}]
+                foreach {side axis dx dy} {left x -1 0 right x 1 0 bottom y 0 -1 top y 0 1} {
+                    set step [dict get $pitch $axis]
+                    set found 0
+                    if {$step ne ""} {
+                        set tx [expr {$x + $dx * $step}]
+                        set ty [expr {$y + $dy * $step}]
+                        foreach other $members {
+                            lassign $other ox oy
+                            if {abs($ox - $tx) <= $tolerance && abs($oy - $ty) <= $tolerance} {
+                                set found 1
+                                break
+                            }
+                        }
+                    }
+                    if {!$found} {
+                        lappend faults "MiM unit at [expr {$x / 200.0}] [expr {$y / 200.0}] has no unit at its $side"
+                    }
+                }
+            }
+            incr rows [llength [lsort -unique $lines]]
+        }
+        return [list $rows $count $faults]
+    }
+
+    # The held units are the cell's units with its resistor arms split at the
+    # ports of its subcells as well as its own. A rule that finds fewer groups in
+    # the cell than in its held units cannot judge them all, and fails.
+    proc held_fault {found total what joins} {
+        return "judges $found of $total $what: the arms that meet at [join [lrange $joins 0 2] {, }], a port of a subcell, are taken as one because no port of the cell or other device is there"
+    }
+
+    proc rule_rows {units rings {held {}}} {
+        lassign [row_faults $units $rings] judged matched faults
+        lassign [mim_faults $units $rings] mim_rows mim_live mim_list
+        lappend faults {*}$mim_list
         if {$matched == 0 && [llength [matched_sets $units $rings]]} {
             lappend faults "the cell holds matched devices but no row of them to judge"
+        }
+        if {[llength $held]} {
+            set more [lindex [row_faults [lindex $held 0] $rings] 1]
+            if {$more > $matched} {
+                lappend faults [held_fault $matched $more "matched rows" [lindex $held 1]]
+            }
         }
         if {[llength $faults]} {
             return [list FAIL [join [lrange $faults 0 2] {; }]]
         }
-        return [list PASS "$judged rows with a dummy at each end, $matched of them matched and mirror-symmetric"]
+        set message "[expr {$judged + $mim_rows}] rows with a dummy at each end, $matched of them matched and mirror-symmetric"
+        if {$mim_live} {
+            append message ", $mim_live live MiM units with a unit on each side"
+        }
+        return [list PASS $message]
     }
 
     # Live units of one kind in one ring, grouped by signature, must share a
-    # centroid.
-    proc rule_centroids {units rings} {
+    # centroid. Returns {groups faults}.
+    proc centroid_faults {units rings} {
         variable tolerance
         set sets [dict create]
         foreach unit $units ring $rings {
@@ -907,8 +1213,19 @@ namespace eval layout_check {
                 lappend faults "groups ($first) and ($second) are [expr {$distance / 200.0}] um apart"
             }
         }
+        return [list $groups $faults]
+    }
+
+    proc rule_centroids {units rings {held {}}} {
+        lassign [centroid_faults $units $rings] groups faults
         if {$groups == 0 && [llength [matched_sets $units $rings]]} {
             lappend faults "the cell holds matched devices but no group of them to judge"
+        }
+        if {[llength $held]} {
+            set more [lindex [centroid_faults [lindex $held 0] $rings] 0]
+            if {$more > $groups} {
+                lappend faults [held_fault $groups $more "matched groups" [lindex $held 1]]
+            }
         }
         if {[llength $faults]} {
             return [list FAIL [join $faults {; }]]
@@ -923,6 +1240,7 @@ namespace eval layout_check {
             set rects [read_mag $base.mag]
             set devices [read_ext $base.ext]
             set probes [read_nodes $base.nodes]
+            set aliases [read_aliases $base.ext]
             set mos [mos_devices $rects $devices]
             unextracted $rects {mimcap mimcap2} $devices
             set others [concat {*}[lmap device $mos {lrange $device 3 5}]]
@@ -931,10 +1249,28 @@ namespace eval layout_check {
                     lappend others {*}[lindex $device 3]
                 }
             }
-            set units [concat [mos_units $mos] \
-                [resistor_arms [resistor_devices $rects $devices] $others [read_ports $base.ext]] \
-                [lmap mim [mim_devices $rects $devices] {list c {*}$mim MIM 0}]]
+            set ports [read_ports $base.ext]
+            set resistors [resistor_devices $rects $devices]
+            set mims [mim_units [mim_devices $rects $devices]]
+            set units [concat [mos_units $mos] [resistor_arms $resistors $others $ports] $mims]
             set rings [ring_regions $rects $units]
+
+            # subcell ports on what the cell's own ports take for an arm's inner join
+            set inner [inner_joins $resistors $others $ports]
+            set joins {}
+            set split {}
+            foreach name [read_subcell_ports $base.ports] {
+                set node [node_of $aliases $name]
+                if {[dict exists $inner $node]} {
+                    lappend joins $name
+                    lappend split $node
+                }
+            }
+            set held {}
+            if {[llength $joins]} {
+                set held [list [concat [mos_units $mos] \
+                    [resistor_arms $resistors $others [concat $ports $split]] $mims] $joins]
+            }
         } message]} {
             return [list [list read FAIL $message]]
         }
@@ -942,9 +1278,9 @@ namespace eval layout_check {
         foreach rule {rings shields rows centroids} {
             switch $rule {
                 rings { set call [list rule_rings $rects $units $rings] }
-                shields { set call [list rule_shields $rects $devices $probes] }
-                rows { set call [list rule_rows $units $rings] }
-                centroids { set call [list rule_centroids $units $rings] }
+                shields { set call [list rule_shields $rects $devices $probes $aliases] }
+                rows { set call [list rule_rows $units $rings $held] }
+                centroids { set call [list rule_centroids $units $rings $held] }
             }
             if {[catch {{*}$call} outcome]} {
                 set outcome [list FAIL $outcome]
@@ -956,6 +1292,21 @@ namespace eval layout_check {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "layout.tcl"} {
+    # subcell ports of one cell, which check/mag.sh keeps beside its flattened copy
+    if {[lindex $argv 0] eq "-ports"} {
+        if {[llength $argv] != 3} {
+            puts stderr "usage: tclsh check/layout.tcl -ports FOLDER CELL"
+            exit 1
+        }
+        if {[catch {layout_check::hierarchy_ports {*}[lrange $argv 1 2]} names]} {
+            puts stderr $names
+            exit 1
+        }
+        foreach name $names {
+            puts $name
+        }
+        exit 0
+    }
     if {[llength $argv] < 2} {
         puts "usage: tclsh check/layout.tcl DIR CELL ..."
         puts FAIL

@@ -81,4 +81,16 @@ while IFS= read -r where; do
 done < <(printf '%s\n' "${folder[@]}" | sort -u)
 magic_step probe "$scratch" "$root/check/probe.tcl" "${cells[@]}" || { echo FAIL; exit 1; }
 
+# SUBCELL PORTS
+# Flattening drops the port mark of every label below the top cell.
+for cell in "${cells[@]}"; do
+    if ! tclsh "$root/check/layout.tcl" -ports "${folder[$cell]}" "$cell" \
+            >"$scratch/${cell}_flat.ports" 2>"$scratch/ports.log"; then
+        echo "FAIL ports $cell: $(cat "$scratch/ports.log")"
+        echo FAIL
+        exit 1
+    fi
+done
+echo "ports: ${cells[*]}"
+
 tclsh "$root/check/layout.tcl" "$scratch" "${cells[@]}"

@@ -1,5 +1,6 @@
 if {[catch {
     source [file join [file dirname [info script]] layout.tcl]
+    units internal
     snap internal
     extract no all
     foreach cell $env(CELLS) {

@@ -326,7 +326,8 @@ Once bridge_fe was signed off on its extraction (commit 6bb343e), its
 extracted netlist was simulated again with decks of its own, faults were drawn
 at random, and the library was used with random parameter sets, as issue 17
 records. The cases below were repaired under that issue, each with its item
-number there, and under issue 18 (case 18).
+number there, under issue 18 (case 18), and under issue 27 (cases 27.1 to
+27.3, the layout checker on the built cells).
 
 .. list-table::
    :header-rows: 1
@@ -423,6 +424,77 @@ number there, and under issue 18 (case 18).
        off state), startup_left_on by supply_current at every corner (536 to
        912 uA), and bridge_fe signs off (doc/startup.md).
 
+   * - 27.1
+     - ``dogwood::mim_array {name c07 rows 3 columns 4 ports {body NODE_1}}``
+       builds a correct cell, but check/mag.sh failed it with "30 of 30 MiM
+       units not over a shield on VSS", because the shield rule took its net
+       from a port named VSS. The same rule passed a shield that is on the
+       VSS port's net but not on the bottom plates, with the rim's via2
+       erased.
+     - medium
+     - The shield under each MiM unit must be on the node of that unit's own
+       bottom plate, as the extraction names it. A probe and the extraction
+       that name one node by two labels are taken to one node through the
+       extraction's equiv lines. The VSS port's probe is no longer read.
+     - tests/layout_faults.test faults-c07 (c07 through check/mag.sh,
+       PASS). tests/layout_check.test: drawn cases mim_body_renamed (PASS),
+       mim_shield_apart and mim_wrong_net (shields FAIL); shield-bottom,
+       shield-renamed, shield-other-net, shield-port-ignored, shield-alias,
+       shield-empty, shield-no-plates, shield-no-probe, aliases-read and
+       aliases-missing.
+   * - 27.2
+     - The checker judged no MiM unit for dummies and reported 0 rows for
+       mim_array, because it took every MiM unit as live and left MiM units
+       out of the rows rule. The left dummy of mim_array's second live row,
+       deleted with its via3 and metal4 tie and the rim's via2 under it
+       (tests/faults/mim_dummy_removed.patch), passed it. On a copy of the
+       sources at bde65f5 (layout, lib and design as at 3c7d470),
+       ``signoff run signoff/primitives.toml --only drc,lvs`` caught that
+       copy only by capm.2b at the two corners of the gap, and passed drc and
+       lvs on mim_array with metal3 painted where the dummy stood
+       (tests/faults/mim_dummy_filled.patch).
+     - medium
+     - A MiM unit is live where its top plate is off its bottom plate's
+       node, and a dummy where both plates are on one node. The rows rule
+       requires every live unit to have a unit, live or dummy, one pitch
+       away on each of its four sides within its ring, the pitch along each
+       axis being the least spacing of two units on one line of that ring.
+       The rows that hold live MiM units are counted among the rows judged.
+     - tests/layout_faults.test faults-mim_dummy_removed and
+       faults-mim_dummy_filled (rows FAIL, naming the live unit at 18.0
+       30.0 um), faults-mim-intact (mim_array, mim_single and fe_cref pass
+       with 40, 1 and 40 live units). tests/layout_check.test: drawn case
+       mim_dummy_top (rows FAIL); mim-units-live, mim-ringed, mim-no-left,
+       mim-no-right, mim-no-bottom, mim-no-top, mim-alone,
+       mim-dummies-alone, mim-hole, mim-at-limit, mim-other-ring and
+       mim-not-matched.
+   * - 27.3
+     - With the EXC label and port of bridge_fe erased, LVS and check-balance
+       fail, but the checker passed after judging 10 of 11 matched rows and
+       17 of 19 centroid groups of the build at 3c7d470. EXC then joins the
+       first segments of the two arms and nothing else, so it was taken for
+       an inner join and the two arms of the ratio array for one.
+     - low
+     - check/mag.sh lists beside each flattened copy the port labels of
+       every subcell that holds cells of its own, since flattening drops
+       their port marks. Where such a port sits on a net that the cell's own
+       ports leave as an inner join, the arms are split there as well, and
+       if that gives more matched rows or groups, the rows and centroids
+       rules fail and name the join (fe_bridge_arms_0.EXC). A cell drawn
+       flat, or a primitive whose own EXC label is erased, has no subcell
+       port at the join, and there the checker still sees one arm; LVS
+       catches it (the port EXC has no label on a drawn shape of the top
+       cell).
+     - tests/layout_faults.test faults-label-erased and faults-label
+       (bridge_fe without EXC fails rows and centroids, one row and two
+       groups short). tests/layout_check.test: drawn cases arms_unlabelled
+       (rows and centroids FAIL) and arms_labelled (PASS); held-rows,
+       held-centroids, inner-joins, hier-ports, hier-orphan, hier-badlabel,
+       hier-badport, hier-variable, hier-variable-unset, hier-command,
+       hier-arrays, hier-flat-two_rings, hier-flat-arrayed,
+       hier-flat-arrayed_row and hier-read-missing. The miss:
+       faults-label-primitive (res_ratio without EXC passes), listed in
+       tests/misses.txt.
 
 Findings of the review of the supply mend
 -----------------------------------------

@@ -158,6 +158,7 @@ if {[catch {
     set design [front_end::load]
     cd build/mag
     addpath ../../leaf
+    units internal
     snap internal
     puts "built build/mag/[file tail [bridge_fe::build $design]]"
 } message]} {

@@ -254,6 +254,7 @@ if {[catch {
     file mkdir build/mag
     cd build/mag
     addpath ../../leaf
+    units internal
     snap internal
     puts "built build/mag/[file tail [fe_amp::build $design]]"
 } message]} {

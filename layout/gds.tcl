@@ -1,5 +1,6 @@
 if {[catch {
     crashbackups stop
+    units internal
     snap internal
     addpath ../../leaf
     file mkdir ../gds

@@ -5,6 +5,7 @@ if {[catch {
     file mkdir build/mag
     cd build/mag
     addpath ../../leaf
+    units internal
     snap internal
     dict for {name instance} $primitives {
         set built [dogwood::[dict get $instance proc] [dict get $instance parameters]]

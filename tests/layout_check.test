@@ -27,7 +27,8 @@ proc verdicts {dir cell} {
 set drawn {ring_closed ring_none ring_outside ring_wrong_kind ring_gap mim_shielded mim_bare
     mim_wrong_net row_symmetric row_inward row_outward row_no_dummy tap_closed tap_gap tap_apart
     tap_nwell_gap mim_tap_gap mirror_no_dummies res_small res_no_dummy two_rings two_rings_moved
-    string_lone string_no_left string_no_right device_lone device_no_left device_no_right}
+    string_lone string_no_left string_no_right device_lone device_no_left device_no_right
+    mim_body_renamed mim_shield_apart mim_dummy_top arms_unlabelled arms_labelled arrayed arrayed_row}
 set work [file join $root build cases]
 set flat [file join $root build cases_flat]
 file delete -force $work $flat
@@ -36,11 +37,21 @@ set built [list [magic_in $work [file join $cases cases.tcl] {}] \
     [magic_in $work [file join $root check flatten.tcl] $drawn $flat] \
     [magic_in $flat [file join $root check probe.tcl] $drawn]]
 
-test cases-built {the drawn cases build, flatten and extract} -body {
-    set built
-} -result {0 0 0}
+# the subcells' ports beside each flattened copy, as check/mag.sh keeps them
+lappend built [catch {
+    foreach cell $drawn {
+        set handle [open [file join $flat ${cell}_flat.ports] w]
+        puts -nonewline $handle [join [layout_check::hierarchy_ports $work $cell] \n]
+        close $handle
+    }
+}]
 
-# The ring cases hold a lone finger with no dummy beside it, so their rows fail.
+test cases-built {the drawn cases build, flatten and extract, and their subcells' ports are read} -body {
+    set built
+} -result {0 0 0 0}
+
+# The ring cases hold a lone finger with no dummy beside it, so their rows fail,
+# as do the lone MiM units with no unit beside them.
 foreach {cell expected} {
     ring_closed {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
     ring_none {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
@@ -48,8 +59,13 @@ foreach {cell expected} {
     ring_wrong_kind {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
     ring_gap {{rings FAIL} {shields PASS} {rows FAIL} {centroids PASS}}
     mim_shielded {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
-    mim_bare {{rings FAIL} {shields FAIL} {rows PASS} {centroids PASS}}
-    mim_wrong_net {{rings FAIL} {shields FAIL} {rows PASS} {centroids PASS}}
+    mim_bare {{rings FAIL} {shields FAIL} {rows FAIL} {centroids PASS}}
+    mim_wrong_net {{rings FAIL} {shields FAIL} {rows FAIL} {centroids PASS}}
+    mim_body_renamed {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
+    mim_shield_apart {{rings PASS} {shields FAIL} {rows PASS} {centroids PASS}}
+    mim_dummy_top {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
+    arms_unlabelled {{rings PASS} {shields PASS} {rows FAIL} {centroids FAIL}}
+    arms_labelled {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
     row_symmetric {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
     row_no_dummy {{rings PASS} {shields PASS} {rows FAIL} {centroids PASS}}
     tap_closed {{rings PASS} {shields PASS} {rows PASS} {centroids PASS}}
@@ -343,27 +359,223 @@ test arms-lone-string {a lone series string is one arm, and fails the rows rule 
     list [lsort -unique [lmap unit [layout_check::resistor_arms $string {} {A B VSS}] {lindex $unit 3}]] $results
 } -result {{VSS {arm A B}} {PASS FAIL FAIL}}
 
-# SHIELD NET BY THE VSS PORT
-# A unit plate at 0..100 with a metal2 shield probed inside it.
-set unit {cap_mim 0 0 {TOP VSS}}
+# SHIELD NET BY THE BOTTOM PLATES
+# A unit plate at 0..100 with a metal2 shield probed inside it; a MiM device's
+# terminals are {top bottom}.
 set plates [dict create mimcap {{0 0 100 100}} metal2 {{-50 -50 150 150}}]
 
-test shield-port-name {the shield passes on the node of the VSS port, whatever Magic named it} -body {
-    lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 fe_cref_0.VSS} {0 0 port fe_cref_0.VSS}}] 0
+test shield-bottom {a shield on the unit's bottom plate node passes} -body {
+    layout_check::rule_shields $plates {{cap_mim 0 0 {TOP VSS}}} {{10 10 metal2 VSS}} {}
+} -result {PASS {1 MiM units over a shield on their bottom plate's net}}
+
+test shield-renamed {a body renamed NODE_1 passes with its shield on NODE_1, with no VSS anywhere} -body {
+    lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP NODE_1}}} {{10 10 metal2 NODE_1}} {}] 0
 } -result PASS
 
-test shield-port-other {a shield on another node than the VSS port's fails} -body {
-    lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 fe_cref_0.VSS} {0 0 port VSS}}] 0
+test shield-other-net {a shield off the bottom plates' node fails, either net on either side} -body {
+    list [lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP NODE_1}}} {{10 10 metal2 VSS}} {}] 0] \
+        [lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP VSS}}} {{10 10 metal2 NODE_1}} {}] 0]
+} -result {FAIL FAIL}
+
+test shield-port-ignored {a VSS port probe does not set the shield's net} -body {
+    layout_check::rule_shields $plates {{cap_mim 0 0 {TOP NODE_1}}} {{10 10 metal2 VSS} {0 0 port VSS}} {}
+} -result {FAIL {1 of 1 MiM units not over a shield on their bottom plate's net: 0.0 0.0}}
+
+test shield-alias {probe and extraction naming one node by two labels pass; unrelated names do not} -body {
+    set aliases [layout_check::read_aliases [file join $cases aliases.ext]]
+    list [lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP VSS}}} {{10 10 metal2 fe_cref_0/VSS}} $aliases] 0] \
+        [lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP VSS}}} {{10 10 metal2 fe_cref_0/VSS}} {}] 0] \
+        [lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP VSS}}} {{10 10 metal2 res_0.EXC}} $aliases] 0]
+} -result {PASS FAIL FAIL}
+
+test shield-empty {a shield probe that found no node fails, even on a bottom plate with no name} -body {
+    lindex [layout_check::rule_shields $plates {{cap_mim 0 0 {TOP {}}}} {{10 10 metal2 {}}} {}] 0
 } -result FAIL
 
-test shield-port-empty {a VSS port whose node the probe could not read is an error, not a pass} -body {
-    layout_check::rule_shields $plates [list $unit] {{10 10 metal2 {}} {0 0 port {}}}
-} -returnCodes error -result {the VSS port has no node}
+test shield-no-plates {a MiM device without its two plates is an error, not a pass} -body {
+    layout_check::rule_shields $plates {{cap_mim 0 0 {TOP}}} {{10 10 metal2 VSS}} {}
+} -returnCodes error -result {no plates for the cap_mim at 0 0}
 
-test shield-no-port {with no port probe the shield must be on a node named VSS} -body {
-    list [lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 VSS}}] 0] \
-        [lindex [layout_check::rule_shields $plates [list $unit] {{10 10 metal2 fe_cref_0.VSS}}] 0]
-} -result {PASS FAIL}
+test shield-no-probe {a covering shield with no probe inside the plate is an error} -body {
+    layout_check::rule_shields $plates {{cap_mim 0 0 {TOP VSS}}} {{200 200 metal2 VSS}} {}
+} -returnCodes error -match glob -result {no probe of metal2 inside the MiM at 0 0}
+
+# NODE NAMES
+test aliases-read {every label of a node leads to the extraction's name, with "/" read as "."} -body {
+    set aliases [layout_check::read_aliases [file join $cases aliases.ext]]
+    lmap name {VSS fe_cref_0/VSS fe_cref_0.VSS fe_cref_0/mim_unit_3/B res_0/EXC TOP other} {
+        layout_check::node_of $aliases $name
+    }
+} -result {VSS VSS VSS VSS a_10_20# TOP other}
+
+test aliases-missing {a missing extraction fails} -body {
+    layout_check::read_aliases [file join $cases none.ext]
+} -returnCodes error -match glob -result {*no extraction file}
+
+# SUBCELL PORTS
+# top holds mid from sub/, once alone and once as a locked array of two, and a
+# leaf; mid holds the leaf and has ports A and "B C" and a plain label INNER.
+set hier [file join $cases hier]
+
+test hier-ports {ports of every subcell that holds cells, leaves and the top cell left out} -body {
+    layout_check::hierarchy_ports $hier top
+} -result {mid_0.A {mid_0.B C} {mid_1[0].A} {mid_1[0].B C} {mid_1[1].A} {mid_1[1].B C}}
+
+foreach {cell pattern} {
+    orphan {no file no_such_cell.mag in *}
+    badlabel {*badlabel.mag:9: label line not understood*}
+    badport {*badport.mag:10: port line with no label before it}
+} {
+    test hier-$cell "a hierarchy with $cell is an error, not a pass" -body {
+        layout_check::hierarchy_ports $hier $cell
+    } -returnCodes error -match glob -result $pattern
+}
+
+test hier-variable {a folder written with an environment variable is read through it} -setup {
+    set env(HIER_FOLDER) [file join $hier sub]
+} -body {
+    layout_check::hierarchy_ports $hier envpath
+} -cleanup {
+    unset -nocomplain env(HIER_FOLDER)
+} -result {mid_0.A {mid_0.B C}}
+
+test hier-variable-unset {a folder written with a variable that is not set is an error} -body {
+    unset -nocomplain env(HIER_FOLDER)
+    layout_check::hierarchy_ports $hier envpath
+} -returnCodes error -match glob -result {*envpath.mag:4: folder $HIER_FOLDER names HIER_FOLDER, which is not set}
+
+test hier-command {the -ports command prints one name a line, and exits 1 on a fault or a wrong call} -body {
+    set script [file join $root check layout.tcl]
+    list [exec tclsh $script -ports $hier top] \
+        [catch {exec tclsh $script -ports $hier orphan 2>@1}] [catch {exec tclsh $script -ports $hier 2>@1}]
+} -result [list [join {mid_0.A {mid_0.B C} {mid_1[0].A} {mid_1[0].B C} {mid_1[1].A} {mid_1[1].B C}} \n] 1 1]
+
+test hier-arrays {an array's elements are named as Magic names them, over both axes and one} -body {
+    list [layout_check::array_elements u 0 2 0 1] [layout_check::array_elements u 0 2 0 0] \
+        [layout_check::array_elements u 0 0 1 0]
+} -result {{{u[0,0]} {u[0,1]} {u[0,2]} {u[1,0]} {u[1,1]} {u[1,2]}} {{u[0]} {u[1]} {u[2]}} {{u[0]} {u[1]}}}
+
+foreach cell {two_rings arrayed arrayed_row} {
+    test hier-flat-$cell "every subcell port of $cell is a label of its flattened copy" -body {
+        set handle [open [file join $flat ${cell}_flat.mag]]
+        set text [read $handle]
+        close $handle
+        set labels [lmap line [regexp -all -line -inline {^rlabel .*$} $text] {string map {/ .} [lindex $line end]}]
+        set names [layout_check::hierarchy_ports $work $cell]
+        list [expr {[llength $names] > 0}] [lmap name $names {if {$name in $labels} continue; set name}]
+    } -result {1 {}}
+}
+
+test hier-read-missing {a flattened copy without its subcell ports file fails the read} -setup {
+    set alone [file join $root build cases_alone]
+    file delete -force $alone
+    file mkdir $alone
+    foreach suffix {mag ext nodes} {
+        file copy [file join $flat device_lone_flat.$suffix] $alone
+    }
+} -body {
+    lindex [layout_check::check_cell $alone device_lone] 0
+} -cleanup {
+    file delete -force $alone
+} -match glob -result {read FAIL {*device_lone_flat.ports: no subcell ports file}}
+
+# MIM UNITS ON NUMBERS
+# Units are {c x y top dummy} on a pitch of 2400, live where the token is L and
+# dummies where it is D; rows are listed from the bottom, a dot leaves a gap.
+proc mim_grid {rows {pitch 2400}} {
+    set units {}
+    set y 0
+    foreach row $rows {
+        set x 0
+        foreach token [split $row ""] {
+            switch $token {
+                L { lappend units [list c $x $y TOP 0] }
+                D { lappend units [list c $x $y VSS 1] }
+            }
+            incr x $pitch
+        }
+        incr y $pitch
+    }
+    return $units
+}
+
+test mim-units-live {a unit is live where its top plate is off the bottom plate's node} -body {
+    layout_check::mim_units {{10 20 TOP VSS} {30 40 VSS VSS}}
+} -result {{c 10 20 TOP 0} {c 30 40 VSS 1}}
+
+test mim-ringed {a live unit with a unit on every side passes, and corners are not needed} -body {
+    set units [mim_grid {.D. DLD .D.}]
+    layout_check::rule_rows $units [same_ring $units]
+} -result {PASS {1 rows with a dummy at each end, 0 of them matched and mirror-symmetric, 1 live MiM units with a unit on each side}}
+
+foreach {side rows} {left {DDD .LD DDD} right {DDD DL. DDD} bottom {D.D DLD DDD} top {DDD DLD D.D}} {
+    test mim-no-$side "a live unit with no unit at its $side fails, in either order" -body {
+        set units [mim_grid $rows]
+        list [layout_check::rule_rows $units [same_ring $units]] \
+            [lindex [layout_check::rule_rows [lreverse $units] [same_ring $units]] 0]
+    } -result [list [list FAIL "MiM unit at 12.0 12.0 has no unit at its $side"] FAIL]
+}
+
+test mim-alone {a live unit alone has no pitch and no unit on any side} -body {
+    set units {{c 0 0 TOP 0}}
+    layout_check::rule_rows $units [same_ring $units]
+} -result {FAIL {MiM unit at 0.0 0.0 has no unit at its left; MiM unit at 0.0 0.0 has no unit at its right; MiM unit at 0.0 0.0 has no unit at its bottom}}
+
+test mim-dummies-alone {dummies alone are not judged} -body {
+    set units [mim_grid {DDD DDD}]
+    layout_check::rule_rows $units [same_ring $units]
+} -result {PASS {0 rows with a dummy at each end, 0 of them matched and mirror-symmetric}}
+
+test mim-hole {a live unit taken out of a row leaves its neighbours without a unit beside the hole} -body {
+    set units [mim_grid {DDDDDD DLL.LD DDDDDD}]
+    layout_check::rule_rows $units [same_ring $units]
+} -result {FAIL {MiM unit at 24.0 12.0 has no unit at its right; MiM unit at 48.0 12.0 has no unit at its left}}
+
+test mim-at-limit {a neighbour 5 nm off its place passes and one 10 nm off fails, either way} -body {
+    set results {}
+    foreach offset {1 -1 2 -2} {
+        set units [mim_grid {DDD DL. DDD}]
+        lappend units [list c [expr {4800 + $offset}] 2400 VSS 1]
+        lappend results [lindex [layout_check::rule_rows $units [same_ring $units]] 0]
+    }
+    set results
+} -result {PASS PASS FAIL FAIL}
+
+test mim-other-ring {a unit in another ring region is no neighbour} -body {
+    set units [mim_grid {DDD DLD DDD}]
+    set rings [lmap unit $units {expr {[lindex $unit 1] == 4800 && [lindex $unit 2] == 2400 ? "two" : "one"}}]
+    layout_check::rule_rows $units $rings
+} -result {FAIL {MiM unit at 12.0 12.0 has no unit at its right}}
+
+test mim-not-matched {MiM units take no part in the centroids rule} -body {
+    set units [concat [mim_grid {DDD DLD DDD}] {{c 2400 2400 OTHER 0}}]
+    layout_check::rule_centroids $units [same_ring $units]
+} -result {PASS {0 matched groups on common centroids}}
+
+# ARMS SPLIT BY THE PORTS OF SUBCELLS
+# Arms of two segments, ABBA in a row, meet on X; held is the units with X taken
+# as a port.
+set arms {{0 0 VSS VSS} {500 0 X a} {1000 0 X b} {1500 0 b SENSE} {2000 0 a REF} {2500 0 VSS VSS}}
+
+test inner-joins {a net of two segments is an inner join unless a port or a device is on it} -body {
+    list [dict keys [layout_check::inner_joins $arms {} {REF SENSE VSS}]] \
+        [dict keys [layout_check::inner_joins $arms {} {REF SENSE VSS X}]] \
+        [dict keys [layout_check::inner_joins $arms {X} {REF SENSE VSS}]]
+} -result {{X a b} {a b} {a b}}
+
+set merged [layout_check::resistor_arms $arms {} {REF SENSE VSS}]
+set split [layout_check::resistor_arms $arms {} {REF SENSE VSS X}]
+
+test held-rows {fewer matched rows than the held units give fail, and as many pass} -body {
+    list [layout_check::rule_rows $merged [same_ring $merged] [list $split {sub_0.EXC}]] \
+        [lindex [layout_check::rule_rows $split [same_ring $split] [list $split {sub_0.EXC}]] 0] \
+        [lindex [layout_check::rule_rows $merged [same_ring $merged]] 0]
+} -result {{FAIL {judges 0 of 1 matched rows: the arms that meet at sub_0.EXC, a port of a subcell, are taken as one because no port of the cell or other device is there}} PASS PASS}
+
+test held-centroids {fewer matched groups than the held units give fail, and as many pass} -body {
+    list [lindex [layout_check::rule_centroids $merged [same_ring $merged] [list $split {sub_0.EXC}]] 1] \
+        [lindex [layout_check::rule_centroids $split [same_ring $split] [list $split {sub_0.EXC}]] 0]
+} -match glob -result {{judges 0 of 2 matched groups: the arms that meet at sub_0.EXC*} PASS}
 
 # TAP RINGS ON NUMBERS
 test tap-closed {a closed ring of four bars is one closed piece} -body {

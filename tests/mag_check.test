@@ -35,6 +35,7 @@ set handle [open row.tcl w]
 puts $handle [list lappend auto_path [file join $root lib]]
 puts $handle "package require dogwood"
 puts $handle [list addpath [file join $root leaf]]
+puts $handle "units internal"
 puts $handle "snap internal"
 puts $handle {if {[catch {dogwood::device_row {name my_row kind n fingers 2}} message]} {puts stderr $message; exit 1}}
 puts $handle "quit -noprompt"

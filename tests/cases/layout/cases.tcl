@@ -2,6 +2,7 @@ if {[catch {
     lappend auto_path [file join [pwd] .. .. lib]
     package require dogwood
     addpath ../../leaf
+    units internal
     snap internal
 
     proc nfet_in {name kind box} {
@@ -59,6 +60,29 @@ if {[catch {
     dogwood::place mim_unit 0 0 0
     dogwood::port_label SHIELD metal2 -0.5 -0.5 12.5 12.5
     dogwood::finish_cell mim_wrong_net .
+
+    # A body that is not named VSS, and a shield left on the ring's net with the
+    # rim's via2 erased, so that it is no longer on the bottom plates.
+    dogwood::mim_array {name mim_body_renamed rows 3 columns 4 ports {body NODE_1}}
+    dogwood::mim_array {name mim_shield_apart rows 1 columns 1}
+    load mim_shield_apart
+    box -10um -10um 50um 50um
+    erase via2
+    select top cell
+    save mim_shield_apart
+
+    # MIM DUMMIES
+    # Units of a 1 by 2 array count from the bottom left, four to a row with the
+    # dummies, so unit 10 is the dummy over the second live unit.
+    dogwood::mim_array {name mim_dummy_top rows 1 columns 2}
+    load mim_dummy_top
+    select cell mim_unit_10
+    delete
+    box 24um 24um 36um 36um
+    erase via3
+    erase metal4
+    select top cell
+    save mim_dummy_top
 
     # ROWS
     foreach {name direction distance} {
@@ -126,6 +150,34 @@ if {[catch {
         dogwood::start_cell $name
         dogwood::place $left 0 0 0
         dogwood::place pair_four 30 0 0
+        dogwood::finish_cell $name .
+    }
+
+    # ARMS IN A CELL ABOVE
+    # The ratio array placed bare, and placed with a port of the cell on each of
+    # its own ports.
+    dogwood::start_cell arms_unlabelled
+    dogwood::place res_small 0 0 0
+    dogwood::finish_cell arms_unlabelled .
+    dogwood::start_cell arms_labelled
+    dict for {net runs} [dogwood::place_cell res_small.mag 0 0] {
+        if {$net ne ""} {
+            dogwood::port_label $net {*}[lindex $runs 0]
+        }
+    }
+    dogwood::finish_cell arms_labelled .
+
+    # ARRAYS OF SUBCELLS
+    # A ring cell arrayed 3 by 2 and 3 by 1, for the names Magic gives the
+    # elements' labels.
+    dogwood::guard_ring {name ring_unit kind ptap box {0 0 2 2}}
+    foreach {name columns rows} {arrayed 3 2 arrayed_row 3 1} {
+        dogwood::start_cell $name
+        dogwood::place ring_unit 0 0 0
+        select cell ring_unit_0
+        # the box sets the pitch of the elements
+        box 0 0 10um 10um
+        array $columns $rows
         dogwood::finish_cell $name .
     }
 } message]} {

@@ -1,0 +1,8 @@
+magic
+tech sky130A
+timestamp 1797982216
+use mid  mid_0 $HIER_FOLDER
+timestamp 1797982216
+transform 1 0 0 0 1 0
+box 0 0 100 100
+<< end >>

@@ -209,7 +209,7 @@ signoff run my_pair.toml
 
 | Command | Checks | Stands in for |
 |---|---|---|
-| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the VSS port's net that covers its plate and 0.14 um round it; every row that holds a live transistor or resistor segment, of a lone device or string as of a matched group, ending in a dummy at each side (a dummy being a device with every terminal on one net); every row of matched transistors or resistor arms also mirror-symmetric about its centroid, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
+| `make check-layout` | `check/layout.tcl` on a flattened copy of every primitive, fe_amp and bridge_fe: every tap ring closed in its own right by geometry, whatever it holds, with no tap piece standing apart; every MOS device inside a closed ring of its kind (p+ tap round nfets, n+ tap round pfets), and every resistor segment and MiM unit inside a closed p+ tap ring; every MiM unit over a metal1 or metal2 shield on the net of its own bottom plate, whatever that net is named, that covers its plate and 0.14 um round it; every row that holds a live transistor or resistor segment, of a lone device or string as of a matched group, ending in a dummy at each side (a dummy being a device with every terminal on one net); every live MiM unit (one whose top plate is off its bottom plate's net) with a unit, live or dummy, one array pitch away on each of its four sides within its ring, the pitch being the least spacing of two units on one line there; every row of matched transistors or resistor arms also mirror-symmetric about its centroid, rows being grouped by ring region; and the matched groups within each ring on one centroid within 5 nm. A cell that holds matched devices but gives the rows or centroids rule nothing to judge fails it. So does a cell in which the port labels of its subcells split resistor arms into more matched rows or groups than the cell's own ports do, as when the common start of a ratio array's two arms has lost its pin | nothing in signoff: extraction cannot see rings, shields or placement. Its ring rule also stands in for signoff's lvs on ring_ptap and ring_nwell, which refuses a cell with no device |
 | `check/mag.sh CELL.mag ...` | the same rules on a user's own cells, read in place from their folders | as above |
 | `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF; and every node inside the REF arm against the node at its place in the SENSE arm, each pair and the two arms' sums within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
 | `make startup-report` (outside CI) | `check/loop_gain.tcl` on sweeps of the constant-gm reference's loop broken at MN1 (`bench/loop.tcl`), with the start-up removed and intact, at the five corners on the schematic and the RC extraction: the loop gain T at each current, the least current, T there and at 10 nA, where T crosses one, and whether the off state is stable (T under one at the least current). It draws doc/startup_loop.png (doc/startup.md). A sweep file that is missing, has a line that does not parse, a missing column, a current that is not positive, or fewer than two points fails | nothing in signoff: the startup row sees a transient, not the loop's gain |
@@ -217,7 +217,7 @@ signoff run my_pair.toml
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
 
-`check/mag.sh` reads each cell in its own folder, writes a flattened copy into a scratch folder, extracts and probes the copies there and runs `check/layout.tcl` on them. Nothing is written beside the cells and nothing of the user's is removed. The scratch folder is `$CHECK_DIR` if that is set, and is kept, or else a temporary folder that is removed at the end. A file that is missing or not a .mag, a cell that Magic cannot read whole (a format error, or a subcell that is not found) and a Magic step that stops are each a FAIL, and a failed step's messages are shown. `make check-layout` runs it on the built cells with `CHECK_DIR=build/check`.
+`check/mag.sh` reads each cell in its own folder, writes a flattened copy into a scratch folder, extracts and probes the copies there, lists beside each copy the port labels of the cell's subcells (flattening drops their port marks) and runs `check/layout.tcl` on them. Nothing is written beside the cells and nothing of the user's is removed. The scratch folder is `$CHECK_DIR` if that is set, and is kept, or else a temporary folder that is removed at the end. A file that is missing or not a .mag, a cell that Magic cannot read whole (a format error, or a subcell that is not found) and a Magic step that stops are each a FAIL, and a failed step's messages are shown. A subcell whose file the port listing cannot find or read is a FAIL as well. `make check-layout` runs it on the built cells with `CHECK_DIR=build/check`.
 
 The balance measure reads the netlists that `signoff extract` writes. A net's wiring capacitance is the sum of every Cw element with one end on a subnode of the net (the node name up to its first `__`, in either case, or the bare net) and the other end off it, so a REF-SENSE capacitor counts on both sides and one within a net on neither. Cref's top plate is the first port of its subcircuit. The measure prints ref_ff, cref_own_ff, sense_ff and difference_ff in fF and its verdict on them. It then walks each arm from REF and from SENSE to EXC through the kit resistors (a segment with both ends on one net is a dummy and is passed over), names the nets inside as in the schematic (A_1 next to EXC on the REF arm, B_1 on the SENSE arm), and prints each node's wiring capacitance beside that of its mirror node, the two arms' sums and the arm verdict. The last line is PASS or FAIL, and a FAIL exits 1. A netlist that is missing, holds no Cw, has a Cw or a kit resistor that does not parse, or has no node of either net (or no capacitor off it) is a FAIL with no figures. An arm that stops or branches before EXC, arms of one segment, and a node with no mirror node each fail the arm rule. `-ref NET -sense NET -nocref NETLIST` compares two nets of one netlist, as for INN and INP of fe_amp:
 
