@@ -496,6 +496,51 @@ number there, under issue 18 (case 18), and under issue 27 (cases 27.1 to
        faults-label-primitive (res_ratio without EXC passes), listed in
        tests/misses.txt.
 
+Findings of the review of the hand-over views and the statistics studies
+-------------------------------------------------------------------------
+
+Before the views, mc500 and the supply crossings were built, the whole plan
+was read against the signed-off front end's figures. The rows below are taken
+up with the issues that build their parts; rows 19 and 21 to 23 come with the
+views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - mc500 as first planned sampled gain at ss_hot and ff_hot, but gain's
+       least margin is at ss_cold (9.55 against 9.0), where the worst
+       imbalance error also lay. The note could report full gain yield while
+       ss_cold dies fail.
+     - medium
+     - Each statistical row runs at the corner where the latest signoff run
+       gives it the least margin, read from that run's spec/values.csv by
+       study/mc500/plan.tcl with the margin of check/crossings.tcl, and the
+       note names the corner and the run it was read from.
+     - tests/mc500.test (mc500-choose, mc500-choose-first and
+       mc500-choose-last: the corner of least margin when it comes first and
+       last in the values; a missing, garbled, misplaced and unknown row
+       fail). make mc500 is
+       written but its 500- and 200-sample run has not been made
+       (signoff/pending), so no run covers the note yet.
+   * - 20.1
+     - The imbalance bench's probe of Cref was a separate fe_cref whose own
+       mismatch added to the bridge's, so a sampled run counted Cref's spread
+       about 1.4 times.
+     - low
+     - The probe runs with mismatch_factor at 0 and the bridges, after a
+       reset, with their own sample again, so the sensor is the nominal Cref.
+     - ``signoff sim signoff/bridge_fe.toml imbalance --samples 3`` on a
+       copy of 2ae10da with the change: cref_pf 10.108232 pF in all three
+       samples (10.10754 to 10.10827 before), null_pf within 1e-4 pF of the
+       old deck's in each sample.
+
 Findings of the review of the supply mend
 -----------------------------------------
 
