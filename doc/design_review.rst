@@ -537,7 +537,7 @@ views.
      - The probe runs with mismatch_factor at 0 and the bridges, after a
        reset, with their own sample again, so the sensor is the nominal Cref.
      - ``signoff sim signoff/bridge_fe.toml imbalance --samples 3`` on a
-       copy of 2ae10da with the change: cref_pf 10.108232 pF in all three
+       copy of bde65f5 with the change: cref_pf 10.108232 pF in all three
        samples (10.10754 to 10.10827 before), null_pf within 1e-4 pF of the
        old deck's in each sample.
 
