@@ -5,7 +5,7 @@ CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
 
-.PHONY: all layouts netlists benches signoff test check-layout check-balance passives-report startup-report crossings supply-budget supply-share mc500 pictures clean
+.PHONY: all layouts netlists benches views signoff test check-layout check-balance passives-report startup-report crossings supply-budget supply-share mc500 pictures clean
 
 all: layouts netlists benches
 
@@ -35,8 +35,14 @@ build/bench/.built: $(LIBRARY) design/primitives.tcl bench/write.tcl
 	tclsh bench/write.tcl
 	touch $@
 
+# Hand-over views into build/views: the netlists of fe_amp and bridge_fe
+# flattened to kit devices, their xschem symbols and the testbench. views/
+# holds the committed copies, which signoff holds equal to these.
+views:
+	tclsh design/views.tcl build/views
+
 # Each configuration is run whole; a failing one fails the target after the rest have run.
-signoff: layouts netlists benches
+signoff: layouts netlists benches views
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status

@@ -501,8 +501,8 @@ Findings of the review of the hand-over views and the statistics studies
 
 Before the views, mc500 and the supply crossings were built, the whole plan
 was read against the signed-off front end's figures. The rows below are taken
-up with the issues that build their parts; rows 19 and 21 to 23 come with the
-views.
+up with the issues that build their parts; rows 19, 22 and 23 come with the
+views that they concern.
 
 .. list-table::
    :header-rows: 1
@@ -540,6 +540,33 @@ views.
        copy of bde65f5 with the change: cref_pf 10.108232 pF in all three
        samples (10.10754 to 10.10827 before), null_pf within 1e-4 pF of the
        old deck's in each sample.
+   * - 21
+     - A user who places bridge_fe.sym in xschem has nothing to simulate. The
+       schematics live in build/spice as one .subckt for each primitive, the
+       extractions are not committed, and an OSDI model is an N device, not
+       the X line that a subcircuit symbol writes. A testbench run in the
+       built tree passes all the same.
+     - high
+     - views/fe_amp.spice and views/bridge_fe.spice are the schematic
+       writer's netlists flattened to one .subckt of kit device lines each,
+       written by design/views.tcl (make views, run before signoff in make
+       signoff) and held to fresh copies by [[rebuilt]] in
+       signoff/bridge_fe.toml, as are the symbols and the testbench. Each
+       symbol is a subcircuit whose spice_sym_def includes the netlist of its
+       own name, with its pins in the .subckt's order. The model's wrapper
+       subcircuit with fe_amp's ports comes with the Verilog-A view.
+     - tests/symbols.test copies views/ alone into a scratch folder with a
+       HOME holding .xschem, netlists one-instance schematics of both symbols
+       with xschem in batch (X line in the .subckt's port order, include of
+       views/NAME.spice; a pin moved off its place and a symbol naming no
+       netlist fail), and netlists and runs views/bridge_fe_tb.sch with
+       ngspice against the kit. At tt its output is 17.9430 mV at 170.874
+       degrees over EXC, against 17.9431 mV and 170.874 degrees from signoff
+       sim signoff/bridge_fe.toml imbalance --schematic --corner tt, run in
+       the same test (limits 1 % and 0.01 rad). The sensor is the kit's
+       expression for Cref's 40 cap_mim_m3_1 units times 1.01, the bench's
+       probed Cref(1 + d). signoff run signoff/bridge_fe.toml --only rebuilt
+       passes 5 of 5 items.
 
 Findings of the review of the supply mend
 -----------------------------------------
