@@ -247,7 +247,7 @@ bridge_fe_tb.sch holds bridge_fe, VDD at 3.3 V, EXC as an ac source of 100 mV pe
 
 The sensor is the imbalance bench's capacitor. On the schematic the bench's probe reads Cref's 40 kit cap_mim_m3_1 units (9.99939 pF at tt), and the bench's sensor is that times 1 + d. The kit's model gives each unit `sw_cap_mim_ca * (w + sw_cap_mim_dw) * (l + sw_cap_mim_dw)`, with no perimeter term, so the testbench's sensor is an ideal capacitor of `'40 * 1.01 * sw_cap_mim_ca * (11.03 + sw_cap_mim_dw * 1e6) * (11.03 + sw_cap_mim_dw * 1e6)'`, the model's own expression for the 40 units times 1.01. It is 10.0994 pF at tt, and it follows the kit's capacitor corner as the probed value does.
 
-`tests/symbols.test` copies views/ alone into a scratch folder with a HOME of its own holding .xschem, netlists the testbench there with xschem in batch and runs it with ngspice against the kit. Its output must agree with the imbalance bench's output at +1 % on the schematic at tt within 1 % in amplitude and 0.01 rad (0.573 degrees) in phase, both taken over EXC. The bench runs in the same test (`signoff sim signoff/bridge_fe.toml imbalance --schematic --corner tt`), so a change of the design moves both. From `tclsh tests/symbols.test` on commit 2c6ca69 and later:
+`tests/symbols.test` copies views/ alone into a scratch folder with a HOME of its own holding .xschem, netlists the testbench there with xschem in batch and runs it with ngspice against the kit. Its output must agree with the imbalance bench's output at +1 % on the schematic at tt within 1 % in amplitude and 0.01 rad (0.573 degrees) in phase, both taken over EXC. The bench runs in the same test (`signoff sim signoff/bridge_fe.toml imbalance --schematic --corner tt`), so a change of the design moves both. From `tclsh tests/symbols.test` on commit 3895eb9:
 
 | Run | Output (mV) | Phase over EXC (deg) |
 |---|---|---|
