@@ -265,6 +265,9 @@ The sensor is the imbalance bench's capacitor. On the schematic the bench's prob
 | `make check-balance` | `check/balance.tcl` on signoff's extractions of bridge_fe and fe_cref: the wiring capacitance of REF, less Cref's own, against that of SENSE, within 2 fF; and every node inside the REF arm against the node at its place in the SENSE arm, each pair and the two arms' sums within 2 fF | nothing in signoff: the imbalance rows see the sum of every parasitic, not where it sits |
 | `make startup-report` (outside CI) | `check/loop_gain.tcl` on sweeps of the constant-gm reference's loop broken at MN1 (`bench/loop.tcl`), with the start-up removed and intact, at the five corners on the schematic and the RC extraction: the loop gain T at each current, the least current, T there and at 10 nA, where T crosses one, and whether the off state is stable (T under one at the least current). It draws doc/startup_loop.png (doc/startup.md). A sweep file that is missing, has a line that does not parse, a missing column, a current that is not positive, or fewer than two points fails | nothing in signoff: the startup row sees a transient, not the loop's gain |
 | `tclsh check/balance.tcl -arms TABLE` | the arm rule alone on a table of node and capacitance, as `-table BRIDGE.spice` writes it | as above |
+| `make supply-budget` (outside CI) | `check/supply.tcl` on the printout of the ac bench at five supplies from 3.0 to 3.6 V: at each corner the largest deviation of tail_mv (the bias current), preamp_gain and chain_gain from their 3.3 V values, within 1.5, 2 and 3 %. A corner without its 3.3 V run or without every supply, a run missing a figure, a figure that is not a positive number, a run given twice and a line it cannot read each fail | nothing in signoff: the rows hold at 3.3 V only |
+| `make mc500` (outside CI) | `check/yield.tcl` on the study's values: each row's sample count, mean, sigma, worst sample, yield against the specification's limits and its one-sided 95 % lower bound (Clopper-Pearson). A row short of its samples, a garbled line or a value that is not a number fails | signoff's 40 samples at tt, which give no bound |
+| `tclsh check/symbols.tcl VIEWS RUN_LOG` | the testbench of views/ netlisted by xschem and run by ngspice in a scratch folder, against the imbalance bench's run.log at tt, within 1 % in amplitude and 0.01 rad in phase | nothing in signoff: [[rebuilt]] holds the files, not what they simulate |
 
 Each prints a line a rule and cell, and ends on PASS or FAIL. A missing or garbled input is a FAIL.
 
