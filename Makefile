@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LIBRARY = lib/pkgIndex.tcl lib/dogwood.tcl lib/geometry.tcl lib/netlist.tcl lib/draw.tcl lib/route.tcl
+LIBRARY = lib/pkgIndex.tcl lib/dogwood.tcl lib/geometry.tcl lib/netlist.tcl lib/draw.tcl lib/route.tcl lib/flatten.tcl
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)

@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join $here .. lib]
 package require dogwood
+package require flatten
 source [file join $here .. design front_end.tcl]
 source [file join $here .. design corners.tcl]
 
@@ -10,132 +11,9 @@ namespace eval loop {
     variable exponents {0 6.3 0.1}   ;# decades above 1 pA: first, last, step
 
     # NETLIST
-    # Lines with continuations joined and comments dropped.
-    proc card_lines {text} {
-        set lines {}
-        foreach line [split $text \n] {
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "*"} {
-                continue
-            }
-            if {[string index $line 0] eq "+"} {
-                if {![llength $lines]} {
-                    error "loop: a continuation line opens the netlist"
-                }
-                lset lines end "[lindex $lines end] [string range $line 1 end]"
-                continue
-            }
-            lappend lines $line
-        }
-        return $lines
-    }
-
-    # An element as {name nets rest}, where rest is the model and parameters of
-    # an X line, or the value of a two-terminal element.
-    proc element {line} {
-        set tokens [regexp -all -inline {\S+} $line]
-        set name [lindex $tokens 0]
-        switch -- [string tolower [string index $name 0]] {
-            x {
-                set model [llength $tokens]
-                while {$model > 1 && [string first = [lindex $tokens $model-1]] >= 0} {
-                    incr model -1
-                }
-                incr model -1
-                if {$model < 2} {
-                    error "loop: '$line' names no subcircuit and no nets"
-                }
-                return [list $name [lrange $tokens 1 $model-1] [lrange $tokens $model end]]
-            }
-            r - c - l - v - i {
-                if {[llength $tokens] < 4} {
-                    error "loop: '$line' is short of a node or a value"
-                }
-                return [list $name [lrange $tokens 1 2] [lrange $tokens 3 end]]
-            }
-            default {
-                error "loop: cannot read element '$line'"
-            }
-        }
-    }
-
-    # Subcircuits of a netlist as name -> {ports elements}.
-    proc subcircuits {text} {
-        set result [dict create]
-        set current ""
-        foreach line [card_lines $text] {
-            set tokens [regexp -all -inline {\S+} $line]
-            set card [string tolower [lindex $tokens 0]]
-            if {$card eq ".subckt"} {
-                if {$current ne ""} {
-                    error "loop: subcircuit [lindex $tokens 1] opens inside $current"
-                }
-                set current [lindex $tokens 1]
-                set ports [lrange $tokens 2 end]
-                set elements {}
-            } elseif {$card eq ".ends"} {
-                if {$current eq ""} {
-                    error "loop: .ends outside a subcircuit"
-                }
-                dict set result [string tolower $current] [list $ports $elements]
-                set current ""
-            } elseif {[string index $card 0] eq "."} {
-                error "loop: cannot read card '$line'"
-            } elseif {$current eq ""} {
-                error "loop: element '$line' stands outside a subcircuit"
-            } else {
-                lappend elements [element $line]
-            }
-        }
-        if {$current ne ""} {
-            error "loop: subcircuit $current has no .ends"
-        }
-        return $result
-    }
-
-    # Elements of a subcircuit down to kit devices, inner nets and names
-    # prefixed by the instance path (x1/n becomes x1_n, as in the extraction).
-    proc expand {subcircuits name nets prefix} {
-        lassign [dict get $subcircuits [string tolower $name]] ports elements
-        if {[llength $ports] != [llength $nets]} {
-            error "loop: $prefix has [llength $nets] nets for the [llength $ports] ports of $name"
-        }
-        set map [dict create 0 0]
-        foreach port $ports net $nets {
-            dict set map [string tolower $port] $net
-        }
-        set result {}
-        foreach item $elements {
-            lassign $item element inner rest
-            set mapped [lmap net $inner {
-                set key [string tolower $net]
-                expr {[dict exists $map $key] ? [dict get $map $key] : "${prefix}$net"}
-            }]
-            set model [string tolower [lindex $rest 0]]
-            if {[string match -nocase x* $element] && [dict exists $subcircuits $model]} {
-                lappend result {*}[expand $subcircuits $model $mapped "${prefix}[string range $element 1 end]_"]
-            } else {
-                set renamed [expr {$prefix eq "" ? $element
-                    : "[string index $element 0]${prefix}[string range $element 1 end]"}]
-                lappend result [list $renamed $mapped $rest]
-            }
-        }
-        return $result
-    }
-
     # Ports and flat elements of cell top, as {ports elements}.
     proc flatten {text top} {
-        set subcircuits [subcircuits $text]
-        if {![dict exists $subcircuits [string tolower $top]]} {
-            error "loop: the netlist holds no subcircuit $top"
-        }
-        set ports [lindex [dict get $subcircuits [string tolower $top]] 0]
-        set elements [expand $subcircuits $top $ports ""]
-        set names [lmap item $elements {string tolower [lindex $item 0]}]
-        if {[llength [lsort -unique $names]] != [llength $names]} {
-            error "loop: flattening $top gives two elements one name"
-        }
-        return [list $ports $elements]
+        return [::flatten::cell $text $top]
     }
 
     # The net of a node, its pieces in an RC extraction being NET__*.

@@ -1,5 +1,6 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require dogwood
+package require flatten
 source [file join [file dirname [file normalize [info script]]] front_end.tcl]
 
 namespace eval views {
@@ -17,157 +18,14 @@ namespace eval views {
     variable stub 20        ;# pin line outside the body
     variable half_width 80
 
-    # READING A NETLIST
-    # Subcircuits of a netlist by lower-case name, each as {name ports lines} with
-    # every line a list of tokens.
-    proc subcircuits {text} {
-        set found [dict create]
-        set name ""
-        set number 0
-        foreach line [split $text \n] {
-            incr number
-            set line [string trim $line]
-            if {$line eq "" || [string index $line 0] eq "*"} {
-                continue
-            }
-            if {[string index $line 0] eq "+"} {
-                error "views: line $number continues a line, which the flattener does not read: $line"
-            }
-            set tokens [regexp -all -inline {\S+} $line]
-            set card [string tolower [lindex $tokens 0]]
-            if {$card eq ".subckt"} {
-                if {$name ne ""} {
-                    error "views: line $number opens [lindex $tokens 1] inside $name"
-                }
-                set name [lindex $tokens 1]
-                if {[dict exists $found [string tolower $name]]} {
-                    error "views: subcircuit $name is defined twice"
-                }
-                set ports [lrange $tokens 2 end]
-                if {[lsearch -glob $ports *=*] >= 0} {
-                    error "views: subcircuit $name has parameters, which the flattener does not read"
-                }
-                set body {}
-            } elseif {$card eq ".ends"} {
-                if {$name eq ""} {
-                    error "views: line $number closes no subcircuit"
-                }
-                dict set found [string tolower $name] [list $name $ports $body]
-                set name ""
-            } elseif {[string index $card 0] eq "."} {
-                error "views: line $number is a control card the flattener does not read: $line"
-            } elseif {$name eq ""} {
-                error "views: line $number is a device outside any subcircuit: $line"
-            } else {
-                lappend body $tokens
-            }
-        }
-        if {$name ne ""} {
-            error "views: subcircuit $name is never closed"
-        }
-        return $found
-    }
-
-    # An instance line as {name nets model parameters}: the model is the last
-    # token before the first name=value.
-    proc split_instance {tokens} {
-        set first [lsearch -glob $tokens *=*]
-        set last [expr {$first < 0 ? [llength $tokens] - 1 : $first - 1}]
-        if {$last < 2} {
-            error "views: instance '[join $tokens]' has no nets"
-        }
-        return [list [lindex $tokens 0] [lrange $tokens 1 $last-1] [lindex $tokens $last] \
-            [lrange $tokens $last+1 end]]
-    }
-
-    # FLATTENING
-    variable owners
-
-    # An inner net's flat name. ngspice folds case, and a name reached from two
-    # places (a top net called a_MID and net MID of instance Xa) would join two
-    # nets without a word, so that is refused.
-    proc owned {prefix net} {
-        variable owners
-        set name $prefix$net
-        set key [string tolower $name]
-        if {[dict exists $owners $key] && [dict get $owners $key] ne [list $prefix $net]} {
-            lassign [dict get $owners $key] other_prefix other_net
-            error "views: flat net $name is both $net under '$prefix' and $other_net under '$other_prefix'"
-        }
-        dict set owners $key [list $prefix $net]
-        return $name
-    }
-
-    # Device lines of subcircuit name with its ports on the nets of map. Inner
-    # nets and device names take the instance path joined by underscores.
-    proc expand {found name map prefix} {
-        lassign [dict get $found [string tolower $name]] name ports body
-        set lines {}
-        foreach tokens $body {
-            lassign [split_instance $tokens] device nets model parameters
-            set outer [lmap net $nets {
-                if {[dict exists $map $net]} {
-                    dict get $map $net
-                } elseif {$net eq "0"} {
-                    set net
-                } else {
-                    owned $prefix $net
-                }
-            }]
-            set local "[string range $device 1 end]_"
-            if {[dict exists $found [string tolower $model]]} {
-                if {[string index $device 0] ni {X x}} {
-                    error "views: $device in $name names subcircuit $model but is no X instance"
-                }
-                set inner [lindex [dict get $found [string tolower $model]] 1]
-                if {[llength $inner] != [llength $outer]} {
-                    error "views: $device in $name gives [llength $outer] nets to $model of [llength $inner] ports"
-                }
-                set child [dict create]
-                foreach port $inner net $outer {
-                    dict set child $port $net
-                }
-                lappend lines {*}[expand $found $model $child $prefix$local]
-            } else {
-                set letter [string index $device 0]
-                lappend lines [join [concat "$letter$prefix[string range $device 1 end]" $outer $model $parameters]]
-            }
-        }
-        return $lines
-    }
-
-    # One subcircuit of kit device lines for top.
-    proc flatten {text top} {
-        set found [subcircuits $text]
-        if {![dict exists $found [string tolower $top]]} {
-            error "views: the netlist has no subcircuit $top"
-        }
-        set ports [lindex [dict get $found [string tolower $top]] 1]
-        variable owners [dict create]
-        set map [dict create]
-        foreach port $ports {
-            dict set map $port [owned "" $port]
-        }
-        set lines [expand $found $top $map ""]
-
-        # ngspice folds case, so two names that differ only in case are one
-        set seen [dict create]
-        foreach line $lines {
-            set device [string tolower [lindex $line 0]]
-            if {[dict exists $seen $device]} {
-                error "views: flattening $top gives device [lindex $line 0] twice"
-            }
-            dict set seen $device 1
-        }
-        return [list $ports $lines]
-    }
-
+    # NETLIST
     # The hand-over netlist of a block, headed as a generated file.
     proc netlist {design cell kit} {
         variable writer
         variable cells
         set text [front_end::[dict get $cells $cell] $design $kit]
-        lassign [flatten $text $cell] ports lines
+        lassign [flatten::cell $text $cell] ports elements
+        set lines [lmap item $elements {join [concat {*}$item]}]
         return [join [concat \
             [list "* $cell, generated by $writer from design/bridge_fe.tcl; do not edit" \
                 "* The schematic flattened to the kit's devices ($kit). Simulate it with the kit's" \
@@ -180,7 +38,7 @@ namespace eval views {
     proc ports {design cell kit} {
         variable cells
         set text [front_end::[dict get $cells $cell] $design $kit]
-        return [lindex [dict get [subcircuits $text] [string tolower $cell]] 1]
+        return [lindex [dict get [flatten::subcircuits $text] [string tolower $cell]] 1]
     }
 
     # SYMBOL

@@ -76,11 +76,7 @@ namespace eval loop_test {
 
     test break-garbled {an element the reader does not know fails} -body {
         loop::flatten ".subckt fe_amp VDD VSS\nQ1 a b c npn\n.ends fe_amp\n" fe_amp
-    } -returnCodes error -result {loop: cannot read element 'Q1 a b c npn'}
-
-    test break-unclosed {a subcircuit with no .ends fails} -body {
-        loop::flatten ".subckt fe_amp VDD VSS\nR1 VDD VSS 1k\n" fe_amp
-    } -returnCodes error -result {loop: subcircuit fe_amp has no .ends}
+    } -returnCodes error -result {flatten: cannot read element 'Q1 a b c npn'}
 
     test break-missing {a netlist that is not there fails} -body {
         loop::loop_netlist [file join $work nokit.spice] $design

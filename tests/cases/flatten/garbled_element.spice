@@ -1,0 +1,3 @@
+.subckt top A B
+Q1 A B VSUB npn
+.ends top

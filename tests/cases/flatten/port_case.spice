@@ -1,0 +1,7 @@
+* net b inside leaf is its port B to ngspice
+.subckt leaf A B
+XR1 A b VSUB sky130_fd_pr__res_high_po_1p41 l=33.3
+.ends leaf
+.subckt top A B
+Xa A B leaf
+.ends top

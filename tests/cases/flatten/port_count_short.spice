@@ -1,0 +1,6 @@
+.subckt leaf A B
+XR1 A B VSUB sky130_fd_pr__res_high_po_1p41 l=33.3
+.ends leaf
+.subckt top A B
+Xone A leaf
+.ends top

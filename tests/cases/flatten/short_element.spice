@@ -1,0 +1,3 @@
+.subckt top A B
+R1 A B
+.ends top

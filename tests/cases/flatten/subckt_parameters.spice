@@ -1,0 +1,6 @@
+.subckt leaf A B w=5
+XR1 A B VSUB sky130_fd_pr__res_high_po_1p41 l=33.3
+.ends leaf
+.subckt top A B
+Xa A B leaf
+.ends top

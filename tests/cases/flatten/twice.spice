@@ -1,0 +1,9 @@
+.subckt leaf A B
+XR1 A B VSUB sky130_fd_pr__res_high_po_1p41 l=33.3
+.ends leaf
+.subckt LEAF A B
+XR2 A B VSUB sky130_fd_pr__res_high_po_1p41 l=33.3
+.ends LEAF
+.subckt top A B
+Xa A B leaf
+.ends top
