@@ -4,8 +4,9 @@ LIBRARY = lib/pkgIndex.tcl lib/dogwood.tcl lib/geometry.tcl lib/netlist.tcl lib/
 CONFIGS = $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS = $(filter-out %.limits.toml,$(CONFIGS))
 CELLS = $(shell tclsh design/cells.tcl)
+LEF_CELLS = fe_amp bridge_fe
 
-.PHONY: all layouts netlists benches views signoff test check-layout check-balance passives-report startup-report crossings supply-budget supply-share mc500 pictures clean
+.PHONY: all layouts netlists benches views refresh-views signoff test check-layout check-balance check-lef passives-report startup-report crossings supply-budget supply-share mc500 pictures clean
 
 all: layouts netlists benches
 
@@ -35,17 +36,33 @@ build/bench/.built: $(LIBRARY) design/primitives.tcl bench/write.tcl
 	tclsh bench/write.tcl
 	touch $@
 
-# Hand-over views into build/views: the netlists of fe_amp and bridge_fe
-# flattened to kit devices, their xschem symbols and the testbench. views/
-# holds the committed copies, which signoff holds equal to these.
-views:
+# Hand-over views into build/views and build/lef: the netlists of fe_amp and
+# bridge_fe flattened to kit devices, their xschem symbols and the testbench,
+# and the LEF abstracts (pins as labelled, every other piece of metal hidden
+# under obstructions). views/ holds the committed copies, which signoff's
+# rebuilt check holds equal to these; refresh-views copies them over after a
+# change.
+views: build/lef/.built
 	tclsh design/views.tcl build/views
 
-# Each configuration is run whole; a failing one fails the target after the rest have run.
+build/lef/.built: build/mag/.built layout/lef.tcl
+	rm -rf build/lef
+	cd build/mag && CELLS="$(LEF_CELLS)" $(MAGIC) ../../layout/lef.tcl </dev/null >/dev/null
+	touch $@
+
+refresh-views: views
+	mkdir -p views
+	cp $(addprefix build/lef/,$(addsuffix .lef,$(LEF_CELLS))) views/
+	tclsh design/views.tcl views
+
+# Each configuration is run whole, and the LEF pin check after them; a failing
+# one fails the target after the rest have run.
 signoff: layouts netlists benches views
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	    signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(MAKE) --no-print-directory check-lef || status=1; \
+	exit $$status
 
 test: layouts netlists benches
 	tclsh tests/all.tcl
@@ -66,6 +83,13 @@ passives-report: layouts netlists
 	tclsh bench/sweep.tcl build/bench/sweep_mim.dat build/bench/mim_reduced.dat ydut ykit
 	tclsh bench/sweep.tcl build/bench/sweep_res.dat build/bench/res_reduced.dat ya yb yka ykb
 	gnuplot doc/passives.gp
+
+# Every signal pin of each built LEF on its cell's boundary, against the ports
+# of the cell's schematic.
+check-lef: views netlists
+	@status=0; for cell in $(LEF_CELLS); do \
+	    tclsh check/lef_pins.tcl -spice build/spice/$$cell.spice build/lef/$$cell.lef || status=1; \
+	done; exit $$status
 
 # REF and SENSE wiring of the extracted bridge_fe, balanced within 2 fF once
 # Cref's own wiring is taken off REF.

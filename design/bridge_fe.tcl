@@ -31,7 +31,7 @@ dict set design bridge [fields {
 # cascoded (group cascode below).
 dict set design bias [fields {
     mp1 4                   ;# pfet fingers, diode
-    mp2 16                  ;# pfet fingers, K = mp2 / mp1
+    mp2 17                  ;# pfet fingers, K = mp2 / mp1
     rb 15                   ;# rhpo segments in series
     mn1 2                   ;# nfet fingers
     mn2 2                   ;# nfet fingers, diode

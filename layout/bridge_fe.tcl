@@ -3,8 +3,13 @@ namespace eval bridge_fe {
     variable lane_pitch 1.2     ;# metal3 lanes under the arms
     variable wire 0.5           ;# metal3 width
     variable spine 1.0          ;# metal4 width of REF and SENSE
-    variable rail 2.0           ;# metal4 width of the VSS rails
     variable margin 2.0         ;# from the top primitive to the top edge
+    variable pin_depth 1.0      ;# of a signal pin, in from its edge
+    # LEF direction and use of each pin
+    variable kinds {
+        EXC {input signal} SENSE {inout signal} OUTP {output signal} OUTN {output signal}
+        VDD {inout power} VSS {inout ground}
+    }
 
     proc centre_x {ports} {
         lassign [dict get $ports ""] x0 y0 x1 y1
@@ -16,10 +21,19 @@ namespace eval bridge_fe {
         return [list [expr {($x0 + $x1) / 2.0}] [expr {($y0 + $y1) / 2.0}]]
     }
 
-    # A port label on a small box of metal at a point, in the subcircuit's order.
-    proc pin {net layer x y} {
-        dogwood::port_label $net $layer [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$y - 0.4}]] \
-            [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$y + 0.4}]]
+    # A port label with its LEF direction and use, in the subcircuit's order.
+    proc pin {net layer x0 y0 x1 y1} {
+        variable kinds
+        lassign [dict get $kinds $net] class use
+        dogwood::port_label $net $layer [dogwood::snap $x0] [dogwood::snap $y0] [dogwood::snap $x1] [dogwood::snap $y1]
+        port class $class
+        port use $use
+    }
+
+    # A signal pin across the end of a wire on the top edge.
+    proc edge_pin {net layer x width top} {
+        variable pin_depth
+        pin $net $layer [expr {$x - $width / 2}] [expr {$top - $pin_depth}] [expr {$x + $width / 2}] $top
     }
 
     proc build {design} {
@@ -27,7 +41,6 @@ namespace eval bridge_fe {
         variable lane_pitch
         variable wire
         variable spine
-        variable rail
         variable margin
 
         # primitives of the bridge
@@ -63,7 +76,7 @@ namespace eval bridge_fe {
         # REF and SENSE: each leaves its piece straight down to the second lane,
         # runs out to its input's line and comes down it in metal4 from the top
         # edge, so the two are mirror images but for the piece's column. The
-        # SENSE pin sits at the top; REF runs to the top too, to match it.
+        # SENSE pin sits on the top edge; REF runs to the edge too, to match it.
         set lane [expr {$arms_bottom - 1.5 * $lane_pitch}]
         foreach {net x_input} [list REF $inn_x SENSE $inp_x] {
             lassign [middle [dogwood::port_run $arms $net metal2]] x y
@@ -71,7 +84,7 @@ namespace eval bridge_fe {
             dogwood::wire metal3 [expr {max($wire, 0.6)}] [list [list $x $y] [list $x $lane]]
             dogwood::wire metal3 $wire [list [list $x $lane] [list $x_input $lane]]
             dogwood::via metal3 $x_input $lane 0.8 0.8
-            dogwood::wire metal4 $spine [list [list $x_input $top] [list $x_input $amp_top]]
+            dogwood::wire metal4 $spine [list [list $x_input [expr {$top - $spine / 2}]] [list $x_input $amp_top]]
         }
 
         # Cref's top plates join REF in metal5 at the right end of their lowest
@@ -100,14 +113,11 @@ namespace eval bridge_fe {
 
         # EXC: straight up from where the arms' starts meet, on the axis
         lassign [middle [dogwood::port_run $arms EXC metal3]] exc_x exc_y
-        dogwood::wire metal3 $wire [list [list $exc_x $exc_y] [list $exc_x $top]]
+        dogwood::wire metal3 $wire [list [list $exc_x $exc_y] [list $exc_x [expr {$top - $wire / 2}]]]
 
         # VSS: the rings of the arms and of Cref tap out to the amplifier's VSS
-        # rails, which run on up to the top edge; a ground wire may cross REF
-        # and SENSE
-        foreach side {-1 1} {
-            dogwood::wire metal4 $rail [list [list [expr {$side * $vss_x}] $top] [list [expr {$side * $vss_x}] $amp_top]]
-        }
+        # rails, which the VSS pins below take on up to the top edge; a ground
+        # wire may cross REF and SENSE
         foreach ports [list $arms] {
             lassign [dict get $ports ""] x0 y0 x1 y1
             set y [expr {$y0 + 0.25}]
@@ -135,17 +145,20 @@ namespace eval bridge_fe {
             dogwood::via metal3 [expr {$side * $vss_x}] $y 0.8 0.8
         }
 
-        # pins in the subcircuit's order: the bridge's on top, the outputs at
-        # the bottom and the rails on their metal
-        pin EXC metal3 $exc_x [expr {$top - 0.4}]
-        pin SENSE metal4 $inp_x [expr {$top - 0.4}]
+        # pins in the subcircuit's order: the bridge's on the top edge, the
+        # outputs on fe_amp's at the bottom edge, and the rails along their
+        # whole length, VSS's on up to the top edge
+        edge_pin EXC metal3 $exc_x $wire $top
+        edge_pin SENSE metal4 $inp_x $spine $top
         foreach net {OUTP OUTN} {
-            lassign [middle [dogwood::port_run $amp $net metal4]] x y
-            pin $net metal4 $x $y
+            pin $net metal4 {*}[dogwood::port_run $amp $net metal4]
         }
-        foreach net {VDD VSS} {
-            lassign [middle [lrange [lindex [dict get $amp $net] 0] 1 4]] x y
-            pin $net metal4 $x $y
+        foreach run [dict get $amp VDD] {
+            pin VDD metal4 {*}[lrange $run 1 4]
+        }
+        foreach run [dict get $amp VSS] {
+            lassign $run - x0 y0 x1
+            pin VSS metal4 $x0 $y0 $x1 $top
         }
         return [dogwood::finish_cell bridge_fe .]
     }

@@ -7,6 +7,7 @@ namespace eval fe_amp {
     variable tap_width 0.5      ;# metal3 tap width
     variable access 1.5         ;# from a run's end to its via's centre, clear of a head's via1
     variable lane_pitch 1.2     ;# metal3 lanes beyond a primitive for the exits of short pieces
+    variable pin_depth 1.0      ;# of a signal pin, in from its edge
 
     # Tiers from the supply end down. A tier of one is centred on the axis; in a
     # tier of two, each primitive reaches only the spines on its own side.
@@ -27,6 +28,11 @@ namespace eval fe_amp {
     variable order {TAIL INP PRE_N T2A OUTP TM PT VCP PG NG N1 N3 VCN NB P2 S2 B3 X}
     variable rails {VSS VDD}
     variable pins {INP INN OUTP OUTN VDD VSS}
+    # LEF direction and use of each pin
+    variable kinds {
+        INP {input signal} INN {input signal} OUTP {output signal} OUTN {output signal}
+        VDD {inout power} VSS {inout ground}
+    }
     # The inputs reach the top edge, towards the bridge, and the outputs the
     # bottom edge, so the level above meets them there.
     variable edges {INP top INN top OUTP bottom OUTN bottom}
@@ -72,6 +78,15 @@ namespace eval fe_amp {
         return right
     }
 
+    # A port label with its LEF direction and use.
+    proc pin {net layer x0 y0 x1 y1} {
+        variable kinds
+        lassign [dict get $kinds $net] class use
+        dogwood::port_label $net $layer $x0 $y0 $x1 $y1
+        port class $class
+        port use $use
+    }
+
     proc build {design} {
         variable gap
         variable spine
@@ -87,6 +102,7 @@ namespace eval fe_amp {
         variable margin
         variable pitch
         variable edges
+        variable pin_depth
 
         # primitives by name
         set paths [dict create]
@@ -176,6 +192,8 @@ namespace eval fe_amp {
         # whole height on both sides, so the level above can join them anywhere
         set ceiling 0.0
         set floor [expr {$top + $gap}]
+        set top_edge [expr {$ceiling + 0.5 + $rail / 2}]
+        set bottom_edge [expr {$floor - 0.5 - $rail / 2}]
         dict for {net edge} $edges {
             set side [lindex [sides $net] 0]
             dict lappend reach "$side $net" [expr {$edge eq "top" ? $ceiling : $floor}]
@@ -211,7 +229,8 @@ namespace eval fe_amp {
         }
 
         # spines and rails; a spine spans the heights of its mirror image too,
-        # so the two inputs (and each pair of mirror nets) carry equal metal4
+        # so the two inputs (and each pair of mirror nets) carry equal metal4.
+        # An edge pin's spine runs on to the cell's edge, where the rails end.
         dict for {key heights} $reach {
             lassign $key side net
             set x [dict get $places $side $net]
@@ -222,25 +241,50 @@ namespace eval fe_amp {
             set width [expr {$net in {VDD VSS} ? $rail : $spine}]
             set low [expr {[tcl::mathfunc::min {*}$heights] - 0.5}]
             set high [expr {[tcl::mathfunc::max {*}$heights] + 0.5}]
+            if {[dict exists $edges $net]} {
+                if {[dict get $edges $net] eq "top"} {
+                    set high [expr {$top_edge - $width / 2}]
+                } else {
+                    set low [expr {$bottom_edge + $width / 2}]
+                }
+            }
             dogwood::wire metal4 $width [list [list $x $low] [list $x $high]]
         }
 
-        # pins in the subcircuit's order, then the probed nets
-        foreach net [concat $pins $probes] {
+        # pins in the subcircuit's order: a signal pin on its spine's end at
+        # its edge, and each rail pinned along its whole length on both sides
+        foreach net $pins {
+            if {$net in $rails} {
+                foreach side {left right} {
+                    set x [dict get $places $side $net]
+                    pin $net metal4 [dogwood::snap [expr {$x - $rail / 2}]] [dogwood::snap $bottom_edge] \
+                        [dogwood::snap [expr {$x + $rail / 2}]] [dogwood::snap $top_edge]
+                }
+                continue
+            }
+            if {![dict exists $edges $net]} {
+                error "fe_amp: pin $net is given no edge"
+            }
+            set x [dict get $places [lindex [sides $net] 0] $net]
+            if {[dict get $edges $net] eq "top"} {
+                set y0 [expr {$top_edge - $pin_depth}]
+                set y1 $top_edge
+            } else {
+                set y0 $bottom_edge
+                set y1 [expr {$bottom_edge + $pin_depth}]
+            }
+            pin $net metal4 [dogwood::snap [expr {$x - $spine / 2}]] [dogwood::snap $y0] \
+                [dogwood::snap [expr {$x + $spine / 2}]] [dogwood::snap $y1]
+        }
+
+        # probed nets, labelled where their spines are first reached
+        foreach net $probes {
             set side [lindex [sides $net] 0]
             set x [dict get $places $side $net]
             set low [tcl::mathfunc::min {*}[dict get $reach "$side $net"]]
-            if {[dict exists $edges $net] && [dict get $edges $net] eq "top"} {
-                set low $ceiling
-            }
-            set box [list [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$low - 0.4}]] \
-                [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$low + 0.4}]]]
-            if {$net in $pins} {
-                dogwood::port_label $net metal4 {*}$box
-            } else {
-                dogwood::paint_box metal4 {*}$box
-                label $net c metal4
-            }
+            dogwood::paint_box metal4 [dogwood::snap [expr {$x - 0.4}]] [dogwood::snap [expr {$low - 0.4}]] \
+                [dogwood::snap [expr {$x + 0.4}]] [dogwood::snap [expr {$low + 0.4}]]
+            label $net c metal4
         }
         return [dogwood::finish_cell fe_amp .]
     }
