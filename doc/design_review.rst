@@ -501,8 +501,8 @@ Findings of the review of the hand-over views and the statistics studies
 
 Before the views, mc500 and the supply crossings were built, the whole plan
 was read against the signed-off front end's figures. The rows below are taken
-up with the issues that build their parts; rows 19, 22 and 23 come with the
-views that they concern.
+up with the issues that build their parts; rows 19 and 23 come with the
+model that they concern.
 
 .. list-table::
    :header-rows: 1
@@ -567,6 +567,54 @@ views that they concern.
        expression for Cref's 40 cap_mim_m3_1 units times 1.01, the bench's
        probed Cref(1 + d). signoff run signoff/bridge_fe.toml --only rebuilt
        passes 5 of 5 items.
+   * - 22
+     - ``lef write -hide`` on bridge_fe as built at 2ae10da gave OUTP and
+       OUTN as 272 and 271 um of their metal4 spines reaching into the
+       block, SENSE as 48 um of its metal4 run ending 0.5 um under the top
+       edge, and VDD and VSS as 2 by 42 um and 2 by 44 um pieces at the
+       lower end of the left rails only, with no pin on the right rails and
+       no direction or use on any pin. A router could join SENSE far inside
+       the block, away from the point that the REF/SENSE balance assumes,
+       and a power router found almost nothing to join.
+     - medium
+     - Every signal pin is a port label on the cell's boundary, with its
+       class and use: EXC (metal3) and SENSE (metal4) on the top edge, OUTP
+       and OUTN on the bottom edge, and for fe_amp INP and INN on the top
+       edge. The spines, the EXC wire and REF's spine end on the edge, so
+       SENSE has no stub that REF lacks. VDD and VSS are labelled along both
+       rails. ``layout/lef.tcl`` writes the abstracts with ``lef write -hide
+       -pinonly`` into build/lef (make views), and views/fe_amp.lef and
+       views/bridge_fe.lef are committed copies. The rails are to be
+       strapped along their length where the block is placed (row 22.1).
+     - signoff run signoff/bridge_fe.toml in a fresh clone of af634e4
+       (00:53 to 01:19 UTC on 2026-12-23): SIGNOFF PASS, lef (6 of 6 items:
+       pins on their own nets, every piece of metal under a PIN or OBS) and
+       rebuilt (7 of 7, views/*.lef equal to build/lef/*.lef) on fe_amp and
+       bridge_fe, every binding row met (preamp_gain 9.93 to 10.12) and the
+       five faults caught. make check-lef (check/lef_pins.tcl,
+       tests/lef_pins.test): every signal pin touches the SIZE box, and a
+       pin one 5 nm grid step inside any edge fails, as does every signal
+       pin of the LEF of 2ae10da's layout (0.5 to 1.1 um inside). make
+       check-balance: REF less Cref's own wiring less SENSE -0.909 fF
+       (-0.910 fF before).
+   * - 22.1
+     - With the rails pinned along their length, signoff's extraction holds
+       each rail at one potential, where before it fed the block at the
+       lower end of the left rails alone. The preamplifier's tail current at
+       tt fell by 4.2 % and the preamplifier gain from 10.10 to 9.75 (9.56
+       at ff_cold), because the weak-inversion mirrors and I*RB (66 mV)
+       follow drops of a millivolt along the rails.
+     - medium
+     - K from 16/4 to 17/4 brings the gain back to 10.12 at tt on the
+       pinned extraction. The figures hold for rails strapped along their
+       length, which the README asks of the integrator. A layout that takes
+       each diode and its copies, and MP1 and RB, from one point of their
+       rail is not built (doc/supply.md, Feed of the rails).
+     - The ac bench on 2ae10da and on that tree with the pins (tail_mv 927.46
+       and 888.85 mV at tt; 886.58 mV with a small box at the foot of both
+       rails, 915.6 mV with the left rails pinned alone). make supply-budget
+       on af634e4: bias current within 0.107 %, preamplifier gain within
+       1.548 %, chain gain within 2.822 % from 3.0 to 3.6 V.
 
 Findings of the review of the supply mend
 -----------------------------------------

@@ -15,7 +15,7 @@ fe_amp is laid out whole from the library's primitives and the routing procs of 
 | fe_mc1, fe_mc3 | device_row | MC1 and MC3, the cascodes of MN1 and MN3 (1 and 20 fingers) |
 | fe_mbp, fe_mb2 | device_row | MBP (gate on PG) and MB2 (diode), the top of the VCN stack |
 | fe_bias_mirror | mirror_interdigitated | MB1 (diode at MN2's density, 2 fingers) and MBN (4 fingers), the foot of the VCN stack and the sink of the VCP stack |
-| fe_mp1, fe_mp2 | device_row | MP1 (diode) and MP2 (16 fingers in one row) in its own n-well on S2 |
+| fe_mp1, fe_mp2 | device_row | MP1 (diode) and MP2 (17 fingers in one row) in its own n-well on S2 |
 | fe_mc2 | device_row | MC2, MP2's cascode, one finger |
 | fe_mb3, fe_mb4 | device_row | MB3 and MB4, the pfet diodes of the VCP stack |
 | fe_ms1, fe_ms2 | device_row | the start-up's pull-down and sense (MS2 88 fingers in four rows) |

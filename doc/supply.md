@@ -91,7 +91,7 @@ The second stage's tails are left as they were. At 3.0 V and ss_cold VDD - T2A i
 
 Three sizes moved with the mend:
 
-- The gain. Once MP2's drain-induced gain is gone (g from 1.14 to 1.21 down to 1.01) and the tails stop drawing their excess, the preamplifier gain fell to 8.28 at tt on the schematic with K = 4 and RB of 18 segments. RB went to 15 segments, which raised the bias by 20 %. K of 17/4 then gave 10.48 at tt on the extraction (signoff run on commit d6258c5), so K went back to 16/4: 10.10 at tt on the extraction.
+- The gain. Once MP2's drain-induced gain is gone (g from 1.14 to 1.21 down to 1.01) and the tails stop drawing their excess, the preamplifier gain fell to 8.28 at tt on the schematic with K = 4 and RB of 18 segments. RB went to 15 segments, which raised the bias by 20 %. K of 17/4 then gave 10.48 at tt on the extraction (signoff run on commit d6258c5), so K went back to 16/4: 10.10 at tt on the extraction. Once the rails were pinned along their length, K went to 17/4 again (Feed of the rails, below).
 - The bandwidth. At ss_hot on the extraction it stood at 1.048 MHz with the second pair at 24 fingers a side. With 20 fingers a side it is 1.107 MHz (`signoff sim signoff/bridge_fe.toml ac --corner ss_hot` on copies of commit d6258c5 with K = 4 and 12, 10 and 8 fingers a row: 1.048, 1.107 and 1.170 MHz, with the chain gain there 41.4, 40.3 and 38.8). The second stage's gain is 3.90 at ff_hot and 4.03 at ss_hot.
 - The area. With every new device in a tier of its own, bridge_fe took 110,110 um2 against the stretch row's 100,000. Pairing the small rows in tiers of two, one row of 20 for MC3, and a shorter start-up (RS from 80 to 36 segments in two rows, MS2 from 40 to 88 fingers in four rows so that it still holds X low) brought it to 95,752 um2. RS now draws about 7 uA more at ff_hot.
 
@@ -133,3 +133,21 @@ The same measure on the schematic (`signoff sim signoff/bridge_fe.toml ac --sche
 | ff_cold | 713.63 | -0.116 | 3.0 | 1.5 | 9.7069 | -1.049 | 3.0 | 2 | 37.776 | -2.454 | 3.0 | 3 |
 | ff_hot | 1183.2 | -0.127 | 3.0 | 1.5 | 9.7155 | -1.538 | 3.0 | 2 | 38.118 | -2.831 | 3.0 | 3 |
 | ss_cold | 708.78 | -0.114 | 3.0 | 1.5 | 9.735 | -1.072 | 3.0 | 2 | 38.735 | -2.527 | 3.0 | 3 |
+
+## Feed of the rails
+
+The LEF views pin VDD and VSS along the whole length of both rails of each net (README, Placing the block with its LEF). signoff's extraction takes each pin as one node, so each rail is then held at one potential along its length, where before the block was fed at the lower end of the left rails alone. The bias moved with the feed. At tt the preamplifier's tail current fell by 4.2 % (tail_mv from 927.46 to 888.85 mV) and the preamplifier gain from 10.098 to 9.747 (`signoff sim signoff/bridge_fe.toml ac --samples 0` on 2ae10da and on that tree with the pins, 2026-12-23). A small box at the foot of both rails gave 886.58 mV and the left rails pinned alone 915.6 mV, so it is the feed of the right-hand rails, not the length of the pins, that moves the bias.
+
+The reference and its mirrors work in weak inversion. There a drop of 1 mV between a diode's source and its copy's changes the copy by about 2.6 % (1/(n*UT)), and since I*RB = n*UT*ln(K) is about 66 mV at tt, 1 mV between MP1's source and the top of RB moves the whole bias by 1.5 %. Which drop carries the 4 % was not found. A layout that takes each diode and its copies, and MP1 and RB, from one point of their rail would make the bias independent of the feed; it is not built.
+
+With the rails pinned, K went from 16/4 to 17/4. The ac bench on the extraction of commit af634e4 (`signoff sim signoff/bridge_fe.toml ac op --samples 0`) gives the preamplifier gain 10.121 at tt and 9.931 to 10.121 over the corners, the chain gain 40.13 at tt, and 264.3 uA of supply current at ff_hot. `make supply-budget` in a fresh clone of af634e4 (00:53 to 00:56 UTC on 2026-12-23), build/crossings/budget.md copied unchanged:
+
+| Corner | Bias current at 3.3 V (mV) | Worst (%) | At VDD (V) | Limit (%) | Preamplifier gain at 3.3 V (V/V) | Worst (%) | At VDD (V) | Limit (%) | Chain gain at 3.3 V (V/V) | Worst (%) | At VDD (V) | Limit (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 927.62 | -0.086 | 3.0 | 1.5 | 10.121 | -1.207 | 3.0 | 2 | 40.13 | -2.537 | 3.0 | 3 |
+| ss_hot | 1215.8 | +0.090 | 3.6 | 1.5 | 10.076 | -1.482 | 3.0 | 2 | 40.748 | -2.805 | 3.0 | 3 |
+| ff_cold | 733.35 | -0.087 | 3.0 | 1.5 | 9.9341 | -1.021 | 3.0 | 2 | 38.448 | -2.406 | 3.0 | 3 |
+| ff_hot | 1216.9 | -0.107 | 3.0 | 1.5 | 9.9311 | -1.548 | 3.0 | 2 | 38.736 | -2.822 | 3.0 | 3 |
+| ss_cold | 731.19 | -0.092 | 3.0 | 1.5 | 9.9962 | -1.050 | 3.0 | 2 | 39.736 | -2.484 | 3.0 | 3 |
+
+Every line holds. The signoff run of af634e4 in a fresh clone (00:53 to 01:19 UTC on 2026-12-23) ends SIGNOFF PASS, with every binding row met (preamp_gain 9.93 to 10.12, bandwidth 1.107 MHz at ss_hot, supply current 264.3 uA at ff_hot, imbalance_offset 10.43 % at ff_cold) and every fault caught (startup_removed by a tail ratio of 4.6e-5 at ff_cold, startup_left_on by 682 to 1089 uA). The crossings of doc/crossings.md were run on bde65f5, with the single feed and K = 4, and were not run again.
