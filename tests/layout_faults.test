@@ -106,6 +106,7 @@ proc erased_copy {folder cell net} {
     write_file [file join $folder unlabel.tcl] [string map [list @LEAF@ [file join $root leaf] \
             @CELL@ $cell @NET@ $net] {
 addpath @LEAF@
+units internal
 snap internal
 if {[catch {
     load @CELL@
@@ -126,13 +127,22 @@ quit -noprompt
 # nothing else, and the arms would be taken as one.
 set erased [erased_copy [file join $work label] bridge_fe EXC]
 
-test faults-label-erased {the copy of bridge_fe keeps its other ports and loses EXC} -body {
-    set handle [open [file join $work label bridge_fe.mag]]
+# Port labels of a saved cell, sorted, and its count of port lines.
+proc port_labels {path} {
+    set handle [open $path]
     set text [read $handle]
     close $handle
     set labels [lmap line [regexp -all -line -inline {^rlabel .*$} $text] {lindex $line end}]
-    list $erased [lsort $labels] [regexp -all -line {^port } $text]
-} -result {0 {OUTN OUTP SENSE VDD VSS} 5}
+    list [lsort $labels] [regexp -all -line {^port } $text]
+}
+
+test faults-label-erased {the copy of bridge_fe keeps its other ports and loses EXC} -body {
+    lassign [port_labels [file join $root build mag bridge_fe.mag]] built ports
+    lassign [port_labels [file join $work label bridge_fe.mag]] labels kept
+    set exc [llength [lsearch -all -exact $built EXC]]
+    list $erased [expr {$exc > 0}] [string equal $labels [lsearch -all -inline -not -exact $built EXC]] \
+        [expr {$ports - $kept}] [lsearch -exact $labels EXC]
+} -result {0 1 1 1 -1}
 
 test faults-label {bridge_fe without EXC fails: the rows and centroids rules say they judge one matched row and two groups fewer} -body {
     lassign [mag_check [file join $work label bridge_fe.mag]] status lines
