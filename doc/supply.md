@@ -93,8 +93,7 @@ Three sizes moved with the mend:
 
 - The gain. Once MP2's drain-induced gain is gone (g from 1.14 to 1.21 down to 1.01) and the tails stop drawing their excess, the preamplifier gain fell to 8.28 at tt on the schematic with K = 4 and RB of 18 segments. RB went to 15 segments, which raised the bias by 20 %. K of 17/4 then gave 10.48 at tt on the extraction (signoff run on commit d6258c5), so K went back to 16/4: 10.10 at tt on the extraction. Once the rails were pinned along their length, K went to 17/4 again (Feed of the rails, below).
 - The bandwidth. At ss_hot on the extraction it stood at 1.048 MHz with the second pair at 24 fingers a side. With 20 fingers a side it is 1.107 MHz (`signoff sim signoff/bridge_fe.toml ac --corner ss_hot` on copies of commit d6258c5 with K = 4 and 12, 10 and 8 fingers a row: 1.048, 1.107 and 1.170 MHz, with the chain gain there 41.4, 40.3 and 38.8). The second stage's gain is 3.90 at ff_hot and 4.03 at ss_hot.
-- The area. With every new device in a tier of its own, bridge_fe took 110,110 um2 against the stretch row's 100,000. Pairing the small rows in tiers of two, one row of 20 for MC3, and a shorter start-up (RS from 80 to 36 segments in two rows, MS2 from 40 to 88 fingers in four rows so that it still holds X low) brought it to 95,752 um2. RS now draws about 7 uA more at ff_hot.
-
+- The area. With every new device in a tier of its own, bridge_fe took 110,110 um2 against the stretch row's 100,000. Pairing the small rows in tiers of two, one row of 20 for MC3, and a shorter start-up (RS from 80 to 36 segments in two rows, MS2 from 40 to 88 fingers in four rows so that it still holds X low) brought it to 95,752 um2. RS now draws about 7 uA more at ff_hot. The LEF pins later took 1 um off bridge_fe's height (95,601 um2).
 
 ## Figures after the mend
 
