@@ -2,7 +2,7 @@
 
 dogwood-bridge is a library of low-noise layout primitives for SKY130 thick-oxide (g5v0d10v5) analog design, written as a Tcl package that runs in Magic. Six hand-drawn leaf cells (an nfet finger, a pfet finger, a res_high_po segment, a cap_mim_m3_1 unit and two guard ring segments) are tiled by the package into matched pairs, mirrors, ratio arrays, MiM arrays, single-device rows, resistor strings and closed guard rings.
 
-The library's first user is a capacitive bridge sensor front end on the same kit. A Meacham-style bridge is excited at 100 kHz and read by a 10 V/V low-noise preamplifier and a 4 V/V second stage at 3.3 V. The front end is built only from the library's primitives, and each block is held to its specification over corners and mismatch, after extraction.
+The library's first user is a capacitive bridge sensor front end on the same kit. A Meacham-style bridge is excited at 100 kHz and read by a 10 V/V low-noise preamplifier and a 4 V/V second stage at 3.3 V. The front end is built only from the library's primitives, and each block is held to its specification over corners after extraction. Under mismatch the offset row is met, and the preamplifier gain fails, with samples at tt and ss_cold outside 9 to 11 V/V.
 
 ## Tools
 
@@ -262,7 +262,7 @@ A router places bridge_fe with views/bridge_fe.lef, and fe_amp on its own with v
 
 | Pin | Direction | Use | Side and layer | Connects to |
 |---|---|---|---|---|
-| EXC | input | signal | top edge, metal3, 0.5 by 1 um at the end of the wire that rises beside the axis | the excitation source, which drives the tops of Rb and nr*Rb |
+| EXC | input | signal | top edge, metal3, 0.5 by 1 um at the end of the wire that rises beside the axis | the excitation source, a sine centred on VSS (0 V DC), which drives the tops of Rb and nr*Rb. The PMOS input pair needs its inputs near VSS, and with EXC at VDD/2 the preamp_gain row fails at ss_cold |
 | SENSE | inout | signal | top edge, metal4, 1 by 1 um at the end of SENSE's spine, over INP | the sensor's live plate (its other plate is on VSS) |
 | OUTP, OUTN | output | signal | bottom edge, metal4, 1 by 1 um at the ends of fe_amp's output spines | the next stage's differential input |
 | VDD | inout | power | left and right sides, the outer metal4 rails, 2 um wide, from the bottom edge up fe_amp's height | the 3.3 V supply |
@@ -335,7 +335,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 
 | Port | Direction | Description |
 |---|---|---|
-| EXC | input | excitation, drives the tops of Rb and nr*Rb |
+| EXC | input | excitation centred on VSS (0 V DC), drives the tops of Rb and nr*Rb |
 | SENSE | inout | sensor's live plate; the sensor's other plate is on VSS |
 | OUTP, OUTN | output | differential output, 40 times V(SENSE) - V(REF) |
 | VDD | supply | 3.3 V |
@@ -367,7 +367,7 @@ The decks are written under build/bench by `bench/write.tcl` from the same test 
 | ac | fe_amp | preamp_gain (PRE_P - PRE_N over the input at 100 kHz), chain_gain (OUTP - OUTN over the input at 100 kHz), f3db (MHz, where the gain falls to 0.707 of its 1 kHz value), tail_mv (V(PRE_P) + V(PRE_N) at the operating point, the preamplifier's tail current times one load) | inputs driven differentially, 10 pF on each output |
 | noise | fe_amp | vn_100k (nV/rtHz, input-referred) | inputs driven from 0 Ohm |
 | cin | fe_amp | cm_inp, cm_inn, dm_inp, dm_inn (fF) | each input's current over its own voltage at 100 kHz, both inputs driven together and then in opposite phase, 10 pF on each output; no row uses it, so it runs only with `signoff sim signoff/bridge_fe.toml cin` |
-| op | bridge_fe | idd (uA) | EXC at its DC level |
+| op | bridge_fe | idd (uA) | EXC at 0 V |
 | offset | fe_amp | vos (mV, input-referred) | both inputs at 0 V, 40 samples |
 | imbalance | bridge_fe | error (%, both d), flip (deg), cref_pf (probed Cref), null_pf (sensor at the null), null_residual (% of the output at +1 %, left at the null at right angles to the slope) | ac run at 100 kHz with EXC at 100 mV, sensor an ideal capacitor at the probed Cref(1 - 1 %) and Cref(1 + 1 %), both in one run; `bench/imbalance_post.tcl` |
 | imbalance_pad | fe_amp | flip, null_shift_per_pf (% of d) | 1 pF on SENSE, Cref raised by 1 pF, bridge of kit devices, sensors of 40 kit units with d on the unit length |

@@ -2,7 +2,7 @@
 
 The amplifier is two PMOS pairs of pfet5_finger (W 10 um, L 1 um) with res_high_po loads to VSS, biased from a constant-gm reference. MP1 (4 fingers, diode) and MP2 (17 fingers, K = 4.25) share a gate, and RB (15 segments) in MP2's source sets I*RB = n*UT*ln(K). MP2 sits in its own n-well tied to its source, because with its bulk at VDD the body effect takes n out of that relation and the gain then follows n. MN1 and MN2 force equal branch currents, and MN3 (40 fingers) copies twenty times the branch current into MPT, the 2-finger diode of the tail mirror. The tails are 2 fingers for the preamplifier and 12 fingers for each side of the second stage. MN1, MN3, MP2 and the preamplifier's tail are cascoded, so that the bias does not follow the supply (doc/supply.md).
 
-The preamplifier pair has 40 fingers a side (two rows of 20, W*L = 400 um2), so each finger carries the same current as a finger of MP1 and the pair and the reference sit at one current density. Its gain is then (I_d/Iref)*ln(K)*RL1/RB, a ratio of resistors, with I_d/Iref = 10. The pair's n-well is tied to VDD: with a gate at 0 V and an output level of A1*n*UT, the pair needs the body effect's extra source voltage to stay saturated at ss_hot. RL1 is 10 segments a side. The second stage is degenerated: split sources, 5 segments in parallel between them, 20 fingers a side and one segment of load a side, which keeps its output pole above 1.3 MHz with 10 pF on each output. The pair had 24 fingers a side until the cascodes went in; the smaller pair puts less capacitance on PRE_P and PRE_N and took the bandwidth on the extraction at ss_hot from 1.048 to 1.107 MHz (doc/supply.md). The start-up pulls the pfet gates down through MS1 while RS (36 segments) holds its gate high, and MS2 (88 fingers, on the nfet gate line) releases it once the reference runs. RS was 80 segments and MS2 40 fingers until the cascodes went in; the shorter RS gave back the height that the cascodes took, at about 7 uA more supply current at ff_hot.
+The preamplifier pair has 40 fingers a side (two rows of 20, W*L = 400 um2), so each finger carries the same current as a finger of MP1 and the pair and the reference sit at one current density. Its gain is then (I_d/Iref)*ln(K)*RL1/RB, a ratio of resistors, with I_d/Iref = 10. This holds for exact copies only. The reference and its mirrors work in weak inversion, so device mismatch moves the gain, and samples at tt and ss_cold fail the preamp_gain row. The pair's n-well is tied to VDD: with a gate at 0 V and an output level of A1*n*UT, the pair needs the body effect's extra source voltage to stay saturated at ss_hot. RL1 is 10 segments a side. The second stage is degenerated: split sources, 5 segments in parallel between them, 20 fingers a side and one segment of load a side, which keeps its output pole above 1.3 MHz with 10 pF on each output. The pair had 24 fingers a side until the cascodes went in; the smaller pair puts less capacitance on PRE_P and PRE_N and took the bandwidth on the extraction at ss_hot from 1.048 to 1.107 MHz (doc/supply.md). The start-up pulls the pfet gates down through MS1 while RS (36 segments) holds its gate high, and MS2 (88 fingers, on the nfet gate line) releases it once the reference runs. RS was 80 segments and MS2 40 fingers until the cascodes went in; the shorter RS gave back the height that the cascodes took, at about 7 uA more supply current at ff_hot.
 
 ## Supply current over the five corners
 
